@@ -1,0 +1,60 @@
+* bandwidth: gain cell alone, loaded by the filter input and the comparator,
+* fed by the mixer fixture; S2 is set by a bench source for a low-frequency
+* gain of -atten_db (bisection at 100 kHz), then the -3 dB frequency of
+* i_out/i_in by .ac
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+.param atten_db=0
+.option scale=1e-6
+.include benches/lib/cells.sp
+.include benches/lib/fixtures.sp
+VDDM vddm 0 {vdd}
+VDDF vddf 0 {vdd}
+VEN en 0 {vdd}
+VS2 s2 0 0
+IIB ib 0 3u
+IIK ik 0 0.5u
+IIA ia 0 3u
+VINT vint 0 0.6
+VMIX vmix 0 0.6
+VAMP amp 0 0
+IAC inn inp 0 ac 1
+xmix inp inn amp vmix trokel_mixer
+xf outp outn vddf trokel_filter
+xgc inp inn outp outn rp rn s2 ib en vddm 0 trokel_gaincell
+xcmp rp rn ik ia vint en vddm 0 trokel_comparator
+CWRP rp 0 10f
+CWRN rn 0 10f
+.control
+set num_threads=1
+let target = -atten_db
+let lo = 0
+let hi = 0.4
+let k = 0
+if target < -0.01
+  while k < 24
+    let mid = (lo + hi)/2
+    alter VS2 dc = mid
+    ac lin 1 100k 100k
+    let g = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2))
+    if g[0] > target
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let k = k + 1
+  end
+  alter VS2 dc = (lo + hi)/2
+end
+ac dec 40 100k 1G
+let gdb = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2))
+meas ac g0 find gdb at=100k
+let lim = g0 - 3
+meas ac f3 when gdb=lim fall=1
+let f3db_mhz = f3/1e6
+let vc = v(s2)[0]
+echo "bandwidth: atten_db = $&atten_db, gain at 100 kHz $&g0 dB, S2 = $&vc V"
+echo "f3db_mhz = $&f3db_mhz"
+.endc
+.end

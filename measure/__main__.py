@@ -1,0 +1,121 @@
+"""Trokel bench figures from an ngspice raw file.
+
+    python3 -m measure BENCH --raw FILE [options]
+
+BENCH      figures              needs
+compress   err_db, headroom_v   --segments t0:t1,...  [--t-start T, default: first segment's t0]
+loop       err_db               [--segments t0:t1, default: the whole record]
+attack     t_us                 --t-event T
+release    t_us                 --t-event T
+wakeup     t_us                 --t-event T
+thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
+
+err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
+headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
+t_us: microseconds from --t-event until the envelope last enters +-2 dB of its final value
+  (mean of the last 8 half periods); refused unless that is within 2 dB of the knee and the
+  envelope just after the event lies 6 dB above it (attack), 20 dB or 10 dB below (release, wakeup).
+thd_dbc: harmonics 2 to 10 over the fundamental.
+
+Times are in seconds. --f is the tone (default 500e3 Hz; its phase is 0 at t = 0), --knee the
+target peak (default 1e-6 A), --vector the tone's vector (default iout). Figures go to stdout as
+`name = number`, notes to stderr. On a refusal or an error nothing goes to stdout, one line goes
+to stderr, and the exit status is 1 (2 for a bad command line).
+"""
+
+import argparse
+import sys
+
+from . import MeasureError
+from .compress import headroom, worst_error
+from .rawfile import read_transient
+from .settle import MIN_STEP_DB, settling_time
+from .thd import thd_dbc
+
+BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd")
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"measure: {message}\n")
+
+
+def _segments(text):
+    segs = []
+    for part in text.split(","):
+        try:
+            t0, t1 = (float(x) for x in part.split(":"))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"bad segment {part!r} (want t0:t1)") from None
+        if not t1 > t0:
+            raise argparse.ArgumentTypeError(f"segment {part!r} does not end after it starts")
+        segs.append((t0, t1))
+    return segs
+
+
+def _parser():
+    p = _Parser(prog="python3 -m measure", description=__doc__,
+                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("bench", choices=BENCHES)
+    p.add_argument("--raw", required=True, help="ngspice raw file")
+    p.add_argument("--f", type=float, default=500e3, help="tone frequency, Hz")
+    p.add_argument("--knee", type=float, default=1e-6, help="knee (target peak), A")
+    p.add_argument("--t-event", type=float, help="step or wake time, s")
+    p.add_argument("--segments", type=_segments, help="t0:t1,... in s")
+    p.add_argument("--t-start", type=float, help="headroom from this time, s")
+    p.add_argument("--vector", default="iout", help="the tone's vector")
+    return p
+
+
+def measure(args):
+    """Figures of one bench as [(name, value), ...]; MeasureError on a refusal."""
+    note = lambda text: print(f"{args.bench}: {text}", file=sys.stderr)  # noqa: E731
+    if args.bench in MIN_STEP_DB:
+        t, (y,) = read_transient(args.raw, args.vector)
+        s = settling_time(t, y, args.t_event, MIN_STEP_DB[args.bench], args.f, args.knee)
+        note(f"final {s.final_db:+.2f} dB re knee, step {s.step_db:+.2f} dB after the event")
+        return [("t_us", s.t * 1e6)]
+    if args.bench == "thd":
+        t, (y,) = read_transient(args.raw, args.vector)
+        t0, t1 = args.segments[0] if args.segments else (None, None)
+        return [("thd_dbc", thd_dbc(t, y, args.f, t0=t0, t1=t1))]
+    names = (args.vector, "outp", "outn", "s2") if args.bench == "compress" else (args.vector,)
+    t, vecs = read_transient(args.raw, *names)
+    segments = args.segments or [(t[0], t[-1])]
+    worst, errors = worst_error(t, vecs[0], segments, args.f, args.knee)
+    for (t0, t1), e in zip(segments, errors):
+        note(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us: worst {e.err_db:+.3f} dB, "
+             f"peak {e.peak * 1e6:+.4f} uA at {e.t * 1e6:.3f} us")
+    figures = [("err_db", worst)]
+    if args.bench == "compress":
+        t_start = args.t_start if args.t_start is not None else min(s[0] for s in segments)
+        h = headroom(t, *vecs[1:], t_start)
+        note(f"headroom {h.volts:.4f} V on {h.node} at {h.t * 1e6:.3f} us")
+        figures.append(("headroom_v", h.volts))
+    return figures
+
+
+def main(argv=None):
+    parser = _parser()
+    args = parser.parse_args(argv)
+    if args.bench in MIN_STEP_DB and args.t_event is None:
+        parser.error(f"{args.bench} needs --t-event")
+    if args.bench == "compress" and not args.segments:
+        parser.error("compress needs --segments")
+    if args.bench in ("loop", "thd") and args.segments and len(args.segments) != 1:
+        parser.error(f"{args.bench} takes one segment")
+    try:
+        figures = measure(args)
+    except MeasureError as exc:
+        print(f"measure {args.bench}: no figure: {exc}", file=sys.stderr)
+        return 1
+    except Exception as exc:  # a one-line reason, never a figure
+        print(f"measure {args.bench}: error: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+"""Settled output peak against the knee (compress and loop benches), and output headroom.
+
+A segment [t0, t1] is one input level held steady; its settled output is judged on its last
+4 tone cycles (8 half periods, both polarities), each half period's peak of |i| against the knee.
+"""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from . import MeasureError
+from .envelope import signed_peaks
+
+N_HALF = 8  # last 4 cycles of a segment
+
+
+class PeakError(NamedTuple):
+    err_db: float  # signed error of the worst half period, dB re the knee
+    t: float       # time of that half period's peak
+    peak: float    # its signed peak (negative for a negative lobe)
+
+
+class Headroom(NamedTuple):
+    volts: float   # least of OUTP - S2 and OUTN - S2
+    t: float       # where it occurs
+    node: str      # "outp" or "outn"
+
+
+def segment_error(t, y, t0, t1, f=500e3, knee=1e-6, n_half=N_HALF):
+    """Worst peak error in dB over the last n_half whole half periods of [t0, t1], sign kept.
+
+    Each half period's error is 20*log10(|peak| / knee); the worst is the largest in magnitude.
+    """
+    t_peak, peak = signed_peaks(t, y, f, t0, t1)
+    if len(peak) < n_half:
+        raise MeasureError(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us holds {len(peak)} whole half "
+                           f"periods in the record; {n_half} needed")
+    t_peak, peak = t_peak[-n_half:], peak[-n_half:]
+    with np.errstate(divide="ignore"):
+        err = np.maximum(20 * np.log10(np.abs(peak) / knee), -180.0)
+    w = int(np.argmax(np.abs(err)))
+    return PeakError(float(err[w]), float(t_peak[w]), float(peak[w]))
+
+
+def worst_error(t, y, segments, f=500e3, knee=1e-6, n_half=N_HALF):
+    """Largest |error| in dB over SEGMENTS [(t0, t1), ...], and each segment's PeakError."""
+    if not segments:
+        raise MeasureError("no segment given")
+    errors = [segment_error(t, y, t0, t1, f, knee, n_half) for t0, t1 in segments]
+    return max(abs(e.err_db) for e in errors), errors
+
+
+def headroom(t, outp, outn, s2, t_start):
+    """Least of OUTP - S2 and OUTN - S2 (volts) over the samples at or after t_start."""
+    sel = np.flatnonzero(t >= t_start - 1e-15)
+    if sel.size == 0:
+        raise MeasureError(f"no sample at or after t = {t_start * 1e6:g} us")
+    dp, dn = outp[sel] - s2[sel], outn[sel] - s2[sel]
+    ip, i_n = int(np.argmin(dp)), int(np.argmin(dn))
+    if dp[ip] <= dn[i_n]:
+        return Headroom(float(dp[ip]), float(t[sel[ip]]), "outp")
+    return Headroom(float(dn[i_n]), float(t[sel[i_n]]), "outn")

@@ -1,0 +1,295 @@
+"""Tests of the measure package: signals with known answers, worst-of picks, bad inputs."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.__main__ import main
+from measure.compress import headroom, segment_error, worst_error
+from measure.rawfile import RawError, read_raw, read_transient
+from measure.settle import MIN_STEP_DB, settling_time
+from measure.thd import thd_dbc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+F = 500e3
+KNEE = 1e-6
+T_EVENT = 40e-6
+
+
+def grid(t_end, step=10e-9, seed=1):
+    """A variable time step as ngspice gives: steps drawn in [0.4, 1.6] * step, fixed seed."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.4, 1.6, int(1.2 * t_end / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end - 0.1 * step], t_end)
+
+
+def tone(t, amp, dc=0.0):
+    return amp * np.sin(2 * np.pi * F * t) + dc
+
+
+def step_amp(t, after):
+    """Knee before the event, after(x) * knee from it on, x = t - T_EVENT."""
+    x = np.maximum(t - T_EVENT, 0.0)
+    return np.where(t < T_EVENT, KNEE, KNEE * after(x))
+
+
+def write_raw(path, names, columns):
+    """A binary ngspice raw file with one real transient plot."""
+    data = np.column_stack(columns) if columns[0].size else np.zeros((0, len(names)))
+    head = ["Title: test", "Date: -", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'notype'}" for i, n in enumerate(names)]
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode()
+                           + data.astype("<f8").tobytes())
+
+
+# --- settling time -----------------------------------------------------------
+
+TAU_ATT = 1.5e-6
+TAU_REL = 10e-6
+# attack: 1 + 17 exp(-x/tau) (25.1 dB above) enters +2 dB at tau * ln(17 / (10^0.1 - 1))
+T_ATT = TAU_ATT * math.log(17 / (10 ** 0.1 - 1))
+# release: -25 exp(-x/tau) dB enters -2 dB at tau * ln(25 / 2)
+T_REL = TAU_REL * math.log(25 / 2)
+
+
+def attack_signal():
+    t = grid(T_EVENT + 30e-6)
+    return t, tone(t, step_amp(t, lambda x: 1 + 17 * np.exp(-x / TAU_ATT)))
+
+
+def release_signal():
+    t = grid(T_EVENT + 100e-6)
+    return t, tone(t, step_amp(t, lambda x: 10 ** (-25 * np.exp(-x / TAU_REL) / 20)))
+
+
+def test_attack_time_known():
+    t, y = attack_signal()
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+    assert s.t == pytest.approx(T_ATT, rel=0.02)
+    first = 20 * math.log10(1 + 17 * math.exp(-0.5e-6 / TAU_ATT))  # peak 0.5 us after
+    assert s.step_db == pytest.approx(first, abs=0.3)
+
+
+def test_release_time_known():
+    t, y = release_signal()
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["release"], F, KNEE)
+    assert s.t == pytest.approx(T_REL, rel=0.02)
+    assert s.step_db == pytest.approx(-25 * math.exp(-0.5e-6 / TAU_REL), abs=0.3)
+
+
+@pytest.mark.parametrize("bench", ["attack", "release", "wakeup"])
+def test_flat_envelope_refused(bench):
+    t = grid(T_EVENT + 100e-6)
+    with pytest.raises(MeasureError, match="after the event"):
+        settling_time(t, tone(t, KNEE), T_EVENT, MIN_STEP_DB[bench], F, KNEE)
+
+
+def test_wrong_step_direction_refused():
+    for signal, bench in ((attack_signal, "release"), (release_signal, "attack")):
+        t, y = signal()
+        with pytest.raises(MeasureError, match="after the event"):
+            settling_time(t, y, T_EVENT, MIN_STEP_DB[bench], F, KNEE)
+
+
+def test_final_value_is_mean_of_last_8_half_periods():
+    t, y = attack_signal()
+    end = t[-1]  # 70 us: the last 8 half periods, 4 at +1 dB then 4 at -1 dB
+    y = y * np.where(t > end - 8e-6, np.where(t > end - 4e-6, 10 ** (-1 / 20), 10 ** (1 / 20)), 1)
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+    assert s.final_db == pytest.approx(0, abs=0.05)
+    assert s.t == pytest.approx(T_ATT, rel=0.02)
+
+
+def test_final_off_knee_refused():
+    t, y = attack_signal()
+    with pytest.raises(MeasureError, match="knee"):
+        settling_time(t, y * 10 ** (5 / 20), T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+
+
+def test_short_record_and_unsettled_refused():
+    t, y = attack_signal()
+    keep = t < T_EVENT + 6e-6
+    with pytest.raises(MeasureError, match="half periods"):
+        settling_time(t[keep], y[keep], T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+    ripple = y * np.where(np.sin(2 * np.pi * F * t / 2) > 0, 10 ** (3 / 20), 10 ** (-3 / 20))
+    with pytest.raises(MeasureError, match="never stays inside"):
+        settling_time(t, ripple, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+
+
+# --- peak error and headroom -------------------------------------------------
+
+def levels(t, spans):
+    """Tone at db re knee over each (t0, t1, db), at +10 dB in each span's first 4 us."""
+    amp = np.zeros_like(t)
+    for t0, t1, db in spans:
+        amp[(t >= t0) & (t < t1)] = KNEE * 10 ** (db / 20)
+        amp[(t >= t0) & (t < t0 + 4e-6)] = KNEE * 10 ** (10 / 20)
+    return tone(t, amp)
+
+
+@pytest.mark.parametrize("dbs", [(1.0, -1.5), (-1.5, 1.0), (1.5, -1.0), (-1.0, 1.5)])
+def test_worst_of_segments_both_orders(dbs):
+    t = grid(40e-6)
+    y = levels(t, [(0, 20e-6, dbs[0]), (20e-6, 40.01e-6, dbs[1])])
+    segs = [(0, 20e-6), (20e-6, 40e-6)]
+    for order in (segs, segs[::-1]):
+        worst, _ = worst_error(t, y, order, F, KNEE)
+        assert worst == pytest.approx(1.5, abs=0.02)
+    signed = sorted(e.err_db for e in worst_error(t, y, segs, F, KNEE)[1])
+    assert signed == pytest.approx(sorted(dbs), abs=0.02)
+
+
+@pytest.mark.parametrize("dc", [-0.2e-6, 0.2e-6])
+def test_both_polarities_count(dc):
+    t = grid(20e-6)
+    e = segment_error(t, tone(t, 1.5e-6, dc), 0, 20e-6, F, KNEE)
+    assert e.err_db == pytest.approx(20 * math.log10(1.7), abs=0.02)
+    assert math.copysign(1, e.peak) == math.copysign(1, dc)
+
+
+def test_segment_error_keeps_sign():
+    t = grid(20e-6)
+    e = segment_error(t, tone(t, KNEE, 0.2e-6), 0, 20e-6, F, KNEE)
+    assert e.err_db == pytest.approx(20 * math.log10(0.8), abs=0.02) and e.peak < 0
+
+
+def test_segment_too_short_refused():
+    t = grid(20e-6)
+    with pytest.raises(MeasureError, match="half periods"):
+        segment_error(t, tone(t, KNEE), 12e-6, 18e-6, F, KNEE)
+
+
+@pytest.mark.parametrize("low", ["outp", "outn"])
+def test_headroom_picks_low_side(low):
+    t = grid(60e-6)
+    s2 = 0.05 + 0.02 * t / t[-1]
+    swing = 0.05 * np.sin(2 * np.pi * F * t)
+    node = {"outp": 0.8 + swing, "outn": 0.8 - swing}
+    early = np.exp(-((t - 5e-6) / 0.2e-6) ** 2)    # before t_start: ignored
+    late = np.exp(-((t - 45e-6) / 0.2e-6) ** 2)    # the low point
+    node[low] = node[low] - 0.6 * early - 0.3 * late
+    h = headroom(t, node["outp"], node["outn"], s2, 10e-6)
+    k = np.argmin(np.abs(t - 45e-6))
+    assert h.node == low
+    assert h.t == pytest.approx(45e-6, abs=0.1e-6)
+    assert h.volts == pytest.approx(node[low][k] - s2[k], abs=2e-3)
+
+
+# --- THD ---------------------------------------------------------------------
+
+def test_thd_known_harmonics():
+    t = grid(60e-6)
+    w = 2 * np.pi * F * t
+    y = KNEE * (np.sin(w) + 10 ** (-40 / 20) * np.sin(2 * w + 0.3)
+                + 10 ** (-34 / 20) * np.cos(3 * w) + 0.2)
+    want = 10 * math.log10(10 ** -4 + 10 ** -3.4)
+    assert thd_dbc(t, y, F) == pytest.approx(want, abs=0.3)
+    assert thd_dbc(t, np.sin(w), F) < -80
+
+
+def test_thd_short_record_refused():
+    t = grid(15e-6)
+    with pytest.raises(MeasureError, match="whole periods"):
+        thd_dbc(t, np.sin(2 * np.pi * F * t), F)
+
+
+# --- raw reader ----------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["raw_ascii.raw", "raw_binary.raw"])
+def test_raw_known_source(name):
+    tran, ac = read_raw(CASES / name)
+    t = tran.vector("time")
+    assert tran.plotname == "Transient Analysis" and not tran.is_complex
+    assert len(t) > 40 and t[0] == 0 and t[-1] == pytest.approx(2e-6)
+    assert np.allclose(tran.vector("IOUT"), 1e-6 * np.sin(2 * np.pi * F * t), rtol=0, atol=1e-15)
+    assert np.allclose(tran.vector("a"), tran.vector("v(a)"))
+    f = ac.vector("frequency").real
+    assert ac.is_complex and f[0] == pytest.approx(1e4) and f[-1] == pytest.approx(1e7)
+    assert np.allclose(ac.vector("out"), 1 / (1 + 2j * np.pi * f * 1e-6), rtol=1e-9, atol=0)
+
+
+def test_raw_ascii_equals_binary():
+    for pa, pb in zip(read_raw(CASES / "raw_ascii.raw"), read_raw(CASES / "raw_binary.raw")):
+        assert pa.names == pb.names
+        assert np.allclose(pa.data, pb.data, rtol=1e-12, atol=1e-300)
+
+
+def bad_files(tmp_path):
+    blob = (CASES / "raw_binary.raw").read_bytes()
+    head = blob.index(b"Binary:")
+    files = {
+        "missing": tmp_path / "nothing.raw",
+        "truncated": tmp_path / "truncated.raw",
+        "header": tmp_path / "header.raw",
+        "garbage": tmp_path / "garbage.raw",
+    }
+    files["truncated"].write_bytes(blob[:head + 200])
+    files["header"].write_bytes(blob.replace(b"No. Variables: 3", b"No. Variables: three", 1))
+    files["garbage"].write_bytes(bytes(range(256)) * 8)
+    return files
+
+
+@pytest.mark.parametrize("kind, match", [("missing", "no such"), ("truncated", "truncated"),
+                                         ("header", "garbled"), ("garbage", "garbled")])
+def test_raw_bad_input_raises(tmp_path, kind, match):
+    with pytest.raises(RawError, match=match):
+        read_raw(bad_files(tmp_path)[kind])
+
+
+def test_raw_missing_vector_and_zero_points(tmp_path):
+    with pytest.raises(RawError, match="no real plot holds s2"):
+        read_transient(CASES / "raw_binary.raw", "iout", "s2")
+    empty = tmp_path / "empty.raw"
+    write_raw(empty, ["time", "iout"], [np.zeros(0), np.zeros(0)])
+    with pytest.raises(RawError, match="zero points"):
+        read_raw(empty)
+
+
+# --- command line ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["missing", "truncated", "header"])
+def test_cli_bad_input_prints_no_figure(tmp_path, capsys, kind):
+    raw = bad_files(tmp_path)[kind]
+    assert main(["attack", "--raw", str(raw), "--t-event", "40e-6"]) != 0
+    out, err = capsys.readouterr()
+    assert out == "" and len(err.strip().splitlines()) == 1
+
+
+def test_cli_refusal_prints_no_figure(tmp_path, capsys):
+    t = grid(T_EVENT + 100e-6)
+    raw = tmp_path / "flat.raw"
+    write_raw(raw, ["time", "iout"], [t, tone(t, KNEE)])
+    assert main(["release", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "after the event" in err
+
+
+def test_cli_compress_figures(tmp_path, capsys):
+    t = grid(40e-6)
+    y = levels(t, [(0, 20e-6, 1.0), (20e-6, 40.01e-6, -1.5)])
+    raw = tmp_path / "compress.raw"
+    write_raw(raw, ["time", "iout", "v(outp)", "v(outn)", "v(s2)"],
+              [t, y, 0.8 + 0 * t, 0.7 + 0 * t, 0.1 + 0 * t])
+    assert main(["compress", "--raw", str(raw), "--segments", "0:20e-6,20e-6:40e-6"]) == 0
+    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figs["err_db"]) == pytest.approx(1.5, abs=0.02)
+    assert float(figs["headroom_v"]) == pytest.approx(0.6)
+
+
+def test_cli_attack_end_to_end(tmp_path):
+    t, y = attack_signal()
+    raw = tmp_path / "attack.raw"
+    write_raw(raw, ["time", "iout"], [t, y])
+    run = subprocess.run([sys.executable, "-m", "measure", "attack", "--raw", str(raw),
+                          "--t-event", str(T_EVENT)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    name, value = run.stdout.strip().split(" = ")
+    assert name == "t_us" and float(value) == pytest.approx(T_ATT * 1e6, rel=0.02)
