@@ -4,8 +4,8 @@
 * i_out/i_in by .ac
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .param atten_db=0
+.csparam atten_cs = {atten_db}
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/fixtures.sp
@@ -28,7 +28,7 @@ CWRP rp 0 10f
 CWRN rn 0 10f
 .control
 set num_threads=1
-let target = -atten_db
+let target = -atten_cs
 let lo = 0
 let hi = 0.4
 let k = 0
@@ -38,7 +38,7 @@ if target < -0.01
     alter VS2 dc = mid
     ac lin 1 100k 100k
     let g = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2))
-    if g[0] > target
+    if g > target
       let lo = mid
     else
       let hi = mid
@@ -51,10 +51,30 @@ ac dec 40 100k 1G
 let gdb = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2))
 meas ac g0 find gdb at=100k
 let lim = g0 - 3
-meas ac f3 when gdb=lim fall=1
+* first fall through g0 - 3 dB, interpolated in log frequency; if the gain
+* never falls that far below 1 GHz (capacitive feedthrough holds it up at
+* high attenuation), 1000 MHz is printed as a lower bound and said so
+let fr = real(frequency)
+let n = length(fr)
+let f3 = 1e9
+let found = 0
+let k = 1
+while k < n
+  if found = 0
+    if gdb[k] < lim
+      let a = (gdb[k-1] - lim)/(gdb[k-1] - gdb[k])
+      let f3 = exp(ln(fr[k-1]) + a*(ln(fr[k]) - ln(fr[k-1])))
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "bandwidth: no -3 dB point below 1 GHz; 1000 MHz is a lower bound"
+end
 let f3db_mhz = f3/1e6
 let vc = v(s2)[0]
-echo "bandwidth: atten_db = $&atten_db, gain at 100 kHz $&g0 dB, S2 = $&vc V"
+echo "bandwidth: atten_db = $&atten_cs, gain at 100 kHz $&g0 dB, S2 = $&vc V"
 echo "f3db_mhz = $&f3db_mhz"
 .endc
 .end

@@ -4,7 +4,6 @@
 * segment (measure/compress.py); headroom_v = min(OUTP, OUTN - S2).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/harness.sp

@@ -2,7 +2,6 @@
 * err_db = worst half-cycle peak of |i| against the knee over the last 4 cycles (measure/compress.py)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/harness.sp

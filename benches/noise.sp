@@ -7,7 +7,6 @@
 * noise integrated from 1 kHz to 2 MHz.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/fixtures.sp

@@ -2,7 +2,6 @@
 * average over 5-10 us of a transient (not an operating point)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/harness.sp

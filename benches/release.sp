@@ -2,7 +2,6 @@
 * time to within 2 dB of final (measure/settle.py)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .option scale=1e-6
 .include benches/lib/cells.sp
 .include benches/lib/harness.sp

@@ -1,10 +1,9 @@
 * startup: supply ramp of ramp_us with every enable tied high (to the ramp),
 * no input; t_us from the end of the ramp until the gain cell's
 * common-mode loop holds the output pair's current within 5% of its final
-* value (mean over the last 2 us) and stays there
+* value (mean over the last 2 us) and stays there (measure/dcsettle.py)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .param ramp_us=1
 .option scale=1e-6
 .include benches/lib/cells.sp
@@ -28,27 +27,6 @@ set num_threads=1
 let tend = (ramp_cs + 10)*1e-6
 tran 10n $&tend
 let icm = i(v.xf.vsp) + i(v.xf.vsn)
-let t0 = ramp_cs*1e-6
-let tf0 = tend - 2e-6
-meas tran ifin avg icm from=$&tf0 to=$&tend
-let hi = ifin*1.05
-let lo = ifin*0.95
-* last time the common-mode current is outside +-5%
-let outside = (icm > hi) | (icm < lo)
-let tlast = t0
-let n = length(time)
-let k = 0
-while k < n
-  if time[k] >= t0
-    if outside[k] > 0
-      let tlast = time[k]
-    end
-  end
-  let k = k + 1
-end
-let t_us = (tlast - t0)*1e6
-let icm_ua = ifin*1e6
-echo "startup: output pair common mode settles to $&icm_ua uA"
-echo "t_us = $&t_us"
+write startup.raw icm
 .endc
 .end

@@ -9,6 +9,7 @@ attack     t_us                 --t-event T
 release    t_us                 --t-event T
 wakeup     t_us                 --t-event T
 thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
+startup    t_us                 --t-event T --vector V (a bias current or voltage)
 
 err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
 headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
@@ -16,6 +17,8 @@ t_us: microseconds from --t-event until the envelope last enters +-2 dB of its f
   (mean of the last 8 half periods); refused unless that is within 2 dB of the knee and the
   envelope just after the event lies 6 dB above it (attack), 20 dB or 10 dB below (release, wakeup).
 thd_dbc: harmonics 2 to 10 over the fundamental.
+startup t_us: microseconds from --t-event until the vector last enters +-5% of its final value
+  (mean of the last 2 us) and stays there.
 
 Times are in seconds. --f is the tone (default 500e3 Hz; its phase is 0 at t = 0), --knee the
 target peak (default 1e-6 A), --vector the tone's vector (default iout). Figures go to stdout as
@@ -28,11 +31,12 @@ import sys
 
 from . import MeasureError
 from .compress import headroom, worst_error
+from .dcsettle import dc_settling_time
 from .rawfile import read_transient
 from .settle import MIN_STEP_DB, settling_time
 from .thd import thd_dbc
 
-BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd")
+BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup")
 
 
 class _Parser(argparse.ArgumentParser):
@@ -75,6 +79,9 @@ def measure(args):
         s = settling_time(t, y, args.t_event, MIN_STEP_DB[args.bench], args.f, args.knee)
         note(f"final {s.final_db:+.2f} dB re knee, step {s.step_db:+.2f} dB after the event")
         return [("t_us", s.t * 1e6)]
+    if args.bench == "startup":
+        t, (y,) = read_transient(args.raw, args.vector)
+        return [("t_us", dc_settling_time(t, y, args.t_event) * 1e6)]
     if args.bench == "thd":
         t, (y,) = read_transient(args.raw, args.vector)
         t0, t1 = args.segments[0] if args.segments else (None, None)
@@ -100,6 +107,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.bench in MIN_STEP_DB and args.t_event is None:
         parser.error(f"{args.bench} needs --t-event")
+    if args.bench == "startup" and (args.t_event is None or args.vector == "iout"):
+        parser.error("startup needs --t-event and --vector")
     if args.bench == "compress" and not args.segments:
         parser.error("compress needs --segments")
     if args.bench in ("loop", "thd") and args.segments and len(args.segments) != 1:

@@ -38,8 +38,12 @@ XMFLP FLB IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4
 XMFLN FLB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ narrow and long: 2 uA needs strong inversion, so the flag trips only near the floor
 XMFOP FLOOR FLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output inverter
 XMFON FLOOR FLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ output inverter
-* power-down: Y pulled up, S2 held at VSS, no current flows (I_V is off)
-XMEN Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: Y high, S2 held low
+* power-down: Y held at VSS (MF1 has no drain supply, MF2 is off, so no path
+* opens from VINT = VDD), FLB held high so the flag's inverter draws nothing
+XMEN Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: Y to VSS
+XMEF FLB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: FLB high, FLOOR low
+XMI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
+XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
 * --- estimated wire loads, to be dropped once drawn ---
 CW1 Y VSS 3f
 CW2 S2 VSS 10f
