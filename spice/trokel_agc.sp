@@ -18,7 +18,7 @@
 xgc INP INN OUTP OUTN RP RN S2 IB EN_BIAS VDD VSS trokel_gaincell
 xcmp RP RN IK IA VINT EN_LOOP VDD VSS trokel_comparator
 xint VINT IR BOOST PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
-xfol VINT S2 FLOOR IV EN_BIAS VDD VSS trokel_follower
+xfol VINT S2 FLOOR IV EN_LOOP VDD VSS trokel_follower
 xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VDD VSS trokel_bias
 * --- estimated wire loads between blocks, to be dropped once drawn ---
 CWRP RP VSS 10f

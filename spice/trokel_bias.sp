@@ -9,7 +9,7 @@
 *
 *   IBC   4 uA constant  -> IB  = 3 uA      (gain cell I_O and CM reference)
 *   IBT   1 uA PTAT      -> IA  = 3 uA      (attack, EN_LOOP only)
-*                           IR  = 125 nA    (release, EN_LOOP only)
+*                           IR  = 125 nA    (release, from the bias stage on)
 *                           IV  = 2 uA      (follower)
 *                           PREF: 4 uA into the preset replica while PRESET
 *   IKNEE 1 uA constant  -> IK  = 0.5 uA    (knee/2, comparator)
@@ -49,7 +49,7 @@ XMIV IV NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=16 as=0.15 ad=0.15 ps=1.6
 XMIA NA NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=24 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ IA = 3 uA (24 units)
 XMSA IA EN_LOOP NA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ attack current only with the loop enabled
 XMIR NR NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ IR = 125 nA (1 unit; sigma ~15% from mismatch, spreads the release time)
-XMSR IR EN_LOOP NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ release current only with the loop enabled
+XMSR IR EN_BIAS NR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ on from the bias stage: the integrator's 125 nA mirror (0.6 pF of gate) needs ~2 us to start, and the preset outweighs the release meanwhile
 * --- PREF: follower replica on a PTAT voltage, fed while PRESET = 1 ---
 XMIP NP NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=32 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ 4 uA PTAT (32 units)
 XMSP NP2 PRESET NP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ preset reference only while PRESET

@@ -29,7 +29,8 @@
 .subckt trokel_follower VINT S2 FLOOR IV EN VDD VSS
 XMPD IV IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_V reference diode, 2 uA; L = 2 for output resistance and matching
 XMPV Y IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_V = 2 uA into Y
-XMF1 Y VINT S2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower device, 2 uA, weak inversion (gm/Id ~ 24 /V); body at VSS gives the 1/n slope
+XMF1 YD VINT S2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower device, 2 uA, weak inversion (gm/Id ~ 24 /V); body at VSS gives the 1/n slope
+XMFS Y EN YD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ power-down switch in MF1's drain; drops about 2 mV at 2 uA
 XMF2 S2 Y VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ shunt device: 14 uA in weak inversion; wide so that at the floor (Y > 1.1 V) it holds S2 within ~1.5 mV of VSS
 * floor flag: a current comparison at FLB, a 2 uA pull-up (copy of I_V) against
 * MFLN on Y. MFLN passes 2 uA only at Y = VT + 0.37 V (~1.0-1.1 V), far above
@@ -38,14 +39,18 @@ XMFLP FLB IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4
 XMFLN FLB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ narrow and long: 2 uA needs strong inversion, so the flag trips only near the floor
 XMFOP FLOOR FLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output inverter
 XMFON FLOOR FLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ output inverter
-* power-down: Y held at VSS (MF1 has no drain supply, MF2 is off, so no path
-* opens from VINT = VDD), FLB held high so the flag's inverter draws nothing
+* power-down: S2 held at VDD (the gain cell's output devices off: at wake
+* the gain comes up from zero, never through unity, so the output does not
+* glitch); Y held at VSS (MF2 off); MF1's drain opened by MFS, so no path
+* conducts; FLB held high so the flag's inverter draws nothing
 XMEN Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: Y to VSS
+XMES S2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: S2 to VDD
 XMEF FLB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: FLB high, FLOOR low
 XMI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
 * --- estimated wire loads, to be dropped once drawn ---
 CW1 Y VSS 3f
+CW6 YD VSS 2f
 CW2 S2 VSS 10f
 CW3 FLB VSS 2f
 CW4 FLOOR VSS 5f

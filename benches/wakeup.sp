@@ -1,0 +1,28 @@
+* wakeup: from power-down, WAKE rises at t = 2 us (a zero crossing of the
+* tone); the sequencer (rtl/trokel_seq.sv through Verilator and d_cosim,
+* outputs through kit buf_2 cells) stages bias and preset, the boosted
+* release and the run. Input 10 dB above the knee throughout. t_us = time
+* from WAKE until the envelope last enters +-2 dB of final (measure/settle.py;
+* refused unless the output starts at least 10 dB below its final value).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.option scale=1e-6
+.include benches/lib/cells.sp
+.include benches/lib/harness.sp
+.include benches/lib/seq.sp
+xclk clk vddm 0 trokel_clk_src period=250n td=125n
+VWAKE wake 0 pwl(0 0 2u 0 2.002u {vdd})
+VRSTN rstn 0 pwl(0 0 0.3u 0 0.302u {vdd})
+xseq clk rstn wake enb enl pre bst vddm 0 trokel_seq_ams
+VAMP amp 0 3.1623u
+.save i(v.xf.vsp) i(v.xf.vsn) v(xdut.vint) v(enb) v(enl) v(pre) v(bst)
+.control
+set num_threads=1
+tran 10n 27u
+let iout = (i(v.xf.vsp) - i(v.xf.vsn))/2
+let vint = v(xdut.vint)
+let en_bias = v(enb)
+let boost = v(bst)
+write wakeup.raw iout vint en_bias boost
+.endc
+.end
