@@ -10,6 +10,8 @@ release    t_us                 --t-event T
 wakeup     t_us                 --t-event T
 thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
 startup    t_us                 --t-event T --vector V (a bias current or voltage)
+stability  cell_cm_pm_deg,      --raw FILE[,FILE...] (each with icm and s2 steps at
+           follower_pm_deg      --segments tcm:tend,tf:tend: the step times and judging ends)
 
 err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
 headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
@@ -17,6 +19,8 @@ t_us: microseconds from --t-event until the envelope last enters +-2 dB of its f
   (mean of the last 8 half periods); refused unless that is within 2 dB of the knee and the
   envelope just after the event lies 6 dB above it (attack), 20 dB or 10 dB below (release, wakeup).
 thd_dbc: harmonics 2 to 10 over the fundamental.
+stability: phase margins estimated from the overshoot of closed-loop steps (measure/stepresp.py),
+  the worst over the raw files given (one for each gain).
 startup t_us: microseconds from --t-event until the vector last enters +-5% of its final value
   (mean of the last 2 us) and stays there.
 
@@ -32,11 +36,12 @@ import sys
 from . import MeasureError
 from .compress import headroom, worst_error
 from .dcsettle import dc_settling_time
+from .stepresp import overshoot, phase_margin_deg
 from .rawfile import read_transient
 from .settle import MIN_STEP_DB, settling_time
 from .thd import thd_dbc
 
-BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup")
+BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup", "stability")
 
 
 class _Parser(argparse.ArgumentParser):
@@ -79,6 +84,17 @@ def measure(args):
         s = settling_time(t, y, args.t_event, MIN_STEP_DB[args.bench], args.f, args.knee)
         note(f"final {s.final_db:+.2f} dB re knee, step {s.step_db:+.2f} dB after the event")
         return [("t_us", s.t * 1e6)]
+    if args.bench == "stability":
+        (tc, tce), (tf, tfe) = args.segments
+        worst = {"cell_cm_pm_deg": 180.0, "follower_pm_deg": 180.0}
+        for raw in args.raw.split(","):
+            t, (icm, s2) = read_transient(raw, "icm", "s2")
+            for name, y, t0, t1 in (("cell_cm_pm_deg", icm, tc, tce), ("follower_pm_deg", s2, tf, tfe)):
+                mp = overshoot(t, y, t0, t1)
+                pm = phase_margin_deg(mp)
+                note(f"{raw}: {name[:-7]} overshoot {mp * 100:.2f} %, phase margin {pm:.1f} deg")
+                worst[name] = min(worst[name], pm)
+        return list(worst.items())
     if args.bench == "startup":
         t, (y,) = read_transient(args.raw, args.vector)
         return [("t_us", dc_settling_time(t, y, args.t_event) * 1e6)]
@@ -109,6 +125,8 @@ def main(argv=None):
         parser.error(f"{args.bench} needs --t-event")
     if args.bench == "startup" and (args.t_event is None or args.vector == "iout"):
         parser.error("startup needs --t-event and --vector")
+    if args.bench == "stability" and (not args.segments or len(args.segments) != 2):
+        parser.error("stability needs --segments tcm:tend,tf:tend")
     if args.bench == "compress" and not args.segments:
         parser.error("compress needs --segments")
     if args.bench in ("loop", "thd") and args.segments and len(args.segments) != 1:

@@ -70,7 +70,7 @@ XM6b1 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd
 XM6b2 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 2 of 4
 XM6b3 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 3 of 4
 XM6b4 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 4 of 4
-XCC CMS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CM loop dominant pole at CMS
+XCC CMS VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: CM loop dominant pole at CMS, sized for phase margin at unity gain (highest loop gain)
 * --- power-down ---
 XMEN1 IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: reference mirror off
 XMEN2 D4 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: input bias off
