@@ -28,27 +28,30 @@
 *        EN     1 = on (EN_LOOP); 0: no attack current, decision nodes low
 *
 * Sizes: pfet_01v8_lvt mirrors on RP/RN (|VT| 0.43-0.67 V) keep RP, RN above
-* 0.6 V at ss 1.62 V -40 C; 8/2 units (16 um^2) for threshold matching
-* (about 2 % of 1.5 uA a device, 1 sigma) with ~0.25 pF on RP, RN.
+* 0.6 V at ss 1.62 V -40 C; 4/1 pfet and 2/2 nfet units keep RP, RN and
+* the decision nodes light (~0.1 pF) for speed at ss 1.62 V -40 C. Units of
+* four times the area held the threshold 2.7 dB low there and did not
+* reduce the mismatch spread, which the gain cell's replica dominates
+* (doc/failures.md).
 *
 .subckt trokel_comparator RP RN IK IA VINT EN VDD VSS
 * --- input pair and copies of I_A, I_B ---
-XMIA RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ input diode, I_A = 1.5 uA + i/2
-XMIB RN RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ input diode, I_B = 1.5 uA - i/2
-XMOA XA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ I_A into XA, 1:1
-XMOB XB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ I_B into XB, 1:1
-XMXA NA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ I_A copy for the sink at XB
-XMXB NB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ I_B copy for the sink at XA
-XNDA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ nfet diode of the I_A copy, 16 um^2 for matching
-XNDB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ nfet diode of the I_B copy
-XNSA XA NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ sinks I_B at XA
-XNSB XB NA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ sinks I_A at XB
+XMIA RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ input diode, I_A = 1.5 uA + i/2
+XMIB RN RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ input diode, I_B = 1.5 uA - i/2
+XMOA XA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_A into XA, 1:1
+XMOB XB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_B into XB, 1:1
+XMXA NA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_A copy for the sink at XB
+XMXB NB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_B copy for the sink at XA
+XNDA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet diode of the I_A copy, 4 um^2
+XNDB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet diode of the I_B copy
+XNSA XA NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sinks I_B at XA
+XNSB XB NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sinks I_A at XB
 * --- knee: 2 x I_K sunk at XA and at XB ---
-XMK IK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ knee/2 diode, 0.5 uA
-XMK2 NK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ 2:1 copy, 1 uA = knee
-XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ knee diode, 1 uA
-XNKA XA NK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ knee sink at XA, 1 uA
-XNKB XB NK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ knee sink at XB, 1 uA
+XMK IK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, 0.5 uA
+XMK2 NK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ 2:1 copy, 1 uA = knee
+XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, 1 uA
+XNKA XA NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee sink at XA, 1 uA
+XNKB XB NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee sink at XB, 1 uA
 * --- decision: FB = NOR(XA, XB), F = not FB ---
 XN1P N1 XA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ NOR, minimum size: XA and XB are slow current-starved nodes
 XN2P FB XB N1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ NOR

@@ -44,3 +44,58 @@ Each entry: what failed, in which run, its cause, and the fix.
   input gates at ~0.5 V, so M2/M2' passed current from the comparator's
   diodes and the filter into S2.
 - Fix 2: the input gates are pulled to VSS in power-down.
+
+## Output glitch at wake-up
+- Run: `signoff sim signoff/trokel.toml wakeup --corner tt`.
+- Seen: a 0.6 uA spike in the first half period after WAKE, so the wake-up
+  measure refused the run (the output did not start 10 dB below final).
+- Cause: in power-down S2 sat at VSS, so the gain cell woke at unity gain
+  while its class-A bias was still starting, and the tone clipped at its
+  input.
+- Fix: S2 is held at VDD in power-down (MF1's drain opened by a series switch
+  so that no path conducts), and the follower is enabled with EN_LOOP, after
+  the bias stage: the gain comes up from zero, never through unity.
+
+## Boosted release started late, then too short at ss 85 C
+- Run: wakeup at tt, then `signoff run` (ss_hot 13.9 us against 10 us).
+- Cause 1: the release mirror (IR) was enabled with EN_LOOP; its 0.6 pF of
+  gate at 125 nA took about 1 us of the 3 us boost window to start.
+- Fix 1: IR is enabled from the bias stage (the preset outweighs it there).
+- Cause 2: at ss 85 C the preset lands about 0.24 V of VINT above the final
+  gain; 3 us at 8 x I_rel covers 0.17 V.
+- Fix 2: N_BOOST = 20 cycles (5 us; plan 12). With I_boost = 8 x I_rel the
+  loop holds the output within 2 dB of the knee when the boost outlasts the
+  gain change (R9). Wake-up is now 5.7-6.6 us at the four corners.
+
+## Gain cell common-mode loop underdamped at unity gain
+- Run: `signoff sim signoff/trokel.toml stability --corner tt`.
+- Seen: 48 % overshoot of the output pair's common mode on a reference step
+  at unity gain (phase margin about 25 deg by the second-order estimate).
+- Cause: 0.2 pF on CMS left the loop's crossing near the input and mirror
+  poles (~20 MHz) at the highest loop gain (G = 1, gm3/gm1 = 0.5).
+- Fix: 1.25 pF MIM on CMS; and 72 fF on the follower's Y for the follower
+  loop (49 deg before). Now 64-72 deg and 61-63 deg at the four corners.
+
+## Compression with mismatch: 2-6 dB at tt (unmet)
+- Run: `signoff sim signoff/trokel.toml compress --samples 8` (8 seeds, tt).
+- Seen: the worst half-cycle peak 3-6 dB under the knee; at nominal tt it is
+  +0.65 dB. Both half-cycle peaks sit low in most samples.
+- Cause (DC sweep of the gain cell and the attempt-1 comparator below with
+  the kit's mismatch, six seeds): the knee threshold referred to the output spreads from 0.57 to
+  1.19 uA between polarities and samples (sigma about 0.17 uA), and the
+  output's differential DC offset is sigma ~0.085 uA. Both come from the
+  15/0.5 unit devices (7.5 um^2): the replica M2' is one unit a side, and
+  I_O = 3 uA is three times the knee, so a 4-5 % unit ratio error is 0.1 uA
+  of signal. The loop holds the lower of the two thresholds, so the error is
+  one-sided. With those comparator sizes the static threshold was also
+  0.86 uA at nominal tt; with the restored sizes it is 1.02 uA at unity and
+  1.01 uA at -30 dB (`benches/comparator.sp`, tt), and the release ripple
+  lifts the settled peak to +0.65 dB.
+- Attempt 1: comparator mirrors enlarged to 16 um^2 (8/2 lvt, 4/4 nfet):
+  worst 6.0 dB, no sample inside 2 dB; and at ss_cold the loop then settled
+  2.6-2.8 dB under the knee (attack, release, wakeup and loop benches), so
+  the 4 um^2 units were restored.
+- Attempt 2: gain-cell units doubled in area (21/0.7): worst 5.2 dB, and the
+  unity-gain bandwidth fell to 14.9 MHz at ss_hot; reverted.
+- Open: the replica's matching against the output pair needs about four
+  times less spread; the row stands in signoff/pending.
