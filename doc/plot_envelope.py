@@ -21,7 +21,7 @@ from measure.rawfile import read_transient  # noqa: E402
 
 def main(argv):
     raw, t_event, out = argv[1], float(argv[2]), argv[3]
-    title = argv[4] if len(argv) > 4 else "Trokel, 25 dB step up at %.0f us" % (t_event * 1e6)
+    title = argv[4] if len(argv) > 4 else "Trokel, 25 dB step up at %.0f us (attack bench, tt, schematic)" % (t_event * 1e6)
     t, (i, vint) = read_transient(raw, "iout", "vint")
     tp, env = envelope(t, i)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
