@@ -2,6 +2,8 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+# the sequencer's co-simulation library, found by its bare name (benches/lib/seq.sp)
+export LD_LIBRARY_PATH := $(CURDIR)/build/rtl$(if $(LD_LIBRARY_PATH),:$(LD_LIBRARY_PATH))
 
 .PHONY: all test measure-test cosim signoff agc clean
 

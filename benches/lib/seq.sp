@@ -5,18 +5,20 @@
 * each output leaves through a dac bridge into a kit buf_2 at transistor level,
 * powered from VDD/VSS, so the analog blocks see real edges and drive.
 *
-* The library path is the string parameter trokel_seq_lib. signoff replaces
-* $ROOT with the project root in every deck and included file. A deck run by
-* hand from the project root overrides it after its .include:
+* The library is named by the string parameter trokel_seq_lib. ngspice lowers
+* the case of any path in the netlist, so a project root with capitals could
+* not be named; the library is given by its bare name and the dynamic loader
+* finds it through LD_LIBRARY_PATH, which the Makefile sets to build/rtl
+* (make test, make agc; by hand: LD_LIBRARY_PATH=$PWD/build/rtl signoff sim ...).
+* A deck run by hand from the project root may override it after its .include:
 *   .param trokel_seq_lib="build/rtl/trokel_seq_cosim.so"
-* ngspice lowers the case of the path, so the root must be lower case.
 *
 * Needs .param vdd (signoff sets it; a deck run by hand sets it itself) and the
 * kit's standard cells at transistor level, included below.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param trokel_seq_lib="$ROOT/build/rtl/trokel_seq_cosim.so"
+.param trokel_seq_lib="trokel_seq_cosim.so"
 
 .subckt trokel_seq_ams CLK_A RST_N_A WAKE_A EN_BIAS EN_LOOP PRESET BOOST VDD VSS
 * input receivers: a kit buffer on each pin loads the driver with a real gate

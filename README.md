@@ -63,9 +63,12 @@ failed is listed in `signoff/pending`.
 `make test` builds the sequencer's co-simulation library (`make cosim`, Verilator
 through `ngspice vlnggen`) first. `.ci/run` installs what the project uses
 (apt: python3-venv, make; pip: numpy, scipy, pytest, matplotlib) and calls
-`make test`. ngspice lowers the case of the co-simulation library's path, so
-the project must sit under a lower-case path.
+`make test`. ngspice lowers the case of paths in a netlist, so the decks name
+the co-simulation library by its bare name and the Makefile puts `build/rtl`
+on `LD_LIBRARY_PATH`.
 
-One bench at one corner while designing:
+One bench at one corner while designing (the wake-up bench needs the
+co-simulation library on the loader's path):
 
     signoff sim signoff/trokel.toml attack --corner ss_hot
+    make cosim && LD_LIBRARY_PATH=$PWD/build/rtl signoff sim signoff/trokel.toml wakeup --corner tt

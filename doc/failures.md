@@ -97,5 +97,11 @@ Each entry: what failed, in which run, its cause, and the fix.
   the 4 um^2 units were restored.
 - Attempt 2: gain-cell units doubled in area (21/0.7): worst 5.2 dB, and the
   unity-gain bandwidth fell to 14.9 MHz at ss_hot; reverted.
+- Attempt 3: a second comparator design, with level-shifted pfet input
+  diodes of 1/7 units and low-impedance current-comparator decision nodes
+  (threshold sigma 3.2-3.6 % of the knee alone, 39-49 ns), tried in the
+  whole loop: nominal compress 1.35 dB at tt and 1.64 dB at ff_hot (slower
+  decision, more overshoot), with mismatch 1.2-7.5 dB (2 of 8 seeds inside);
+  not adopted. Its block bench stays as `benches/comparator_block.sp`.
 - Open: the replica's matching against the output pair needs about four
   times less spread; the row stands in signoff/pending.
