@@ -52,7 +52,7 @@ XMBS2 VINT BOOST N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 XMHS VINT FLOORB HS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ hold switch, on at the floor
 * --- preset: transmission gate VINT <-> PREF ---
 XMPN VINT PRESET PREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ preset switch, low VT: conducts at VINT ~ 0.9 V with VDD = 1.62 V, ss, -40 C
-XMPP VINT PRESETB PREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ preset switch, pfet half (low VT, least L 0.35) for VINT near VDD
+XMPP VINT PRESETB PREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ preset switch, pfet half for VINT near VDD; standard VT: an lvt pfet leaked 0.73 uA in power-down at ff 85 C
 * --- power-down pull-up ---
 XMPU VINT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: VINT to VDD (maximum attenuation), no current once there
 * --- logic inverters ---

@@ -105,3 +105,11 @@ Each entry: what failed, in which run, its cause, and the fix.
   not adopted. Its block bench stays as `benches/comparator_block.sp`.
 - Open: the replica's matching against the output pair needs about four
   times less spread; the row stands in signoff/pending.
+
+## Power-down current 0.97 uA at ff 85 C (limit 1 uA)
+- Run: `signoff sim signoff/trokel.toml powerdown --corner ff_hot`, with an
+  operating-point dump of every device's current.
+- Cause: the preset switch's pfet_01v8_lvt half leaked 0.73 uA from VINT
+  (held at VDD in power-down) into PREF and the preset replica to VSS.
+- Fix: a standard-VT pfet for that half (the nfet_01v8_lvt half carries the
+  preset at mid-range VINT at ss -40 C); 0.24 uA now, wake-up 5.8-6.5 us.
