@@ -26,9 +26,9 @@ run is not built yet say so and stand in ``signoff/pending``.
        I_O = 3 uA) and sets the input pair's bias; output and replica carry a
        fixed standing current at every gain, the input pair I_O/G (95 uA at
        -30 dB, class A).
-     - ``compress`` at every corner with 8 mismatch seeds; the comparator
-       threshold at G = 1 and -30 dB is not printed yet (pending
-       ``comparator_threshold``).
+     - ``compress`` at every corner and with 8 mismatch seeds (mismatch
+       unmet, pending); ``comparator`` prints the threshold at G = 1 and
+       -30 dB, project row ``knee_shift`` (0.10-0.19 dB).
    * - R2
      - The follower's body effect (slope 1/n) makes every time 1.22-1.35x
        longer than the thermal-voltage law.
@@ -45,8 +45,8 @@ run is not built yet say so and stand in ``signoff/pending``.
        stops the release and turns on a hold current; PRESET drives VINT to
        PREF, a follower replica standing on a PTAT drop across a kit poly
        resistor.
-     - ``compress`` (+0 and +30 dB), ``release``, ``attack_quiet``; the
-       ``wakeup`` bench is pending.
+     - ``compress`` (+0 and +30 dB), ``release``, ``attack_quiet``,
+       ``wakeup`` (sequencer co-simulated) at every corner.
    * - R4
      - Counting the filter fixture's standing bias puts supply at 192 uA and
        power-down at 20 uA.
@@ -59,8 +59,8 @@ run is not built yet say so and stand in ``signoff/pending``.
      - risks compression
      - Replica pair at half scale (knee/2 = 0.5 uA); the comparator compares
        currents on high-impedance nodes and swings rail to rail.
-     - ``compress``; the comparator's current gain is printed by
-       ``benches/comparator_block.sp`` (block bench, not yet a signoff row).
+     - ``compress``; ``comparator`` prints the current gain a_c, project
+       row ``comparator_gain`` (at least 20; 469 worst).
    * - R6
      - The attack law assumed 50 % duty; read from 1 us peaks the attack is
        4.5-5.5 us.
@@ -84,14 +84,15 @@ run is not built yet say so and stand in ``signoff/pending``.
        the knee and the envelope after the event lies at least 6, 20 or
        10 dB from it, on the expected side.
      - ``tests/test_measure.py`` (flat envelope); planted fault
-       ``tests/faults/release_sink_open.patch``; the stuck-sequencer fault is
-       pending with the wake-up bench.
+       ``tests/faults/release_sink_open.patch`` (judged by
+       ``tests/release_check.sh``); the stuck-sequencer fault is pending
+       (``fault_logic``).
    * - R9
      - During BOOST with 11 x I_rel the output sits 2.3 dB above the knee;
        a first-entry time reads 1 us early.
      - minor
      - I_boost = 8 x I_rel; times are the last entry into the band.
-     - ``tests/test_measure.py``; ``wakeup`` pending.
+     - ``tests/test_measure.py``; ``wakeup`` at every corner.
    * - S1
      - A one-polarity knee comparison turns a differential offset into a
        compression error that a signed-peak measure misses (+3.2 dB at 5 mV).
@@ -116,4 +117,5 @@ run is not built yet say so and stand in ``signoff/pending``.
      - blocks the limiter
      - M1, M2, M2' and M3 are one unit device (15/0.5) in one cell; the
        common-centroid array comes with the layout.
-     - ``supply.floor_gain_db`` (a project row, at every corner).
+     - ``supply.floor_gain_db`` (project row ``floor_gain``, every corner,
+       no mismatch run yet); the layout is pending.
