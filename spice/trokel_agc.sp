@@ -8,6 +8,11 @@
 * I_rel discharges it, and the follower turns VINT into the gain cell's
 * control voltage S2.
 *
+* Enables: the gain cell, integrator and bias run from EN_BIAS (bias stage
+* on); the follower and comparator from EN_LOOP, so that S2 stays at VDD
+* (gain zero) while the cell's class-A bias starts, and the gain comes up
+* from zero at wake-up (doc/failures.md).
+*
 * Ports: VDD VSS; INP INN (mixer currents in); OUTP OUTN (to the channel
 * filter); IBC IBT IKNEE (host references, currents sourced into the pins);
 * EN_BIAS EN_LOOP PRESET BOOST (from the sequencer, 1.8 V logic).
