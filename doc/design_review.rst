@@ -107,10 +107,11 @@ run is not built yet say so and stand in ``signoff/pending``.
        delays the next attack by about 10 us.
      - risks attack
      - At the floor the integrator sources a hold current (about I_rel/2,
-       above the worst leakage) in place of the release, so VINT rests on the
-       floor.
-     - ``attack_quiet`` (a project row: quiet at knee -10 dB, then +30 dB,
-       at most 5 us) at every corner.
+       60 nA, twenty times the plan's 3 nA leakage budget on VINT) in place
+       of the release, so VINT rests on the floor.
+     - ``attack_quiet`` (a project row: 60 us quiet at knee -10 dB, then
+       +30 dB, at most 5 us) at every corner; the leakage on VINT at
+       ff_hot and a quiet period of milliseconds are not simulated yet.
    * - S3
      - Short M1 and long M2 channels leave the gain at S2 = S1 undefined
        (+5 dB or -5 dB at the floor).

@@ -8,9 +8,10 @@
 *   I_rel   = I(IR)    = 125 nA   (release, always on in the loop),
 *   I_boost = 8*I(IR)  = 1.0 uA   (BOOST = 1, the wake-up window),
 * both stopped while FLOOR = 1 (the follower has reached the unity-gain
-* floor, design review R3), when a hold current I_hold ~ I(IR)/2 sources into
-* VINT instead, so leakage cannot pull VINT below the floor during a quiet
-* period: VINT rests on the floor, dithering by a few mV where the gain is
+* floor, design review R3), when a hold current I_hold ~ I(IR)/2 = 60 nA
+* sources into VINT instead: twenty times the 3 nA that the plan allows for
+* leakage on VINT (the leakage itself is not measured yet), so VINT rests on
+* the floor during a quiet period, dithering by a few mV where the gain is
 * flat at one.
 *
 * Timing law (R2, R6): the release moves the gain by the 23 dB of the
@@ -39,7 +40,7 @@ XC5 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF unit of C_INT
 XMRP IR IR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_rel reference diode, 125 nA, deep weak inversion; L = 4 for matching
 XMRP2 RD IR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ 1:1 copy into the nfet diode
 XMRD RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet reference diode, 125 nA
-XMRP3 HS IR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ hold source, half width: ~60 nA, above the worst leakage on VINT
+XMRP3 HS IR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ hold source, half width: ~60 nA, 20 x the 3 nA leakage budget on VINT
 * --- release sink: I_rel, on unless at the floor ---
 XMREL N1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_rel = 125 nA, same size as MRD
 XMRS1 N2 FLOORB N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ release stop switch (off at the floor)
