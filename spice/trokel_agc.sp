@@ -21,7 +21,7 @@
 * includes them and this file (benches/lib/cells.sp).
 .subckt trokel_agc VDD VSS INP INN OUTP OUTN IBC IBT IKNEE EN_BIAS EN_LOOP PRESET BOOST
 xgc INP INN OUTP OUTN RP RN S2 IB EN_BIAS VDD VSS trokel_gaincell
-xcmp RP RN IK IA VINT EN_LOOP VDD VSS trokel_comparator
+xcmp RP RN IK IA VINT PRESET EN_LOOP VDD VSS trokel_comparator
 xint VINT IR BOOST PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
 xfol VINT S2 FLOOR IV EN_LOOP VDD VSS trokel_follower
 xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VDD VSS trokel_bias

@@ -1,83 +1,152 @@
 * trokel_comparator: knee comparison on both half-cycles, attack current
 *
 * The reference compares the gain cell's replica output with the knee in a
-* second symmetrical current mirror whose saturated output is the attack
-* current (Serdijn et al., section III-B, Fig. 5). Here the replica pair's
-* currents are compared on two high-impedance nodes, one for each polarity
-* (design review case S1: a one-polarity comparison turns a differential
-* offset into a compression error):
-*   XA: sourced by a copy of I_A, sunk by a copy of I_B plus 2*I_K  -> high
-*       when I_A - I_B > 2*I_K, that is i > knee on the positive half-cycle;
-*   XB: the mirror image, high when -i > knee.
-* I_A = I_O/2 + i/2, I_B = I_O/2 - i/2 from the replica (RP, RN), so the
-* common mode cancels on each node and the threshold is 2*I_K = 1 uA of
-* I_A - I_B = i, the knee, at every gain. The nodes swing rail to rail for
-* a few tens of nA of overdrive; a kit-device NOR of XA and XB steers the
-* attack current I_att (a copy of the current sunk at IA) into VINT, or into
-* VSS while no half-cycle is above the knee, so the source never turns off.
+* second symmetrical current mirror whose common-mode loop gain is two (Serdijn
+* et al., "A Low-Voltage Low-Power Fully-Integratable Automatic Gain Control
+* for Hearing Instruments", section III-B, Fig. 5), with diodes Qda/Qdb that
+* keep it out of saturation so that it switches fast. Here:
 *
-* This block has no common-mode loop: the cross-coupled comparison needs
-* none, since the replica's common mode is held by the gain cell's loop and
-* cancels on XA and XB. (The reference's comparator loop of gain two is
-* therefore not built; see signoff/pending.)
+* 1. Symmetrical mirror, common-mode loop gain 2 (the reference's Q1a/b,
+*    Q3a/b, Q4, Q5, Q6a/b). The replica sinks I_A = I_O/2 + i/2 and
+*    I_B = I_O/2 - i/2 out of the input diodes PDA (RP) and PDB (RN). The
+*    sense copies P3A + P3B feed the diode NS; its copy NS2 is compared at
+*    CMR with the reference 2*I_R (PCM), and the excess, through the diode
+*    N5, is sunk again out of both inputs by N6A and N6B. The input pair thus
+*    carries I_O/2 + I6 with I6 = (2/3)(I_R - I_O/2): the loop gain is two
+*    (N6A and N6B, 1:1 each, summed by P3A + P3B), so the loop is stable
+*    with any three poles, and the inputs never cut off, even at the clip
+*    (|i|/2 <= I_O/2 < I_O/2 + I6).
+* 2. Difference node Z. PCA copies I_A + I6 into Z; PCB, the diode NDB and
+*    NCB take I_B + I6 out of it. Z thus carries s = i plus the DC offsets of
+*    the replica and of these mirrors (and the correction D below). Z is held
+*    at ZR = VDD/2 by a class-AB pair: MZP (lvt pfet, source Z) passes the
+*    positive half-cycle of s into DP, MZN (nfet, source Z) draws the
+*    negative one out of DN; their gates are biased by the replicas MBP, MBN
+*    carrying I_Q ~ 20 nA from ZR, so at the threshold the idle side carries
+*    I_Q^2/K ~ 0.4 nA. Both polarities share Z, so every mirror's DC error
+*    is one offset of s.
+* 3. Knee comparison, one for each half-cycle, at DP and DN: DP is sunk by
+*    the knee K = 1 uA (NKP), DN is sourced by K (PKN). Below the knee DP
+*    rests near VSS and DN near VDD. Above it DP rises until the clamp diode
+*    NCL takes the excess, DN falls until PCL does (the reference's Qda/Qdb:
+*    Z is never pulled out of its class-AB range, so the comparator does not
+*    saturate). Detectors NDT (8x the clamp) and PDT turn the clamp currents
+*    into logic: FPB low while i > K, FNX high while -i > K.
+* 4. DC reference (architecture section 4, design review R12, R21, R22): a
+*    slow loop balances the two half-cycles. The pump sources I_P into VD
+*    while the positive comparison fires and sinks I_P while the negative one
+*    fires; the transconductor NTA/NTB (gates VD and ZR) injects
+*    D = -gm*(VD - ZR) differentially into Z. The loop settles where both
+*    half-cycles fire alike: the offset of s then equals half the difference
+*    of the two knee sinks, so the replica's and the mirrors' DC offsets give
+*    way, the output's own offset counts once, and the knee's error is the
+*    mean of the two knee paths. Its sensing offset is the pump's mismatch
+*    times the slope of the firing time against the peak, below 1 nA. C_D is
+*    shorted in power-down, so the correction starts from zero at wake-up.
+* 5. Attack: FIRE = FPB nand FNB steers I_att (PA2, a copy of the current
+*    sunk at IA) into VINT, or into VSS otherwise, so the source never turns
+*    off.
 *
 * Ports: RP RN  replica currents (the gain cell sinks I_A, I_B from them)
-*        IK     knee/2: the bias block sinks I_K = 0.5 uA out of this pin
-*        IA     attack reference: the bias block sinks I_att = 3 uA here
+*        IK     knee/2: the bias block sinks 0.5 uA out of this pin
+*        IA     attack reference: the bias block sinks I_att here
 *        VINT   integrating node (attack current out of this block)
-*        EN     1 = on (EN_LOOP); 0: no attack current, decision nodes low
+*        EN     1 = on (EN_LOOP); 0: no current; the correction is reset
 *
-* Sizes: pfet_01v8_lvt mirrors on RP/RN (|VT| 0.43-0.67 V) keep RP, RN above
-* 0.6 V at ss 1.62 V -40 C; 4/1 pfet and 2/2 nfet units keep RP, RN and
-* the decision nodes light (~0.1 pF) for speed at ss 1.62 V -40 C. Units of
-* four times the area held the threshold 2.7 dB low there and did not
-* reduce the mismatch spread, which the gain cell's replica dominates
-* (doc/failures.md).
+* Sizes (mismatch budget, doc/mismatch.md): DC errors of PDA..NCB are nulled
+* by the DC reference, so these are sized for their AC ratio error (~2 %,
+* weak-to-moderate inversion) and for speed (RP, RN poles ~5 MHz, 0.1 dB at
+* 500 kHz). The knee devices are DC: long units in moderate-to-strong
+* inversion, ratio errors ~0.7 %.
 *
-.subckt trokel_comparator RP RN IK IA VINT EN VDD VSS
-* --- input pair and copies of I_A, I_B ---
-XMIA RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ input diode, I_A = 1.5 uA + i/2
-XMIB RN RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ input diode, I_B = 1.5 uA - i/2
-XMOA XA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_A into XA, 1:1
-XMOB XB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_B into XB, 1:1
-XMXA NA RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_A copy for the sink at XB
-XMXB NB RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_B copy for the sink at XA
-XNDA NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet diode of the I_A copy, 4 um^2
-XNDB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet diode of the I_B copy
-XNSA XA NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sinks I_B at XA
-XNSB XB NA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sinks I_A at XB
-* --- knee: 2 x I_K sunk at XA and at XB ---
-XMK IK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, 0.5 uA
-XMK2 NK IK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ 2:1 copy, 1 uA = knee
-XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, 1 uA
-XNKA XA NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee sink at XA, 1 uA
-XNKB XB NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee sink at XB, 1 uA
-* --- decision: FB = NOR(XA, XB), F = not FB ---
-XN1P N1 XA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ NOR, minimum size: XA and XB are slow current-starved nodes
-XN2P FB XB N1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ NOR
-XN1N FB XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ NOR
-XN2N FB XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ NOR
-XI1P F FB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ inverter
-XI1N F FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ inverter
-* --- attack current, steered ---
-XMA IA IA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ attack reference diode, 3 uA
-XMA2 AT IA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ I_att = 3 uA, 1:1; saturated with VINT up to ~1.3 V
-XSW1 VINT FB AT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ steer to VINT while FB is low (a half-cycle above the knee)
-XSW2 VSS F AT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ steer to VSS otherwise
+.subckt trokel_comparator RP RN IK IA VINT PRESET EN VDD VSS
+* --- 1. symmetrical mirror, common-mode loop gain 2 ---
+XPDA RP GA VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode a (level-shifted), I_O/2 + I6 ~ 1.6 uA; 55 um^2: AC ratio ~2 % (sigma_VT 0.79 mV, gm/Id ~20)
+XPDB RN GB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode b (level-shifted)
+XMSA VDD RP GA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ level shift: RP = GA + VGS ~ the output pair's drain (OUTP), so replica and output see the same VDS (DIBL would split them by 13 %)
+XMSB VDD RN GB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ level shift b
+XNSA GA NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ follower current ~3 uA (1:1 of NF): its pole gm/C_G near 15 MHz
+XNSB GB NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ follower current b
+XCRA RP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: dominant pole of the level-shifted diode's local loop at RP
+XCRB RN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF at RN
+XP3A NSD GA VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 $ CM sense a, 1/5 of PDA: common mode only, kept small for the RP pole
+XP3B NSD GB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 $ CM sense b, 1/5 of PDB
+XNS NSD NSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ a fifth of the input pair's summed current
+XNS2 CMR NSD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ 3.5:1 copy: about the whole sum (the short, narrow sense copies run 40 % high), compared at CMR with 2*I_R
+XPCM CMR IA VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=6 as=1.33 ad=1.33 ps=11.2 pd=11.2 $ 2*I_R ~ 4.6 uA (1.5 x PA): sets the input pair's common mode only
+XN5 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ excess 2*I_R - sum = I6 ~ 0.2-0.4 uA
+XN6A RP CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ I6 out of input a (1:1): loop gain 2 with N6B
+XN6B RN CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ I6 out of input b
+* --- 2. difference node Z, class-AB split ---
+XPCA Z GA VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ I_A + I6 into Z, same as PDA
+XPCB NDB GB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ I_B + I6 into NDB, same as PDB
+XNDB NDB NDB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ nfet diode, 20 um^2: AC ratio ~2 %
+XNCB Z NDB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ I_B + I6 out of Z
+XMZP DP VBP Z VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ positive half-cycle out of Z; lvt and wide: VBP = ZR - |VGS| stays above VSS at ss -40 C
+XMZN DN VBN Z VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ negative half-cycle into Z
+XMBP VBP VBP ZR VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ replica of MZP at I_Q
+XMBN VBN VBN ZR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ replica of MZN at I_Q
+XPQ VBN IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_Q ~ 20 nA into the class-AB bias string
+XPQ2 NQD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_Q for the nfet diode
+XNQD NQD NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode at I_Q
+XNQ VBP NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_Q out of the string
+* ZR = 0.37 VDD: kit poly divider, ratiometric at every corner; low enough that the
+* standard-VT clamp at DN stays above Z at ss -40 C, high enough for MZP's gate
+XRZ1 RZT ZR VSS sky130_fd_pr__res_high_po w=0.35 l=540 $ ~510 kOhm; 2.2 uA through the pair at 1.8 V
+XRZ2 ZR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=320 $ ~300 kOhm
+XSZ RZT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ divider off in power-down
+* --- 3. knee comparisons and clamps ---
+XPK1 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 1 of 2 (0.25 uA a unit, strong inversion gm/Id ~8, sigma_VT 1.46 mV)
+XPK2 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 2 of 2
+XPKN1 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ K into DN, unit 1 of 4 (W 1.7 against the diode's 2: K = 0.85 uA, see below): ratio ~1 %
+XPKN2 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 2 of 4
+XPKN3 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 3 of 4
+XPKN4 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 4 of 4
+XPKP1 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ K into the nfet knee diode, unit 1 of 4
+XPKP2 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 2 of 4
+XPKP3 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 3 of 4
+XPKP4 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 4 of 4
+XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, 1 uA, strong inversion (gm/Id ~8), 32 um^2: ratio 0.7 %
+XNKP DP NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ K out of DP
+XNCL DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ clamp: takes the excess once the positive half-cycle passes K
+XPCL DN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ clamp: supplies the excess of the negative half-cycle; standard VT: an lvt clamp and its copies leak tens of nA at ff 85 C with DN at VDD
+* --- 4. attack current, proportional to the excess (the reference's
+*        saturated input-output relation), both half-cycles summed ---
+XNXP PXD DP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 6 x the positive excess, out of PXD
+XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 6 x the negative excess, into NXD
+XNXD NXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ nfet diode of the negative excess
+XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ 1:1, out of PXD
+XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ sum of both excesses x 6
+XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=6 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ a sixth of PLIM: the diode's source drops as PXO's, so the 1:6 holds until PLIM limits
+XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ x 6: attack current 36 x the excess over the knee (current gain A_c)
+XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
+XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
+* --- 5. DC reference: pump, C_D, transconductor into Z ---
+XNPU VD DP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ pump: 2 x the positive excess out of VD
+XPPD VD DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ pump: 2 x the negative excess into VD
+XCD VD ZR sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ C_D ~ 0.2 pF; top plate on VD, bottom on the driven ZR
+XSD VD ENB ZR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ C_D shorted in power-down: the correction starts at zero
+XNTA NTA VD NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ transconductor: more into Z (through PTA, PTA2) as VD rises
+XNTB Z ZR NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ transconductor, reference side, out of Z
+XNTT NT NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~0.5 uA: the correction spans +-0.5 uA
+XPTA NTA NTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side
+XPTA2 Z NTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ into Z: D = I(NTA) - I(NTB), rises with VD
+* --- references of the comparator's own bias, from the attack reference IA ---
+XPA IA IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ attack reference diode; 18 um^2, gm/Id ~12: ratio 2.3 % (R13: within 3 %)
+XPA3 NF IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ I_att into NF: the comparator's own bias (followers, transconductor tail)
+XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ nfet bias diode
+* --- knee start: the knee mirror (1.3 pF of gate at 0.5 uA) is pulled on during the bias stage ---
+XKK IK PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~5 uA while PRESET: IK settles within ~0.3 us once PRESET falls
 * --- power-down ---
-XEN1 IA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: attack source off
-XEN2 IK EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: knee mirror off
-XEN3 XA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: XA low, the NOR draws no current
-XEN4 XB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: XB low
 XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
 * --- estimated wire loads, to be dropped once drawn ---
-CW1 XA VSS 3f
-CW2 XB VSS 3f
-CW3 NA VSS 2f
-CW4 NB VSS 2f
-CW5 NK VSS 2f
-CW6 FB VSS 2f
-CW7 F VSS 2f
-CW8 AT VSS 2f
+CW1 Z VSS 5f
+CW2 DP VSS 2f
+CW3 DN VSS 2f
+CW4 NDB VSS 2f
+CW5 CMR VSS 2f
+CW9 AT VSS 2f
+CW10 VD VSS 2f
+CW11 NSD VSS 2f
 .ends trokel_comparator
