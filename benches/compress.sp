@@ -9,13 +9,15 @@
 .include benches/lib/harness.sp
 .include benches/lib/start.sp
 VAMP amp 0 pwl(0 1u 40u 1u 40.000001u 3.1623u 70u 3.1623u 70.000001u 10u 100u 10u 100.000001u 31.623u 130u 31.623u)
-.save v(xdut.s2) v(outp) v(outn) i(v.xf.vsp) i(v.xf.vsn) v(xdut.vint)
+.save v(xdut.s2) v(outp) v(outn) v(xdut.rp) v(xdut.rn) i(v.xf.vsp) i(v.xf.vsn) v(xdut.vint)
 .control
 set num_threads=1
 tran 10n 130u
 let iout = (i(v.xf.vsp) - i(v.xf.vsn))/2
 let s2 = v(xdut.s2)
 let vint = v(xdut.vint)
-write compress.raw iout v(outp) v(outn) s2 vint
+let rp = v(xdut.rp)
+let rn = v(xdut.rn)
+write compress.raw iout v(outp) v(outn) s2 vint rp rn
 .endc
 .end

@@ -3,10 +3,11 @@
     python3 -m measure BENCH --raw FILE [options]
 
 BENCH      figures              needs
-compress   err_db, headroom_v   --segments t0:t1,...  [--t-start T, default: first segment's t0]
+compress   err_db, headroom_v,  --segments t0:t1,...  [--t-start T, default: first segment's t0]
+           rheadroom_v
 loop       err_db               [--segments t0:t1, default: the whole record]
 attack     t_us                 --t-event T
-release    t_us                 --t-event T
+release    final_db, t_us       --t-event T
 wakeup     t_us                 --t-event T
 thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
 startup    t_us                 --t-event T --vector V (a bias current or voltage)
@@ -15,9 +16,15 @@ stability  cell_cm_pm_deg,      --raw FILE[,FILE...] (each with icm and s2 steps
 
 err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
 headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
-t_us: microseconds from --t-event until the envelope last enters +-2 dB of its final value
-  (mean of the last 8 half periods); refused unless that is within 2 dB of the knee and the
-  envelope just after the event lies 6 dB above it (attack), 20 dB or 10 dB below (release, wakeup).
+rheadroom_v: least of v(rp) - v(s2) and v(rn) - v(s2) (the replica drains) over the same samples.
+t_us: microseconds from --t-event until the envelope last enters +-2 dB of its final value.
+  The envelope is the tone's amplitude, half its peak-to-peak in each whole period [k/f, (k+1)/f]
+  (so the output's DC does not count), interpolated in dB between periods; its final value is the
+  mean in dB of the last 4 periods. Refused unless the final value is within 2 dB of the knee and
+  the envelope in the first period after the event lies 6 dB above it (attack), 20 dB or 10 dB
+  below (release, wakeup), and unless the envelope is inside the band at the end of the record.
+final_db: that final value against the knee, dB, signed; printed whenever the record holds 5
+  whole periods after the event, also when t_us is refused.
 thd_dbc: harmonics 2 to 10 over the fundamental.
 stability: phase margins estimated from the overshoot of closed-loop steps (measure/stepresp.py),
   the worst over the raw files given (one for each gain).
@@ -27,7 +34,10 @@ startup t_us: microseconds from --t-event until the vector last enters +-5% of i
 Times are in seconds. --f is the tone (default 500e3 Hz; its phase is 0 at t = 0), --knee the
 target peak (default 1e-6 A), --vector the tone's vector (default iout). Figures go to stdout as
 `name = number`, notes to stderr. On a refusal or an error nothing goes to stdout, one line goes
-to stderr, and the exit status is 1 (2 for a bad command line).
+to stderr, and the exit status is 1 (2 for a bad command line). One exception: when release
+refuses t_us but has its final_db, it prints final_db alone, gives the reason on stderr and exits
+0, so that signoff still judges final_db (a post that exits non-zero voids all that it printed)
+and finds no t_us for the release row, which then has no value.
 """
 
 import argparse
@@ -38,10 +48,18 @@ from .compress import headroom, worst_error
 from .dcsettle import dc_settling_time
 from .stepresp import overshoot, phase_margin_deg
 from .rawfile import read_transient
-from .settle import MIN_STEP_DB, settling_time
+from .settle import MIN_STEP_DB, envelope_after, settle
 from .thd import thd_dbc
 
 BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup", "stability")
+
+
+class Refused(MeasureError):
+    """A refusal after some figures were measured: those are printed, the refused one is not."""
+
+    def __init__(self, reason, figures):
+        super().__init__(str(reason))
+        self.figures = figures
 
 
 class _Parser(argparse.ArgumentParser):
@@ -77,13 +95,22 @@ def _parser():
 
 
 def measure(args):
-    """Figures of one bench as [(name, value), ...]; MeasureError on a refusal."""
+    """Figures of one bench as [(name, value), ...]; MeasureError on a refusal (Refused when
+    some figures were measured before it)."""
     note = lambda text: print(f"{args.bench}: {text}", file=sys.stderr)  # noqa: E731
     if args.bench in MIN_STEP_DB:
         t, (y,) = read_transient(args.raw, args.vector)
-        s = settling_time(t, y, args.t_event, MIN_STEP_DB[args.bench], args.f, args.knee)
-        note(f"final {s.final_db:+.2f} dB re knee, step {s.step_db:+.2f} dB after the event")
-        return [("t_us", s.t * 1e6)]
+        e = envelope_after(t, y, args.t_event, args.f, args.knee)
+        note(f"final {e.final_db:+.2f} dB re knee over the last 4 periods")
+        figures = [("final_db", e.final_db)] if args.bench == "release" else []
+        try:
+            s = settle(e, args.t_event, MIN_STEP_DB[args.bench])
+        except MeasureError as exc:
+            if figures:
+                raise Refused(exc, figures) from None
+            raise
+        note(f"step {s.step_db:+.2f} dB after the event")
+        return figures + [("t_us", s.t * 1e6)]
     if args.bench == "stability":
         (tc, tce), (tf, tfe) = args.segments
         worst = {"cell_cm_pm_deg": 180.0, "follower_pm_deg": 180.0}
@@ -102,7 +129,8 @@ def measure(args):
         t, (y,) = read_transient(args.raw, args.vector)
         t0, t1 = args.segments[0] if args.segments else (None, None)
         return [("thd_dbc", thd_dbc(t, y, args.f, t0=t0, t1=t1))]
-    names = (args.vector, "outp", "outn", "s2") if args.bench == "compress" else (args.vector,)
+    names = ((args.vector, "outp", "outn", "s2", "rp", "rn") if args.bench == "compress"
+             else (args.vector,))
     t, vecs = read_transient(args.raw, *names)
     segments = args.segments or [(t[0], t[-1])]
     worst, errors = worst_error(t, vecs[0], segments, args.f, args.knee)
@@ -112,9 +140,12 @@ def measure(args):
     figures = [("err_db", worst)]
     if args.bench == "compress":
         t_start = args.t_start if args.t_start is not None else min(s[0] for s in segments)
-        h = headroom(t, *vecs[1:], t_start)
-        note(f"headroom {h.volts:.4f} V on {h.node} at {h.t * 1e6:.3f} us")
-        figures.append(("headroom_v", h.volts))
+        outp, outn, s2, rp, rn = vecs[1:]
+        h = headroom(t, outp, outn, s2, t_start)
+        r = headroom(t, rp, rn, s2, t_start, names=("rp", "rn"))
+        note(f"headroom {h.volts:.4f} V on {h.node} at {h.t * 1e6:.3f} us; "
+             f"replica {r.volts:.4f} V on {r.node} at {r.t * 1e6:.3f} us")
+        figures += [("headroom_v", h.volts), ("rheadroom_v", r.volts)]
     return figures
 
 
@@ -133,6 +164,11 @@ def main(argv=None):
         parser.error(f"{args.bench} takes one segment")
     try:
         figures = measure(args)
+    except Refused as exc:  # the figures measured before the refusal, and exit 0 (see above)
+        for name, value in exc.figures:
+            print(f"{name} = {value:.6g}")
+        print(f"measure {args.bench}: no t_us: {exc}", file=sys.stderr)
+        return 0
     except MeasureError as exc:
         print(f"measure {args.bench}: no figure: {exc}", file=sys.stderr)
         return 1

@@ -1,5 +1,8 @@
 """Settled output peak against the knee (compress and loop benches), and output headroom.
 
+Headroom is the least drain-to-S2 voltage of a pair of gain-cell outputs: the output pair
+OUTP, OUTN (headroom_v) or the replica pair RP, RN (rheadroom_v), with S2 their common source.
+
 A segment [t0, t1] is one input level held steady; its settled output is judged on its last
 4 tone cycles (8 half periods, both polarities), each half period's peak of |i| against the knee.
 """
@@ -21,9 +24,9 @@ class PeakError(NamedTuple):
 
 
 class Headroom(NamedTuple):
-    volts: float   # least of OUTP - S2 and OUTN - S2
+    volts: float   # least of A - S2 and B - S2
     t: float       # where it occurs
-    node: str      # "outp" or "outn"
+    node: str      # the name of the lower side ("outp" or "outn" by default)
 
 
 def segment_error(t, y, t0, t1, f=500e3, knee=1e-6, n_half=N_HALF):
@@ -50,13 +53,16 @@ def worst_error(t, y, segments, f=500e3, knee=1e-6, n_half=N_HALF):
     return max(abs(e.err_db) for e in errors), errors
 
 
-def headroom(t, outp, outn, s2, t_start):
-    """Least of OUTP - S2 and OUTN - S2 (volts) over the samples at or after t_start."""
+def headroom(t, a, b, s2, t_start, names=("outp", "outn")):
+    """Least of A - S2 and B - S2 (volts) over the samples at or after t_start.
+
+    A, B are the output pair (OUTP, OUTN) or the replica pair (RP, RN); NAMES name them.
+    """
     sel = np.flatnonzero(t >= t_start - 1e-15)
     if sel.size == 0:
         raise MeasureError(f"no sample at or after t = {t_start * 1e6:g} us")
-    dp, dn = outp[sel] - s2[sel], outn[sel] - s2[sel]
-    ip, i_n = int(np.argmin(dp)), int(np.argmin(dn))
-    if dp[ip] <= dn[i_n]:
-        return Headroom(float(dp[ip]), float(t[sel[ip]]), "outp")
-    return Headroom(float(dn[i_n]), float(t[sel[i_n]]), "outn")
+    da, db = a[sel] - s2[sel], b[sel] - s2[sel]
+    ia, ib = int(np.argmin(da)), int(np.argmin(db))
+    if da[ia] <= db[ib]:
+        return Headroom(float(da[ia]), float(t[sel[ia]]), names[0])
+    return Headroom(float(db[ib]), float(t[sel[ib]]), names[1])

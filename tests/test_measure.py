@@ -12,7 +12,8 @@ from measure import MeasureError
 from measure.__main__ import main
 from measure.compress import headroom, segment_error, worst_error
 from measure.rawfile import RawError, read_raw, read_transient
-from measure.settle import MIN_STEP_DB, settling_time
+from measure.envelope import amplitude
+from measure.settle import MIN_STEP_DB, envelope_after, settling_time
 from measure.thd import thd_dbc
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,39 +51,113 @@ def write_raw(path, names, columns):
                            + data.astype("<f8").tobytes())
 
 
-# --- settling time -----------------------------------------------------------
+# --- amplitude and settling time ------------------------------------------------
 
-TAU_ATT = 1.5e-6
+@pytest.mark.parametrize("dc", [-0.3e-6, 0.0, 0.3e-6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_amplitude_drops_dc(dc, sign):
+    """Half the peak-to-peak of each whole period: the DC drops out, even one larger than the
+    tone (0.1 uA here), and either phase of the tone gives the same amplitude and time."""
+    t = grid(20e-6)
+    for amp in (KNEE, 0.1e-6):
+        t_mid, a = amplitude(t, sign * tone(t, amp, dc * sign), F, t_from=4e-6)
+        assert len(a) == 8  # periods [4, 6] ... [18, 20] us
+        assert a == pytest.approx(amp, rel=2e-3)
+        assert t_mid == pytest.approx(5e-6 + 2e-6 * np.arange(8), abs=5e-9)
+
+
+def test_amplitude_coarse_period_refused():
+    t = np.linspace(0, 20e-6, 121)  # 12 samples a period
+    with pytest.raises(MeasureError, match="samples in the period"):
+        amplitude(t, tone(t, KNEE), F)
+
+
+TAU_ATT = 3e-6
 TAU_REL = 10e-6
+TAU_WAKE = 5e-6
 # attack: 1 + 17 exp(-x/tau) (25.1 dB above) enters +2 dB at tau * ln(17 / (10^0.1 - 1))
 T_ATT = TAU_ATT * math.log(17 / (10 ** 0.1 - 1))
 # release: -25 exp(-x/tau) dB enters -2 dB at tau * ln(25 / 2)
 T_REL = TAU_REL * math.log(25 / 2)
+# wake-up from zero: 1 - exp(-x/tau) enters -2 dB at tau * ln(1 / (1 - 10^-0.1))
+T_WAKE = TAU_WAKE * math.log(1 / (1 - 10 ** -0.1))
 
 
-def attack_signal():
+def attack_amp(x):
+    return 1 + 17 * np.exp(-x / TAU_ATT)
+
+
+def release_amp(x):
+    return 10 ** (-25 * np.exp(-x / TAU_REL) / 20)
+
+
+def wake_amp(x):
+    return 1 - np.exp(-x / TAU_WAKE)
+
+
+def attack_signal(dc=0.0):
     t = grid(T_EVENT + 30e-6)
-    return t, tone(t, step_amp(t, lambda x: 1 + 17 * np.exp(-x / TAU_ATT)))
+    return t, tone(t, step_amp(t, attack_amp), dc)
 
 
-def release_signal():
-    t = grid(T_EVENT + 100e-6)
-    return t, tone(t, step_amp(t, lambda x: 10 ** (-25 * np.exp(-x / TAU_REL) / 20)))
+def release_signal(dc=0.0):
+    t = grid(T_EVENT + 80e-6)
+    return t, tone(t, step_amp(t, release_amp), dc)
+
+
+def wake_signal(dc=0.0):
+    t = grid(T_EVENT + 60e-6)
+    return t, tone(t, np.where(t < T_EVENT, 0.0, step_amp(t, wake_amp)), dc)
+
+
+def first_period_db(amp):
+    """The first period after the event (an event on a period's start): half the peak-to-peak
+    of amp(x) * sin(2 pi F x) over x in [0, 1/F], on a fine grid, dB re the final amplitude 1."""
+    x = np.linspace(0, 1 / F, 20001)
+    return 20 * math.log10(np.ptp(amp(x) * np.sin(2 * np.pi * F * x)) / 2)
 
 
 def test_attack_time_known():
     t, y = attack_signal()
     s = settling_time(t, y, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
-    assert s.t == pytest.approx(T_ATT, rel=0.02)
-    first = 20 * math.log10(1 + 17 * math.exp(-0.5e-6 / TAU_ATT))  # peak 0.5 us after
-    assert s.step_db == pytest.approx(first, abs=0.3)
+    assert s.t == pytest.approx(T_ATT, rel=0.02)  # reads 0.9 % long: one value a period
+    assert s.step_db == pytest.approx(first_period_db(attack_amp), abs=0.3)
 
 
 def test_release_time_known():
     t, y = release_signal()
     s = settling_time(t, y, T_EVENT, MIN_STEP_DB["release"], F, KNEE)
     assert s.t == pytest.approx(T_REL, rel=0.02)
-    assert s.step_db == pytest.approx(-25 * math.exp(-0.5e-6 / TAU_REL), abs=0.3)
+    assert s.step_db == pytest.approx(first_period_db(release_amp), abs=0.3)
+
+
+# A constant DC at the output with a step of the tone's amplitude. The half-period peak of |i|
+# read before (DC included) gave, on these signals: attack +-0.15 uA 14.6 and 15.5 us for 12.55;
+# wake-up +-0.2 uA 17.5 and 18.5 us for 7.91 (more than twice); release +-0.3 uA no figure
+# (envelope just after the event only 8.3 and 10.1 dB below final). The amplitude reads them
+# as without DC.
+@pytest.mark.parametrize("dc", [0.15e-6, -0.15e-6])
+def test_attack_time_with_dc_known(dc):
+    t, y = attack_signal(dc)
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+    assert s.t == pytest.approx(T_ATT, rel=0.02)
+    assert s.final_db == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("dc", [0.3e-6, -0.3e-6])
+def test_release_time_with_dc_known(dc):
+    t, y = release_signal(dc)
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["release"], F, KNEE)
+    assert s.t == pytest.approx(T_REL, rel=0.02)
+    assert s.step_db == pytest.approx(first_period_db(release_amp), abs=0.3)
+
+
+@pytest.mark.parametrize("dc", [0.2e-6, -0.2e-6])
+def test_wakeup_time_with_dc_known(dc):
+    t, y = wake_signal(dc)
+    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+    assert s.t == pytest.approx(T_WAKE, rel=0.03)  # reads 1.9 % long: one value a period
+    assert s.step_db == pytest.approx(first_period_db(wake_amp), abs=0.3)
 
 
 @pytest.mark.parametrize("bench", ["attack", "release", "wakeup"])
@@ -93,19 +168,29 @@ def test_flat_envelope_refused(bench):
 
 
 def test_wrong_step_direction_refused():
-    for signal, bench in ((attack_signal, "release"), (release_signal, "attack")):
+    for signal, bench in ((attack_signal, "release"), (release_signal, "attack"),
+                          (wake_signal, "attack")):
         t, y = signal()
         with pytest.raises(MeasureError, match="after the event"):
             settling_time(t, y, T_EVENT, MIN_STEP_DB[bench], F, KNEE)
 
 
-def test_final_value_is_mean_of_last_8_half_periods():
+def test_step_too_small_refused():
+    """Release and wake-up need 20 and 10 dB below final: a 15 dB step passes one only."""
+    t = grid(T_EVENT + 80e-6)
+    y = tone(t, step_amp(t, lambda x: 10 ** (-15 * np.exp(-x / TAU_REL) / 20)))
+    assert settling_time(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE).t > 0
+    with pytest.raises(MeasureError, match="after the event"):
+        settling_time(t, y, T_EVENT, MIN_STEP_DB["release"], F, KNEE)
+
+
+def test_final_value_is_mean_of_last_4_periods():
     t, y = attack_signal()
-    end = t[-1]  # 70 us: the last 8 half periods, 4 at +1 dB then 4 at -1 dB
-    y = y * np.where(t > end - 8e-6, np.where(t > end - 4e-6, 10 ** (-1 / 20), 10 ** (1 / 20)), 1)
-    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
-    assert s.final_db == pytest.approx(0, abs=0.05)
-    assert s.t == pytest.approx(T_ATT, rel=0.02)
+    end = t[-1]  # 70 us: the last 4 periods at +1.5, +1.5, -0.5, -0.5 dB, mean +0.5 dB
+    gain = np.where(t > end - 8e-6, np.where(t > end - 4e-6, 10 ** (-0.5 / 20), 10 ** (1.5 / 20)), 1)
+    s = settling_time(t, y * gain, T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
+    assert s.final_db == pytest.approx(0.5, abs=0.05)  # 8 periods: +0.25; 2 periods: -0.5
+    assert envelope_after(t, y * gain, T_EVENT, F, KNEE).final_db == pytest.approx(0.5, abs=0.05)
 
 
 def test_final_off_knee_refused():
@@ -116,8 +201,8 @@ def test_final_off_knee_refused():
 
 def test_short_record_and_unsettled_refused():
     t, y = attack_signal()
-    keep = t < T_EVENT + 6e-6
-    with pytest.raises(MeasureError, match="half periods"):
+    keep = t < T_EVENT + 9e-6  # 4 whole periods after the event; 5 needed
+    with pytest.raises(MeasureError, match="whole periods"):
         settling_time(t[keep], y[keep], T_EVENT, MIN_STEP_DB["attack"], F, KNEE)
     ripple = y * np.where(np.sin(2 * np.pi * F * t / 2) > 0, 10 ** (3 / 20), 10 ** (-3 / 20))
     with pytest.raises(MeasureError, match="never stays inside"):
@@ -167,20 +252,28 @@ def test_segment_too_short_refused():
         segment_error(t, tone(t, KNEE), 12e-6, 18e-6, F, KNEE)
 
 
-@pytest.mark.parametrize("low", ["outp", "outn"])
-def test_headroom_picks_low_side(low):
+@pytest.mark.parametrize("pair, low", [(("outp", "outn"), 0), (("outp", "outn"), 1),
+                                       (("rp", "rn"), 0), (("rp", "rn"), 1)])
+def test_headroom_picks_low_side(pair, low):
+    """Output pair (headroom_v) and replica pair (rheadroom_v): either side low, named."""
     t = grid(60e-6)
     s2 = 0.05 + 0.02 * t / t[-1]
     swing = 0.05 * np.sin(2 * np.pi * F * t)
-    node = {"outp": 0.8 + swing, "outn": 0.8 - swing}
+    node = [0.8 + swing, 0.8 - swing]
     early = np.exp(-((t - 5e-6) / 0.2e-6) ** 2)    # before t_start: ignored
     late = np.exp(-((t - 45e-6) / 0.2e-6) ** 2)    # the low point
     node[low] = node[low] - 0.6 * early - 0.3 * late
-    h = headroom(t, node["outp"], node["outn"], s2, 10e-6)
+    h = headroom(t, node[0], node[1], s2, 10e-6, names=pair)
     k = np.argmin(np.abs(t - 45e-6))
-    assert h.node == low
+    assert h.node == pair[low]
     assert h.t == pytest.approx(45e-6, abs=0.1e-6)
     assert h.volts == pytest.approx(node[low][k] - s2[k], abs=2e-3)
+
+
+def test_headroom_nothing_after_start_refused():
+    t = grid(20e-6)
+    with pytest.raises(MeasureError, match="no sample"):
+        headroom(t, t * 0 + 0.8, t * 0 + 0.8, t * 0, 30e-6, names=("rp", "rn"))
 
 
 # --- THD ---------------------------------------------------------------------
@@ -267,21 +360,78 @@ def test_cli_refusal_prints_no_figure(tmp_path, capsys):
     t = grid(T_EVENT + 100e-6)
     raw = tmp_path / "flat.raw"
     write_raw(raw, ["time", "iout"], [t, tone(t, KNEE)])
+    for bench in ("attack", "wakeup"):
+        assert main([bench, "--raw", str(raw), "--t-event", str(T_EVENT)]) == 1
+        out, err = capsys.readouterr()
+        assert out == "" and "after the event" in err
+
+
+def cli_figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def test_cli_release_final_db_on_every_run(tmp_path, capsys):
+    """final_db is printed with t_us, and alone (exit 0) when t_us is refused."""
+    t, y = release_signal(-0.3e-6)
+    cases = {
+        "settles": (y, 0.0, True),
+        "flat": (tone(t, KNEE), 0.0, False),                       # no step: t_us refused
+        "stuck": (tone(t, step_amp(t, lambda x: 10 ** (-25 / 20) + 0 * x), 0.3e-6),
+                  -25.0, False),                                   # never returns to the knee
+    }
+    for name, (signal, final, settles) in cases.items():
+        raw = tmp_path / f"{name}.raw"
+        write_raw(raw, ["time", "iout"], [t, signal])
+        assert main(["release", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 0
+        out, err = capsys.readouterr()
+        figs = cli_figures(out)
+        assert figs["final_db"] == pytest.approx(final, abs=0.05)
+        if settles:
+            assert figs["t_us"] == pytest.approx(T_REL * 1e6, rel=0.02)
+        else:
+            assert "t_us" not in figs and "no t_us" in err
+    assert "outside +-2 dB" in err  # the stuck record's reason: final off the knee
+
+
+def test_cli_release_short_record_prints_nothing(tmp_path, capsys):
+    t, y = release_signal()
+    keep = t < T_EVENT + 9e-6  # 4 whole periods after the event: no final value
+    raw = tmp_path / "short.raw"
+    write_raw(raw, ["time", "iout"], [t[keep], y[keep]])
     assert main(["release", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 1
     out, err = capsys.readouterr()
-    assert out == "" and "after the event" in err
+    assert out == "" and "whole periods" in err
+
+
+def compress_raw(path, t, y, with_replica=True):
+    names = ["time", "iout", "v(outp)", "v(outn)", "v(s2)"]
+    cols = [t, y, 0.8 + 0 * t, 0.7 + 0 * t, 0.1 + 0 * t]
+    if with_replica:  # RN low before --t-start (ignored), RP the lower after it
+        names += ["rp", "rn"]
+        cols += [0.45 + 0 * t, np.where(t < 10e-6, 0.2, 0.5)]
+    write_raw(path, names, cols)
 
 
 def test_cli_compress_figures(tmp_path, capsys):
     t = grid(40e-6)
     y = levels(t, [(0, 20e-6, 1.0), (20e-6, 40.01e-6, -1.5)])
     raw = tmp_path / "compress.raw"
-    write_raw(raw, ["time", "iout", "v(outp)", "v(outn)", "v(s2)"],
-              [t, y, 0.8 + 0 * t, 0.7 + 0 * t, 0.1 + 0 * t])
-    assert main(["compress", "--raw", str(raw), "--segments", "0:20e-6,20e-6:40e-6"]) == 0
-    figs = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figs["err_db"]) == pytest.approx(1.5, abs=0.02)
-    assert float(figs["headroom_v"]) == pytest.approx(0.6)
+    compress_raw(raw, t, y)
+    assert main(["compress", "--raw", str(raw), "--segments", "0:20e-6,20e-6:40e-6",
+                 "--t-start", "10e-6"]) == 0
+    figs = cli_figures(capsys.readouterr().out)
+    assert figs["err_db"] == pytest.approx(1.5, abs=0.02)
+    assert figs["headroom_v"] == pytest.approx(0.6)
+    assert figs["rheadroom_v"] == pytest.approx(0.35)
+
+
+def test_cli_compress_without_replica_prints_nothing(tmp_path, capsys):
+    t = grid(40e-6)
+    raw = tmp_path / "compress.raw"
+    compress_raw(raw, t, levels(t, [(0, 40.01e-6, 0.0)]), with_replica=False)
+    assert main(["compress", "--raw", str(raw), "--segments", "0:40e-6"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "rp" in err
 
 
 def test_cli_attack_end_to_end(tmp_path):
