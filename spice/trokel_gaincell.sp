@@ -49,14 +49,14 @@ XM1a2 INP INP VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6
 XM2a1 OUTP INP S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ output, unit 1 of 2: I_O = 3 uA, same units as M1 so G = 1 at S2 = VSS
 XM2a2 OUTP INP S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ output, unit 2 of 2
 XM2ra RP INP S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ replica, one unit: I_O/2 to the comparator
-XM3a CMS INP S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ CM sense, one unit: I_O/2
+XM3a CM3 INP S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ CM sense, one unit: I_O/2
 * --- side b ---
 XM1b1 INN INN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ input, unit 1 of 2
 XM1b2 INN INN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ input, unit 2 of 2
 XM2b1 OUTN INN S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ output, unit 1 of 2
 XM2b2 OUTN INN S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ output, unit 2 of 2
 XM2rb RN INN S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ replica, one unit
-XM3b CMS INN S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ CM sense, one unit
+XM3b CM3 INN S2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ CM sense, one unit
 * --- common-mode loop ---
 XMB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ reference diode, 3 uA; L = 2 for matching to MREF
 XMREF CMS IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ IREF = I_O = 3 uA into CMS (sum of M3a, M3b)
@@ -70,6 +70,9 @@ XM6b1 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd
 XM6b2 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 2 of 4
 XM6b3 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 3 of 4
 XM6b4 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ unit 4 of 4
+* loop-gain probe point of the CM loop (benches/stability.sp, Tian probe): 0 V in
+* series between the sense drains CM3 and CMS; carries no signal in operation
+VPCM CMS CM3 0
 XCC CMS VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF: CM loop dominant pole at CMS, sized for phase margin at unity gain (highest loop gain)
 * --- power-down ---
 XMEN1 IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: reference mirror off
