@@ -1,13 +1,38 @@
-* stability: closed-loop steps, phase margin estimated from the overshoot
-* (measure/stepresp.py; a second-order estimate, not a loop-gain probe: the
-* loops close inside the blocks, where a bench cannot break them).
-* The gain cell, loaded by the filter input and the comparator, with its S2
-* driven by the follower from a bench VINT, at two gains: near unity
-* (S2 ~ 0.03 V) and at about -30 dB (S2 ~ 0.17 V), each set by bisection.
-*   cell CM loop: a +10 % step of the reference IB at 3 us; the output
-*     pair's common-mode current icm follows it through the loop;
-*   follower: a +10 mV step of VINT at 6 us; S2 follows it.
-* The comparator has no common-mode loop (spice/trokel_comparator.sp).
+* stability: loop gain of each feedback loop by a Tian probe in .ac
+* (Tian et al., "Striving for small-signal stability", IEEE Circuits and
+* Devices Magazine, 2001; Middlebrook's general feedback theorem), at three
+* points, each set by bisection of the bench VINT through the follower:
+*   g0      the unity-gain floor: VINT where the follower's FLOOR flag trips,
+*           where the integrator holds it (S2 within a few mV of VSS)
+*   s2_30mv S2 = 0.03 V, the follower active just above its floor
+*   g30     a gain of -30 dB (differential current gain at 100 kHz, as the
+*           bandwidth bench sets it)
+* measure/loopgain.py combines each probe's two runs into the loop gain T;
+* margin = 180 + phase of T where |T| falls through 1. The least margin of
+* the three points is printed, with the crossover at that point:
+*   cell_cm_pm_deg, cell_cm_fc_mhz  the gain cell's common-mode bias loop
+*     (M3a/M3b sense, CMS, M4, M5, M6a/M6b, the input pair); probe VPCM in
+*     spice/trokel_gaincell.sp, in series between the sense drains CM3
+*     (return side) and CMS (forward side);
+*   follower_pm_deg, follower_fc_mhz  the flipped follower's local loop
+*     (MF1, Y, MF2, S2); probe VPF in spice/trokel_follower.sp, in MF2's gate
+*     lead between Y (return side) and YG (forward side).
+* Each probe is a 0 V source in the cell (no signal in operation). For each
+* loop two .ac runs: the probe's ac magnitude set to 1 (voltage injection),
+* then back to 0 with a unit current pushed into the return-side node by a
+* bench source (ICMI, IFOI) through a 0 V meter (VCMI, VFOI) that records
+* the injected current. Every other loop stays closed. A loop gain below 1
+* at every frequency (the follower deep in its floor) prints 180 deg.
+* The comparator has no common-mode loop (spice/trokel_comparator.sp), so
+* no comp_cm_pm_deg is printed.
+* Cross-check, not the rows' figures: the old closed-loop step estimate
+* (measure/stepresp.py, second-order overshoot, worst of the three points),
+* printed as cell_cm_pm_step_deg (+10 % step of IB at 3 us, the output
+* pair's common-mode current icm follows) and follower_pm_step_deg (+10 mV
+* step of VINT at 6 us, S2 follows).
+* Loads: the gain cell drives the filter fixture on OUTP/OUTN and the
+* comparator on RP/RN, and takes the mixer fixture on INP/INN; the follower
+* drives the gain cell's S2.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option scale=1e-6
@@ -33,37 +58,118 @@ xfol vint s2 floor iv en vddm 0 trokel_follower
 xcmp rp rn ik ia vcmp en vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
-.save i(v.xf.vsp) i(v.xf.vsn) v(s2)
+* the gain's test signal (bisection for -30 dB only, 0 in every other run)
+IAC inn inp 0 dc 0 ac 0
+* current injection of the Tian probes, into each probe's return-side node
+ICMI 0 pcmi dc 0 ac 0
+VCMI pcmi xgc.cm3 0
+IFOI 0 pfoi dc 0 ac 0
+VFOI pfoi xfol.y 0
+.save i(v.xf.vsp) i(v.xf.vsn) v(s2) v(floor) v(vddm)
+.save v(xgc.cms) v(xgc.cm3) i(v.xgc.vpcm) i(vcmi)
+.save v(xfol.yg) v(xfol.y) i(v.xfol.vpf) i(vfoi)
 .control
 set num_threads=1
-let targets = vector(2)
-let targets[0] = 0.03
-let targets[1] = 0.17
+alter @iac[acmag] = 1
 let j = 0
-while j < 2
+while j < 3
+  if j = 0
+    set rawf = stability_g0.raw
+  end
+  if j = 1
+    set rawf = stability_s2_30mv.raw
+  end
+  if j = 2
+    set rawf = stability_g30.raw
+  end
+* bisection of VINT for: the unity-gain floor (FLOOR trips), S2 = 0.03 V,
+* or a gain of -30 dB at 100 kHz
   let lo = 0.3
   let hi = 1.3
   let k = 0
-  while k < 20
+  while k < 24
     let mid = (lo + hi)/2
     alter VVC dc = mid
-    op
-    if v(s2) < targets[j]
+    if j = 0
+      op
+      let short = v(floor) - v(vddm)/2
+    end
+    if j = 1
+      op
+      let short = 0.03 - v(s2)
+    end
+    if j = 2
+      ac lin 1 100k 100k
+      let short = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2)) + 30
+    end
+    if short > 0
       let lo = mid
     else
       let hi = mid
     end
     let k = k + 1
   end
+* a point that the bisection cannot reach inside 0.3-1.3 V writes no raw
+* file of its name, so the measure gives no figure
+  if lo < 0.301
+    echo "stability: point $&j not reached (VINT at the bottom of the range)"
+    set rawf = stability_unreached.raw
+  end
+  if hi > 1.299
+    echo "stability: point $&j not reached (VINT at the top of the range)"
+    set rawf = stability_unreached.raw
+  end
   alter VVC dc = (lo + hi)/2
+  op
+  let icm_op = i(v.xf.vsp) + i(v.xf.vsn)
+  echo "stability: point $&j: S2 = $&v(s2) V, output pair current $&icm_op A"
+  ac lin 1 100k 100k
+  let g100k = db(abs((i(v.xf.vsp) - i(v.xf.vsn))/2))
+  echo "stability: point $&j: gain at 100 kHz $&g100k dB"
+  alter @iac[acmag] = 0
+* gain cell CM loop: voltage injection, then current injection
+  alter @v.xgc.vpcm[acmag] = 1
+  ac dec 40 10 10G
+  let cmv_fwd = v(xgc.cms)
+  let cmv_ret = v(xgc.cm3)
+  let cmv_ip = i(v.xgc.vpcm)
+  let cmv_ii = i(vcmi)
+  unset appendwrite
+  write $rawf cmv_fwd cmv_ret cmv_ip cmv_ii
+  alter @v.xgc.vpcm[acmag] = 0
+  alter @icmi[acmag] = 1
+  ac dec 40 10 10G
+  let cmi_fwd = v(xgc.cms)
+  let cmi_ret = v(xgc.cm3)
+  let cmi_ip = i(v.xgc.vpcm)
+  let cmi_ii = i(vcmi)
+  set appendwrite
+  write $rawf cmi_fwd cmi_ret cmi_ip cmi_ii
+  alter @icmi[acmag] = 0
+* follower loop: voltage injection, then current injection
+  alter @v.xfol.vpf[acmag] = 1
+  ac dec 40 10 10G
+  let fov_fwd = v(xfol.yg)
+  let fov_ret = v(xfol.y)
+  let fov_ip = i(v.xfol.vpf)
+  let fov_ii = i(vfoi)
+  write $rawf fov_fwd fov_ret fov_ip fov_ii
+  alter @v.xfol.vpf[acmag] = 0
+  alter @ifoi[acmag] = 1
+  ac dec 40 10 10G
+  let foi_fwd = v(xfol.yg)
+  let foi_ret = v(xfol.y)
+  let foi_ip = i(v.xfol.vpf)
+  let foi_ii = i(vfoi)
+  write $rawf foi_fwd foi_ret foi_ip foi_ii
+  alter @ifoi[acmag] = 0
+* closed-loop steps for the cross-check
   tran 2n 9u
   let icm = i(v.xf.vsp) + i(v.xf.vsn)
   let s2 = v(s2)
-  if j = 0
-    write stability_g0.raw icm s2
-  else
-    write stability_g30.raw icm s2
-  end
+  write $rawf icm s2
+  unset appendwrite
+  alter @iac[acmag] = 1
   let j = j + 1
 end
 .endc

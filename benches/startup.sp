@@ -1,7 +1,10 @@
 * startup: supply ramp of ramp_us with every enable tied high (to the ramp),
 * no input; t_us from the end of the ramp until the gain cell's
 * common-mode loop holds the output pair's current within 5% of its final
-* value (mean over the last 2 us) and stays there (measure/dcsettle.py)
+* value (mean over the last 2 us) and stays there (measure/dcsettle.py).
+* The measure takes several vectors (--vector icm,NAME) and reports the
+* latest of their times (measure/startup.py); the comparator's common-mode
+* loop, once built, adds its bias vector to the raw file and to --vector.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param ramp_us=1

@@ -9,9 +9,11 @@ attack     t_us                 --t-event T
 release    t_us                 --t-event T
 wakeup     t_us                 --t-event T
 thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
-startup    t_us                 --t-event T --vector V (a bias current or voltage)
-stability  cell_cm_pm_deg,      --raw FILE[,FILE...] (each with icm and s2 steps at
-           follower_pm_deg      --segments tcm:tend,tf:tend: the step times and judging ends)
+startup    t_us                 --t-event T --vector V[,V...] (bias currents or voltages)
+stability  cell_cm_pm_deg, cell_cm_fc_mhz,    --raw FILE[,FILE...] (one for each gain, each with
+           follower_pm_deg, follower_fc_mhz   the .ac runs of the loops' Tian probes)
+           cell_cm_pm_step_deg,               [--segments tcm:tend,tf:tend: the icm and s2 steps
+           follower_pm_step_deg               of the cross-check, their times and judging ends]
 
 err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
 headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
@@ -19,10 +21,13 @@ t_us: microseconds from --t-event until the envelope last enters +-2 dB of its f
   (mean of the last 8 half periods); refused unless that is within 2 dB of the knee and the
   envelope just after the event lies 6 dB above it (attack), 20 dB or 10 dB below (release, wakeup).
 thd_dbc: harmonics 2 to 10 over the fundamental.
-stability: phase margins estimated from the overshoot of closed-loop steps (measure/stepresp.py),
-  the worst over the raw files given (one for each gain).
+stability: phase margin (deg) and crossover (MHz) of each loop from its loop gain, the two .ac runs
+  of a Tian probe (measure/loopgain.py), the least margin over the raw files given (one for each
+  gain) with the crossover of that file; margin 180 and no crossover printed for a loop gain below
+  1 everywhere. With --segments, the old estimate from the overshoot of closed-loop steps
+  (measure/stepresp.py) is printed beside it as a cross-check (*_pm_step_deg), the worst likewise.
 startup t_us: microseconds from --t-event until the vector last enters +-5% of its final value
-  (mean of the last 2 us) and stays there.
+  (mean of the last 2 us) and stays there; with several vectors, the latest of them.
 
 Times are in seconds. --f is the tone (default 500e3 Hz; its phase is 0 at t = 0), --knee the
 target peak (default 1e-6 A), --vector the tone's vector (default iout). Figures go to stdout as
@@ -35,7 +40,9 @@ import sys
 
 from . import MeasureError
 from .compress import headroom, worst_error
-from .dcsettle import dc_settling_time
+from .loopgain import phase_margin, probe_runs, tian_loop_gain, worst_margin
+from .rawfile import read_raw
+from .startup import latest_settling
 from .stepresp import overshoot, phase_margin_deg
 from .rawfile import read_transient
 from .settle import MIN_STEP_DB, settling_time
@@ -85,19 +92,9 @@ def measure(args):
         note(f"final {s.final_db:+.2f} dB re knee, step {s.step_db:+.2f} dB after the event")
         return [("t_us", s.t * 1e6)]
     if args.bench == "stability":
-        (tc, tce), (tf, tfe) = args.segments
-        worst = {"cell_cm_pm_deg": 180.0, "follower_pm_deg": 180.0}
-        for raw in args.raw.split(","):
-            t, (icm, s2) = read_transient(raw, "icm", "s2")
-            for name, y, t0, t1 in (("cell_cm_pm_deg", icm, tc, tce), ("follower_pm_deg", s2, tf, tfe)):
-                mp = overshoot(t, y, t0, t1)
-                pm = phase_margin_deg(mp)
-                note(f"{raw}: {name[:-7]} overshoot {mp * 100:.2f} %, phase margin {pm:.1f} deg")
-                worst[name] = min(worst[name], pm)
-        return list(worst.items())
+        return _stability(args, note)
     if args.bench == "startup":
-        t, (y,) = read_transient(args.raw, args.vector)
-        return [("t_us", dc_settling_time(t, y, args.t_event) * 1e6)]
+        return _startup(args, note)
     if args.bench == "thd":
         t, (y,) = read_transient(args.raw, args.vector)
         t0, t1 = args.segments[0] if args.segments else (None, None)
@@ -118,6 +115,58 @@ def measure(args):
     return figures
 
 
+# loops judged by the stability bench: figure prefix -> the probe's vector prefix in the raw file
+STABILITY_LOOPS = (("cell_cm", "cm"), ("follower", "fo"))
+
+
+def _stability(args, note):
+    """Loop-gain margins and crossovers, worst over the raw files; the step estimate beside them."""
+    raws = args.raw.split(",")
+    figures = []
+    for name, tag in STABILITY_LOOPS:
+        margins = []
+        for raw in raws:
+            f, vrun, irun = probe_runs(read_raw(raw), tag)
+            m = phase_margin(f, tian_loop_gain(vrun, irun))
+            if m.fc_hz is None:
+                note(f"{raw}: {name} loop gain below 1 (0 dB) everywhere, {m.dc_db:+.2f} dB at "
+                     f"{f[0]:.3g} Hz: no crossover, margin given as 180 deg")
+            else:
+                others = "".join(f"; also {fc / 1e6:.4g} MHz, {pm:.1f} deg" for fc, pm in m.crossings
+                                 if fc != m.fc_hz)
+                note(f"{raw}: {name} loop gain {m.dc_db:+.2f} dB at {f[0]:.3g} Hz, crossover "
+                     f"{m.fc_hz / 1e6:.4g} MHz, phase margin {m.pm_deg:.2f} deg{others}")
+            margins.append(m)
+        worst = worst_margin(margins)
+        figures.append((f"{name}_pm_deg", worst.pm_deg))
+        if worst.fc_hz is not None:
+            figures.append((f"{name}_fc_mhz", worst.fc_hz / 1e6))
+    if args.segments:
+        (tc, tce), (tf, tfe) = args.segments
+        worst = {"cell_cm_pm_step_deg": 180.0, "follower_pm_step_deg": 180.0}
+        for raw in raws:
+            t, (icm, s2) = read_transient(raw, "icm", "s2")
+            for name, y, t0, t1 in (("cell_cm_pm_step_deg", icm, tc, tce),
+                                    ("follower_pm_step_deg", s2, tf, tfe)):
+                mp = overshoot(t, y, t0, t1)
+                pm = phase_margin_deg(mp)
+                note(f"{raw}: {name[:-12]} step overshoot {mp * 100:.2f} %, "
+                     f"second-order estimate {pm:.1f} deg (cross-check)")
+                worst[name] = min(worst[name], pm)
+        figures += list(worst.items())
+    return figures
+
+
+def _startup(args, note):
+    """Start-up settling time of one or more bias vectors, the latest of them."""
+    names = args.vector.split(",")
+    t, ys = read_transient(args.raw, *names)
+    worst, each = latest_settling(t, dict(zip(names, ys)), args.t_event)
+    if len(names) > 1:
+        note(", ".join(f"{n} {each[n] * 1e6:.4g} us" for n in names) + f": latest {worst}")
+    return [("t_us", each[worst] * 1e6)]
+
+
 def main(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
@@ -125,8 +174,8 @@ def main(argv=None):
         parser.error(f"{args.bench} needs --t-event")
     if args.bench == "startup" and (args.t_event is None or args.vector == "iout"):
         parser.error("startup needs --t-event and --vector")
-    if args.bench == "stability" and (not args.segments or len(args.segments) != 2):
-        parser.error("stability needs --segments tcm:tend,tf:tend")
+    if args.bench == "stability" and args.segments and len(args.segments) != 2:
+        parser.error("stability takes --segments tcm:tend,tf:tend")
     if args.bench == "compress" and not args.segments:
         parser.error("compress needs --segments")
     if args.bench in ("loop", "thd") and args.segments and len(args.segments) != 1:

@@ -48,13 +48,14 @@ def test_flat_or_empty_response_is_refused():
         overshoot(t, np.ones_like(t), 20e-6, 30e-6)
 
 
-def _write_ascii_raw(path, t, icm, s2):
-    lines = ["Title: stability test case", "Date: none", "Plotname: Transient Analysis",
-             "Flags: real", "No. Variables: 3", f"No. Points: {len(t)}", "Variables:",
-             "\t0\ttime\ttime", "\t1\ticm\tcurrent", "\t2\ts2\tvoltage", "Values:"]
-    for k, (a, b, c) in enumerate(zip(t, icm, s2)):
-        lines += [f" {k}\t{a:.12e}", f"\t{b:.12e}", f"\t{c:.12e}"]
-    path.write_text("\n".join(lines) + "\n")
+def _write_raw(path, t, icm, s2):
+    """The stability bench's raw file: the loop-gain probe runs (a one-pole loop, 90 deg) and
+    the closed-loop steps, whose overshoot gives the printed cross-check."""
+    from rawcases import probe_plots, sweep, write_plots
+    f = sweep()
+    t_loop = 1e3 / (1 + 1j * f / 1e4)
+    write_plots(path, probe_plots("cm", f, t_loop) + probe_plots("fo", f, t_loop)
+                + [("Transient Analysis", ["time", "icm", "v(s2)"], [t, icm, s2])])
 
 
 def test_cli_takes_the_worst_gain_in_both_orders(tmp_path):
@@ -64,8 +65,8 @@ def test_cli_takes_the_worst_gain_in_both_orders(tmp_path):
     wn = 2 * math.pi * 3e6
     a = tmp_path / "a.raw"   # well damped cell loop, ringing follower
     b = tmp_path / "b.raw"   # the other way round
-    _write_ascii_raw(a, t, _second_order(t, 3e-6, 0.7, wn, 6e-6, 0.6e-6), _second_order(t, 6e-6, 0.3, wn, 0.1, 0.01))
-    _write_ascii_raw(b, t, _second_order(t, 3e-6, 0.3, wn, 6e-6, 0.6e-6), _second_order(t, 6e-6, 0.7, wn, 0.1, 0.01))
+    _write_raw(a, t, _second_order(t, 3e-6, 0.7, wn, 6e-6, 0.6e-6), _second_order(t, 6e-6, 0.3, wn, 0.1, 0.01))
+    _write_raw(b, t, _second_order(t, 3e-6, 0.3, wn, 6e-6, 0.6e-6), _second_order(t, 6e-6, 0.7, wn, 0.1, 0.01))
     figs = []
     for order in ((a, b), (b, a)):
         r = subprocess.run([sys.executable, "-m", "measure", "stability", "--raw", ",".join(map(str, order)),
@@ -74,5 +75,6 @@ def test_cli_takes_the_worst_gain_in_both_orders(tmp_path):
         figs.append(dict(line.split(" = ") for line in r.stdout.split("\n") if " = " in line))
     assert figs[0] == figs[1]
     low = phase_margin_deg(math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09)))
-    assert float(figs[0]["cell_cm_pm_deg"]) == pytest.approx(low, abs=1.0)
-    assert float(figs[0]["follower_pm_deg"]) == pytest.approx(low, abs=1.0)
+    assert float(figs[0]["cell_cm_pm_step_deg"]) == pytest.approx(low, abs=1.0)
+    assert float(figs[0]["follower_pm_step_deg"]) == pytest.approx(low, abs=1.0)
+    assert float(figs[0]["cell_cm_pm_deg"]) == pytest.approx(90.0, abs=0.1)
