@@ -23,8 +23,14 @@
 * bench source (ICMI, IFOI) through a 0 V meter (VCMI, VFOI) that records
 * the injected current. Every other loop stays closed. A loop gain below 1
 * at every frequency (the follower deep in its floor) prints 180 deg.
-* The comparator has no common-mode loop (spice/trokel_comparator.sp), so
-* no comp_cm_pm_deg is printed.
+*   comp_cm_pm_deg, comp_cm_fc_mhz  the comparator's common-mode loop of gain
+*     two (P3A/P3B, NS, NS2, CMX against PCM, N5, N6A/N6B, the input pair);
+*     probe VPCC in spice/trokel_comparator.sp between CMX (return side, the
+*     summing node) and CMR (forward side, N5 and the N6 gates);
+*   comp_ls_pm_deg, comp_ls_fc_mhz  the local loop of the comparator's
+*     level-shifted input diode a (RP, the follower MSA, GA, PDA); probe VPLA
+*     between GAS (return side, the follower's source) and GA (forward side,
+*     the gates); printed, no row (side b is its mirror image).
 * Cross-check, not the rows' figures: the old closed-loop step estimate
 * (measure/stepresp.py, second-order overshoot, worst of the three points),
 * printed as cell_cm_pm_step_deg (+10 % step of IB at 3 us, the output
@@ -55,7 +61,7 @@ xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 ib en vddm 0 trokel_gaincell
 xfol vint s2 floor iv en vddm 0 trokel_follower
-xcmp rp rn ik ia vcmp en vddm 0 trokel_comparator
+xcmp rp rn ik ia vcmp 0 en vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
 * the gain's test signal (bisection for -30 dB only, 0 in every other run)
@@ -65,9 +71,15 @@ ICMI 0 pcmi dc 0 ac 0
 VCMI pcmi xgc.cm3 0
 IFOI 0 pfoi dc 0 ac 0
 VFOI pfoi xfol.y 0
+ICCI 0 pcci dc 0 ac 0
+VCCI pcci xcmp.cmx 0
+ICLI 0 pcli dc 0 ac 0
+VCLI pcli xcmp.gas 0
 .save i(v.xf.vsp) i(v.xf.vsn) v(s2) v(floor) v(vddm)
 .save v(xgc.cms) v(xgc.cm3) i(v.xgc.vpcm) i(vcmi)
 .save v(xfol.yg) v(xfol.y) i(v.xfol.vpf) i(vfoi)
+.save v(xcmp.cmr) v(xcmp.cmx) i(v.xcmp.vpcc) i(vcci)
+.save v(xcmp.ga) v(xcmp.gas) i(v.xcmp.vpla) i(vcli)
 .control
 set num_threads=1
 alter @iac[acmag] = 1
@@ -163,6 +175,40 @@ while j < 3
   let foi_ii = i(vfoi)
   write $rawf foi_fwd foi_ret foi_ip foi_ii
   alter @ifoi[acmag] = 0
+* comparator CM loop: voltage injection, then current injection
+  alter @v.xcmp.vpcc[acmag] = 1
+  ac dec 40 10 10G
+  let ccv_fwd = v(xcmp.cmr)
+  let ccv_ret = v(xcmp.cmx)
+  let ccv_ip = i(v.xcmp.vpcc)
+  let ccv_ii = i(vcci)
+  write $rawf ccv_fwd ccv_ret ccv_ip ccv_ii
+  alter @v.xcmp.vpcc[acmag] = 0
+  alter @icci[acmag] = 1
+  ac dec 40 10 10G
+  let cci_fwd = v(xcmp.cmr)
+  let cci_ret = v(xcmp.cmx)
+  let cci_ip = i(v.xcmp.vpcc)
+  let cci_ii = i(vcci)
+  write $rawf cci_fwd cci_ret cci_ip cci_ii
+  alter @icci[acmag] = 0
+* comparator's level-shifted input diode a: voltage injection, then current injection
+  alter @v.xcmp.vpla[acmag] = 1
+  ac dec 40 10 10G
+  let clv_fwd = v(xcmp.ga)
+  let clv_ret = v(xcmp.gas)
+  let clv_ip = i(v.xcmp.vpla)
+  let clv_ii = i(vcli)
+  write $rawf clv_fwd clv_ret clv_ip clv_ii
+  alter @v.xcmp.vpla[acmag] = 0
+  alter @icli[acmag] = 1
+  ac dec 40 10 10G
+  let cli_fwd = v(xcmp.ga)
+  let cli_ret = v(xcmp.gas)
+  let cli_ip = i(v.xcmp.vpla)
+  let cli_ii = i(vcli)
+  write $rawf cli_fwd cli_ret cli_ip cli_ii
+  alter @icli[acmag] = 0
 * closed-loop steps for the cross-check
   tran 2n 9u
   let icm = i(v.xf.vsp) + i(v.xf.vsn)

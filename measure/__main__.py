@@ -13,6 +13,8 @@ thd        thd_dbc              [--segments t0:t1, default: the last 10 periods 
 startup    t_us                 --t-event T --vector V[,V...] (bias currents or voltages)
 stability  cell_cm_pm_deg, cell_cm_fc_mhz,    --raw FILE[,FILE...] (one for each gain, each with
            follower_pm_deg, follower_fc_mhz   the .ac runs of the loops' Tian probes)
+           comp_cm_pm_deg, comp_cm_fc_mhz,
+           comp_ls_pm_deg, comp_ls_fc_mhz
            cell_cm_pm_step_deg,               [--segments tcm:tend,tf:tend: the icm and s2 steps
            follower_pm_step_deg               of the cross-check, their times and judging ends]
 
@@ -147,7 +149,7 @@ def measure(args):
 
 
 # loops judged by the stability bench: figure prefix -> the probe's vector prefix in the raw file
-STABILITY_LOOPS = (("cell_cm", "cm"), ("follower", "fo"))
+STABILITY_LOOPS = (("cell_cm", "cm"), ("follower", "fo"), ("comp_cm", "cc"), ("comp_ls", "cl"))
 
 
 def _stability(args, note):

@@ -63,18 +63,20 @@
 * --- 1. symmetrical mirror, common-mode loop gain 2 ---
 XPDA RP GA VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode a (level-shifted), I_O/2 + I6 ~ 1.6 uA; 55 um^2: AC ratio ~2 % (sigma_VT 0.79 mV, gm/Id ~20)
 XPDB RN GB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode b (level-shifted)
-XMSA VDD RP GA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ level shift: RP = GA + VGS ~ the output pair's drain (OUTP), so replica and output see the same VDS (DIBL would split them by 13 %)
+XMSA VDD RP GAS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ level shift: RP = GA + VGS ~ the output pair's drain (OUTP), so replica and output see the same VDS (DIBL would split them by 13 %)
 XMSB VDD RN GB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ level shift b
-XNSA GA NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ follower current ~3 uA (1:1 of NF): its pole gm/C_G near 15 MHz
+VPLA GA GAS 0 $ loop-gain probe point of the level-shifted diode a (benches/stability.sp): 0 V, no signal in operation
+XNSA GAS NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ follower current ~3 uA (1:1 of NF): its pole gm/C_G near 15 MHz
 XNSB GB NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ follower current b
-XCRA RP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: dominant pole of the level-shifted diode's local loop at RP
-XCRB RN VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF at RN
+XCRA RP VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF: dominant pole of the level-shifted diode's local loop at RP (gm_PDA/C ~ 5 MHz, below the follower's pole at GA ~ 10 MHz)
+XCRB RN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF at RN
 XP3A NSD GA VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 $ CM sense a, 1/5 of PDA: common mode only, kept small for the RP pole
 XP3B NSD GB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 $ CM sense b, 1/5 of PDB
 XNS NSD NSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ a fifth of the input pair's summed current
-XNS2 CMR NSD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ 3.5:1 copy: about the whole sum (the short, narrow sense copies run 40 % high), compared at CMR with 2*I_R
-XPCM CMR IA VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=6 as=1.33 ad=1.33 ps=11.2 pd=11.2 $ 2*I_R ~ 4.6 uA (1.5 x PA): sets the input pair's common mode only
+XNS2 CMX NSD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ 3.5:1 copy: about the whole sum (the short, narrow sense copies run 40 % high), compared at CMR with 2*I_R
+XPCM CMX IA VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=6 as=1.33 ad=1.33 ps=11.2 pd=11.2 $ 2*I_R ~ 4.6 uA (1.5 x PA): sets the input pair's common mode only
 XN5 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ excess 2*I_R - sum = I6 ~ 0.2-0.4 uA
+VPCC CMR CMX 0 $ loop-gain probe point of the common-mode loop (benches/stability.sp): 0 V, no signal in operation
 XN6A RP CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ I6 out of input a (1:1): loop gain 2 with N6B
 XN6B RN CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ I6 out of input b
 * --- 2. difference node Z, class-AB split ---
@@ -91,9 +93,13 @@ XPQ2 NQD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 p
 XNQD NQD NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode at I_Q
 XNQ VBP NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_Q out of the string
 * ZR = 0.37 VDD: kit poly divider, ratiometric at every corner; low enough that the
-* standard-VT clamp at DN stays above Z at ss -40 C, high enough for MZP's gate
-XRZ1 RZT ZR VSS sky130_fd_pr__res_high_po w=0.35 l=540 $ ~510 kOhm; 2.2 uA through the pair at 1.8 V
-XRZ2 ZR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=320 $ ~300 kOhm
+* standard-VT clamp at DN stays above Z at ss -40 C, high enough for MZP's gate.
+* Taps for the DC reference: VH = 0.35, VR = 0.27, VL = 0.19 VDD.
+XRZ1 RZT ZR VSS sky130_fd_pr__res_high_po w=0.35 l=534 $ ~500 kOhm; 2.2 uA through the chain at 1.8 V
+XRZ2 ZR VH VSS sky130_fd_pr__res_high_po w=0.35 l=17 $ ~16 kOhm
+XRZ3 VH VR VSS sky130_fd_pr__res_high_po w=0.35 l=68 $ ~64 kOhm
+XRZ4 VR VL VSS sky130_fd_pr__res_high_po w=0.35 l=68 $ ~64 kOhm
+XRZ5 VL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=161 $ ~150 kOhm
 XSZ RZT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ divider off in power-down
 * --- 3. knee comparisons and clamps ---
 XPK1 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 1 of 2 (0.25 uA a unit, strong inversion gm/Id ~8, sigma_VT 1.46 mV)
@@ -113,24 +119,43 @@ XPCL DN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2
 * --- 4. attack current, proportional to the excess (the reference's
 *        saturated input-output relation), both half-cycles summed ---
 XNXP PXD DP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 6 x the positive excess, out of PXD
-XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 6 x the negative excess, into NXD
+XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ 2 x the negative excess, into NXD (small: DN swings ~0.8 V)
 XNXD NXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ nfet diode of the negative excess
-XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ 1:1, out of PXD
+XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3:1, out of PXD: 6 x the negative excess
 XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ sum of both excesses x 6
-XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=6 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ a sixth of PLIM: the diode's source drops as PXO's, so the 1:6 holds until PLIM limits
-XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ x 6: attack current 36 x the excess over the knee (current gain A_c)
+XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=6 as=0.44 ad=0.44 ps=3.6 pd=3.6 $ a sixth of PLIM: the diode's source drops as PXO's, so the 1:6 holds until PLIM limits
+XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ x 6: attack current 36 x the excess over the knee (current gain A_c)
 XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
 XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
-* --- 5. DC reference: pump, C_D, transconductor into Z ---
-XNPU VD DP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ pump: 2 x the positive excess out of VD
-XPPD VD DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ pump: 2 x the negative excess into VD
-XCD VD ZR sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ C_D ~ 0.2 pF; top plate on VD, bottom on the driven ZR
-XSD VD ENB ZR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ C_D shorted in power-down: the correction starts at zero
-XNTA NTA VD NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ transconductor: more into Z (through PTA, PTA2) as VD rises
-XNTB Z ZR NT VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ transconductor, reference side, out of Z
-XNTT NT NF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~0.5 uA: the correction spans +-0.5 uA
-XPTA NTA NTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side
-XPTA2 Z NTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ into Z: D = I(NTA) - I(NTB), rises with VD
+* --- 5. DC reference: firing detectors, one step of C_D a firing, transconductor ---
+XNDT FPB DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ detector, 4 x the clamp NCL: FPB low while the positive excess passes ~30 nA
+XPDL FPB IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ detector load, ~I_Q (0.1 uA)
+XPDT FNX DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ detector, 4 x the clamp PCL: FNX high while the negative excess passes ~30 nA
+XNDL FNX NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ detector load, I_Q (~0.1 uA)
+XFP1 FP FPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter: FP high while the positive half-cycle fires
+XFP2 FP FPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
+XFN1 FNB FNX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
+XFN2 FNB FNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
+XFN3 FN FNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter: FN high while the negative half-cycle fires
+XFN4 FN FNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
+* pump: a fixed current I_P while a half-cycle fires, so VD integrates the
+* difference of the two firing times: equal firing times are equal peaks.
+* A long firing after a step of the input moves VD by I_P t / C_D only
+* (~25 mV, ~0.1 uA, for 0.8 us), the steady correction ~30 nA a period.
+XNPR PPR NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P ~ 25 nA (a fifth of the I_Q diode) into the pfet diode PPR
+XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode of I_P
+XPPU1 PU2 PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P up, 1:1
+XPPU2 VD FPB PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ up while the positive half-cycle fires
+XNPD1 PD NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P down, ~25 nA (a fifth of the I_Q diode)
+XNPD2 VD FN PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ down while the negative half-cycle fires
+XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ C_D ~ 0.65 pF; top plate on VD, bottom on the driven VR
+XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero
+* transconductor: lvt pfet pair at VR ~ 0.27 VDD; D = I(PTA) - I(PTB) into Z, falls as VD rises
+XPTT NTT IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=6 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ tail ~0.5 uA: the correction spans +-0.5 uA
+XPTA Z VD NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ into Z, less as VD rises
+XPTB NMB VR NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ reference side
+XNMB NMB NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side
+XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ out of Z
 * --- references of the comparator's own bias, from the attack reference IA ---
 XPA IA IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ attack reference diode; 18 um^2, gm/Id ~12: ratio 2.3 % (R13: within 3 %)
 XPA3 NF IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ I_att into NF: the comparator's own bias (followers, transconductor tail)
@@ -138,6 +163,11 @@ XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 
 * --- knee start: the knee mirror (1.3 pF of gate at 0.5 uA) is pulled on during the bias stage ---
 XKK IK PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~5 uA while PRESET: IK settles within ~0.3 us once PRESET falls
 * --- power-down ---
+XEPR PPR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump source off
+XEPU PU2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump node defined
+XEPD PD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump node defined
+XEFP FPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: FPB high, no step
+XEFN FNX ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: FNX low, no step
 XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
 * --- estimated wire loads, to be dropped once drawn ---
@@ -148,5 +178,7 @@ CW4 NDB VSS 2f
 CW5 CMR VSS 2f
 CW9 AT VSS 2f
 CW10 VD VSS 2f
+CW12 FPB VSS 1f
+CW13 FNX VSS 1f
 CW11 NSD VSS 2f
 .ends trokel_comparator
