@@ -31,14 +31,24 @@ VSN DN OUTN 0
 .ends trokel_filter
 
 .subckt trokel_refs IBC IBT IKNEE VDDB
-* bench-side pfet mirrors, 1:1, from the bench supply VDDB
-XRC1 GC GC VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
-XRC2 IBC GC VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
+* Bench-side pfet mirrors, 1:1, from the bench supply VDDB. The kit draws
+* their thresholds too, so each side is one large-area instance (or a series
+* pair of them) in strong inversion: a ratio error of sigma(dVT)*gm/Id, with
+* gm/Id about 5 /V (4 or 5 uA per unit of W/L) and 320 um^2 a side,
+* sigma_VT = 5.86 mV*um / sqrt(320 um^2) = 0.33 mV: 0.23 % of each reference
+* (1 sigma), against about 6 % for the former 4/1 pair. The 1 uA sides are
+* a series pair of 8/20 (an 8/40 device); VSG is about 1.5 V at ss -40 C.
+XRC1 GC GC VDDB VDDB sky130_fd_pr__pfet_01v8 w=16 l=20 as=4.64 ad=4.64 ps=32.6 pd=32.6
+XRC2 IBC GC VDDB VDDB sky130_fd_pr__pfet_01v8 w=16 l=20 as=4.64 ad=4.64 ps=32.6 pd=32.6
 IRC GC 0 4u
-XRT1 GT GT VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
-XRT2 IBT GT VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
+XRT1A GTM GT VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRT1B GT GT GTM VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRT2A OTM GT VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRT2B IBT GT OTM VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
 BRT GT 0 I=1u*(temper+273.15)/300.15
-XRK1 GK GK VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
-XRK2 IKNEE GK VDDB VDDB sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6
+XRK1A GKM GK VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRK1B GK GK GKM VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRK2A OKM GK VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
+XRK2B IKNEE GK OKM VDDB sky130_fd_pr__pfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.6 pd=16.6
 IRK GK 0 1u
 .ends trokel_refs
