@@ -113,3 +113,70 @@ Each entry: what failed, in which run, its cause, and the fix.
   (held at VDD in power-down) into PREF and the preset replica to VSS.
 - Fix: a standard-VT pfet for that half (the nfet_01v8_lvt half carries the
   preset at mid-range VINT at ss -40 C); 0.24 uA now, wake-up 5.8-6.5 us.
+
+## Gain cell common-mode loop lost its margin with longer input bias sources
+- Run: `benches/stability.sp` with its reference at IB = 2.5 uA, the four
+  corners, M6 as four 40/2 units a side (from 10/0.5) for matching.
+- Seen: cell_cm_pm_deg 21-31 deg (65-72 before); unity-gain bandwidth 15.4
+  MHz at ss 85 C (17.0 before).
+- Cause: M6's gate (about 2.5 pF on D4) behind the 1:4 diode M5 put the D4
+  pole near 0.8 MHz, under the loop's 3 MHz crossing; the wide drains loaded
+  the input node.
+- Fix: M6 four 20/1 units a side (14 nA of output offset, 36 nA before), M5
+  1:2, 3.2 pF on CMS, M4 5/1: 69-74 deg by loop gain (voltage injection at
+  M4's gate, IB = 2.5 uA) and 67.5-72.2 deg on `benches/stability.sp` as it
+  stands (IB = 3 uA). Start-up (`benches/startup.sp`, 1 us ramp) is now
+  0.95-1.38 us at the four corners (0.20-0.40 us before): CMS, with more
+  capacitance, charges from VSS by IREF less the mixer's standing current.
+
+## Gain cell common-mode loop without gain at -30 dB, ss, -40 C
+- Run: loop gain by voltage injection at M4's gate, S2 at 0.17 V, on the
+  cell as first built (design run); I_O from a DC operating point with the
+  filter fixture.
+- Seen: loop gain -19 dB at DC at ss -40 C (22 dB at tt); I_O 2.11 uA at
+  -30 dB against 2.60 uA at unity with IB = 2.5 uA.
+- Cause: M4 (1/2) had to carry M5's 30 uA with D4 at 0.33 V: deep triode.
+- Fix: M4 5/1 and M5 1:2: 30-33 dB at -30 dB at the four corners; I_O 2.68
+  uA at -30 dB at tt.
+
+## A 0.42/20 unit fails the kit model at ss
+- Run: DC operating point of a diode-connected nfet_01v8 0.42/20 at 125 nA,
+  ss corner (device characterisation for the release unit).
+- Seen: `Fatal: Pclm = -0.00432 is not positive` (BSIM4 parameter check);
+  0.42/15 and 0.5/20 pass at every corner.
+- Fix: unit R is 0.5/20.
+
+## Attack refused at ss, -40 C: the loop not settled before the step
+- Run: `signoff sim signoff/trokel.toml attack --corner ss_cold --samples 0`.
+- Seen: no figure, "envelope just after the event is +3.14 dB from final";
+  at 28 us the output was 0.11 uA and VINT still falling.
+- Cause: with I_O at 2.5 uA the gain law needs about 11 % more VINT for the
+  same gain change (M1 less far into moderate inversion at -30 dB; release
+  at ss -40 C 40.4 us with the new cell and the old bias, 36.2 us the other
+  way round), and the preset settled later (the lvt switch alone carries the
+  preset transient at ss -40 C, with little overdrive), so the bench's
+  release from the preset had not ended when the step came.
+- Fix: I_rel = IR/7 = 143 nA at tt (was IR/8 of a 1 uA path, 125 nA), and
+  the preset nfet switch 16/0.15 (from 4/0.15): VINT reaches PREF within the
+  bias stage at ss -40 C. Release 25.6 us at tt and 33.3 us at ss -40 C,
+  attack 2.11 us there; power-down unchanged (0.24 uA at ff 85 C).
+
+## Wake-up 9.6 us at ss 85 C: preset too deep
+- Run: `signoff sim signoff/trokel.toml wakeup --corner ss_hot --samples 0`.
+- Seen: 9.57 us (limit 10); the boost window ended 0.03 V of VINT above the
+  final gain.
+- Cause: the 4 uA for PREF came from one 2.4/3.5 device (four times unit T's
+  W/L at half its length, to save gate on NT); it ran 7 % high at ss 85 C,
+  so V_P = 4 uA x RP was 0.263 V against 0.243 V before, a deeper preset.
+- Fix: four instances of unit T: V_P 0.243 V, wake-up 6.45 us there.
+
+## Output offset above its 50 nA budget (unmet)
+- Run: linear sensitivities at tt and `benches/gaincell_dc.sp` over 8 and
+  40 seeds (doc/mismatch.md).
+- Seen: 61 nA (1 sigma) at unity by sensitivities, 65 nA over 40 seeds.
+- Cause: M1 and M2 (the 15/0.5 unit, kept for the unity-gain bandwidth)
+  give 59 nA at the actual I_O, 2.89 uA: the sense devices M3 work with
+  their drains at CMS, 0.7 V below the output pair's, and the output reads
+  15 % above IREF = 2.5 uA. At 2.5 uA they would still give about 52 nA.
+- Open: the budget's 50 nA needs a smaller I_O or a larger unit, which the
+  bandwidth row and the clip at I_O rule out as planned.

@@ -1,0 +1,124 @@
+# Mismatch budget
+
+The kit draws threshold voltage only, one draw per instance (an instance with
+`m=` is one draw for all its units), with
+sigma_VT = A * f(W, L) / sqrt(W * L): A = 3.36 mV*um (nfet_01v8), 5.86
+(pfet_01v8); f is the kit's own geometry factor on nfet_01v8
+(`models_fet.spice`, 1.0 at W >= 7 um, 1.17 at W = 1.2, 1.46 at W = 0.5), 1
+on pfet_01v8. A mirror's ratio error is sigma(dVT) * gm/Id, so every matched
+ratio below is made of repeated instances of one unit device, in strong
+inversion on long channels where that is possible.
+
+This file covers the blocks sized in this change: the bias block's mirrors,
+the integrator's release and boost mirrors, the gain cell's output offset
+and standing current, and the bench reference mirrors. The comparator's
+mirrors are being redesigned and are not budgeted here.
+
+## Runs
+
+- **[S] linear sensitivities**, tt, schematic: every MOSFET instance of the
+  named cells gets a 0 V source in series with its gate; each is stepped by
+  1 mV in a DC operating point, and the change of each quantity is recorded.
+  A device's share is |d x / d VT| * sigma_VT; the budget is their root sum
+  square. Circuits: those of `benches/mirrors.sp` and
+  `benches/gaincell_dc.sp` (unity gain, and S2 = 0.179 V for -30 dB). This
+  is a design script, not kept; gm/Id and currents come from the same
+  operating points (device gm over Id).
+- **[M8]** `signoff sim CONFIG mirrors --corner tt --samples 8` and the same
+  for `gaincell_dc` (seeds 1 to 8), with a configuration that lists the two
+  decks beside the project's cells and corners. The two decks are in
+  `benches/`; they are not yet listed in `signoff/trokel.toml`.
+- **[M40]** `gaincell_dc` as [M8] with `--samples 40`.
+- **[B8]** whole-loop benches of `signoff/trokel.toml` with `--samples 8`,
+  named where used.
+
+## Timing and reference mirrors (bias block, integrator)
+
+Units (operating point at tt from [S]):
+
+| unit | device | W/L (um), area | current | gm/Id (/V) | sigma_VT |
+|---|---|---|---|---|---|
+| T (IBT) | nfet_01v8 | 1.2/7, 8.4 um^2 | 1.0 uA | 8.4 | 1.36 mV |
+| C (IBC) | nfet_01v8 | 2/8, 16 um^2 | 0.5 uA | 13.7 | 0.91 mV |
+| K (IKNEE) | nfet_01v8 | 3/12, 36 um^2 | 0.5 uA | 13.8 | 0.58 mV |
+| P (integrator, IR) | pfet_01v8 | 6/8, 48 um^2 | 1.0 uA | 9.3 | 0.85 mV |
+| R (integrator, RD) | nfet_01v8 | 0.5/20, 10 um^2 | 141 nA | 8.1 | 1.54 mV |
+
+Ratio errors, 1 sigma, tt:
+
+| quantity | devices (instances) | nominal | budget [S] | in current | measured [M8] | first build [S] |
+|---|---|---|---|---|---|---|
+| IR, bias part | XMIR against XMDT (T, 1:1) | 1 uA | 1.60 % | 16 nA | 1.48 % | 23.4 % |
+| I_rel, IBT pin's diode to the release sink | XMDT, XMIR (T); XMRP, XMRP2 (P, 1:1); XMRD1-7, XMREL (R, 7:1) | 141 nA | 2.34 % (T pair 1.60, P pair 1.10, XMREL 1.24, XMRD 0.47) | 3.3 nA | 2.49 % | 24.4 % |
+| I_boost, IBT pin's diode to the boost sink | as I_rel, XMBST1-7 (R, 7:7) for XMREL | 1.0 uA | 2.04 % | 20 nA | 1.06 % | 24.3 % |
+| IA, bias part | XMIA1-3 against XMDT (T, 3:1) | 3 uA | 1.31 % | 39 nA | 1.50 % | 23.0 % |
+| IV, bias part | XMIV1-2 against XMDT (T, 2:1) | 2 uA | 1.39 % | 28 nA | 1.66 % | 22.5 % |
+| IK (knee/2) | XMIK against XMDK1-2 (K, 1:2) | 0.5 uA | 1.00 % | 5 nA (10 nA of the knee) | 1.06 % | 3.2 % |
+| IB | XMIB1-5 against XMDC1-8 (C, 5:8) | 2.5 uA | 0.71 % | 18 nA | 0.93 % | 4.5 % |
+
+"First build" is the same [S] run on the previous netlists, counting each
+`m=` instance as the single draw that the kit makes of it (the IBT diode, 8
+units of 0.5/1 with `m=8`, is one draw of sigma_VT 8.1 mV at gm/Id 20).
+I_rel is IR/7 since this change (it was IR/8 of a 125 nA path): see
+`doc/failures.md`, "Attack refused at ss, -40 C".
+
+Systematic (no mismatch, [M8]'s deck at tt): IR -0.5 %, I_rel -0.9 %,
+I_boost -0.9 %, IK +1.9 % (the comparator's IK pin sits at 1.30 V against
+0.66 V on the diode). At ss, 1.62 V, -40 C every output of unit T reads about
+-1.5 % and I_rel -2.7 % (output pins at 0.33-0.40 V).
+
+Whole paths that leave this change's files (for their owners; [S], tt):
+
+| quantity | devices outside this change | their share | end to end |
+|---|---|---|---|
+| I_V into the follower's Y | trokel_follower XMPD, XMPV (pfet 2/2 at 2 uA, sigma_VT 2.93 mV) | 3.2 % | 3.5 % (over 3 %) |
+| I_att out of the comparator | trokel_comparator XMA, XMA2 (pfet 4/1 at 3 uA, sigma_VT 2.93 mV) | 4.8 % | 5.0 % (over 3 %) |
+
+## Bench reference mirrors (`benches/lib/fixtures.sp`, trokel_refs)
+
+| reference | devices | W/L, area a side | current | gm/Id | sigma_VT | budget [S] | in current | measured [M8] | first build [S] |
+|---|---|---|---|---|---|---|---|---|---|
+| IBC | XRC1, XRC2 | 16/20, 320 um^2 | 4 uA | 5.0 | 0.33 mV | 0.23 % | 9 nA | 0.21 % | 4.4 % |
+| IBT | XRT1A+XRT1B, XRT2A+XRT2B (series pairs) | 2 x 8/20, 320 um^2 | 1 uA | 7.0 and 3.1 | 0.46 mV each | 0.25 % | 2.5 nA | 0.29 % | 6.3 % |
+| IKNEE | XRK1A+XRK1B, XRK2A+XRK2B (series pairs) | 2 x 8/20, 320 um^2 | 1 uA | 7.0 and 3.1 | 0.46 mV each | 0.25 % | 2.5 nA of the knee | 0.36 % | 6.3 % (63 nA) |
+
+The gm/Id pair is that of the lower and the upper device of a series pair;
+the lower one carries most of the sensitivity.
+
+## Gain cell (output pair, IB = 2.5 uA)
+
+| contributor | devices | W/L, area | current a unit | gm/Id | sigma_VT | budget [S], unity | at -30 dB |
+|---|---|---|---|---|---|---|---|
+| input pair | XM1a1, XM1a2, XM1b1, XM1b2 | 15/0.5, 7.5 um^2 | 1.24 uA | 23.2 | 1.36 mV | 38 nA | 42 nA |
+| output pair | XM2a1, XM2a2, XM2b1, XM2b2 | 15/0.5, 7.5 um^2 | 1.45 uA | 23.0 | 1.36 mV | 46 nA | 43 nA |
+| input bias sources | XM6a1-4, XM6b1-4 | 20/1, 20 um^2 | 0.45 uA | 17.5 | 1.31 mV | 14 nA | 18 nA |
+| **output offset, all** | | | | | | **61 nA** | **63 nA** |
+
+Measured: [M8] 80 nA at unity and 81 nA at -30 dB; [M40] 65 nA and 67 nA.
+Target 50 nA: **not met**. M1 and M2 alone give 59 nA at the actual I_O
+(2.89 uA at unity, tt); at 2.5 uA they would give about 52 nA. The unit is
+kept at 15/0.5 for the unity-gain bandwidth. First build ([S], IB = 3 uA):
+79 nA, of which M6 (10/0.5, four a side) 36 nA.
+
+Standing current I_O (a common-mode quantity): MB, MREF (16/4, 64 um^2,
+2.5 uA, gm/Id 12.3, sigma_VT 0.73 mV) 25 nA each, M3a and M3b 44 nA each:
+85 nA at unity, 80 nA at -30 dB [S]; measured 88 and 79 nA [M8], 91 and
+82 nA [M40]; plus IB from the bias block, 18 nA.
+
+I_O itself, `gaincell_dc` without mismatch: 2.89 uA at unity and 2.68 uA at
+-30 dB at tt (2.66/2.47 at ss_cold, 3.07/2.83 at ff_hot, 2.79/2.58 at
+ss_hot). The input pair carries 156 uA a side at -30 dB at tt (139-156 uA at
+the four corners), against the 31.6 uA input peak: class A.
+
+## What the loop shows with 8 seeds [B8]
+
+- `compress --corner tt --samples 8`: 0.79 to 3.94 dB, 7 of 8 over 2 dB
+  (the worst at input knee +0 dB). The comparator is the first build's: its
+  thresholds, measured by `benches/comparator.sp` with IB = 2.5 uA and 8
+  seeds, spread by sigma 0.18-0.25 uA, against 38 nA in the architecture's
+  budget, and set this figure.
+- `release --corner ss_cold --samples 8`: 33.5, 35.2, 36.7, 36.7 us on four
+  seeds (33.3 us without mismatch); the other four refused by the measure
+  (final 5.4 and 5.8 dB under the knee; envelope after the event 13.7 and
+  19.9 dB from final), again the comparator's threshold and the output
+  offset.
