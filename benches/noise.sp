@@ -14,7 +14,7 @@ VDDM vddm 0 {vdd}
 VDDF vddf 0 {vdd}
 VEN en 0 {vdd}
 VS2 s2 0 0
-IIB ib 0 3u
+IIB ib 0 2.5u
 IIK ik 0 0.5u
 IIA ia 0 3u
 VINT vint 0 0.6

@@ -47,7 +47,7 @@
 VDDM vddm 0 {vdd}
 VDDF vddf 0 {vdd}
 VEN en 0 {vdd}
-IIB ib 0 pwl(0 3u 3u 3u 3.01u 3.3u 9u 3.3u)
+IIB ib 0 pwl(0 2.5u 3u 2.5u 3.01u 2.75u 9u 2.75u)
 IIV iv 0 2u
 IIK ik 0 0.5u
 IIA ia 0 3u

@@ -104,18 +104,39 @@ XSZ RZT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd
 * --- 3. knee comparisons and clamps ---
 XPK1 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 1 of 2 (0.25 uA a unit, strong inversion gm/Id ~8, sigma_VT 1.46 mV)
 XPK2 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 2 of 2
-XPKN1 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ K into DN, unit 1 of 4 (W 1.7 against the diode's 2: K = 0.85 uA, see below): ratio ~1 %
-XPKN2 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 2 of 4
-XPKN3 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 3 of 4
-XPKN4 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 4 of 4
-XPKP1 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ K into the nfet knee diode, unit 1 of 4
-XPKP2 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 2 of 4
-XPKP3 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 3 of 4
-XPKP4 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=8 as=0.49 ad=0.49 ps=4 pd=4 $ unit 4 of 4
+XPKN1 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ K into DN, unit 1 of 4 (W 1.74 against the diode's 2: K = 0.87 uA, see below): ratio ~1 %
+XPKN2 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 2 of 4
+XPKN3 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 3 of 4
+XPKN4 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 4 of 4
+XPKP1 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ K into the nfet knee diode, unit 1 of 4
+XPKP2 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 2 of 4
+XPKP3 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 3 of 4
+XPKP4 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 4 of 4
 XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, 1 uA, strong inversion (gm/Id ~8), 32 um^2: ratio 0.7 %
 XNKP DP NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ K out of DP
 XNCL DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ clamp: takes the excess once the positive half-cycle passes K
 XPCL DN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ clamp: supplies the excess of the negative half-cycle; standard VT: an lvt clamp and its copies leak tens of nA at ff 85 C with DN at VDD
+* keeper at DP, the mirror image: MKP supplies K - I_p into DP below the
+* knee, its gate from a replica stack of the clamp NCL and the keeper at I_R
+XMKP VDD VKP DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ keeper: supplies K - I_p into DP below the knee
+XRPC RKP RKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ replica of the clamp NCL
+XRPK VKP VKP RKP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ replica of the keeper at eight times its width
+XRPI1 VKP IK RP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_R ~ K/20 into the replica stack: four long devices in series off the knee diode
+XRPI2 RP1 IK RP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 4
+XRPI3 RP2 IK RP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 4
+XRPI4 RP3 IK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 4
+* keeper at DN: below the knee the source follower MKN sinks K - I_n, so DN
+* rests ~0.2 V above the clamp's conduction instead of at VDD (the swing a
+* peak must charge is the comparator's dead zone); its gate comes from a
+* replica stack of the clamp and the keeper at I_R ~ K/20, and the keeper is
+* an eighth of its replica's width, so the clamp's idle current is ~I_R^2/(8 K)
+XMKN VSS VKN DN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ keeper: sinks K - I_n out of DN below the knee
+XRKC RKN RKN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ replica of the clamp PCL
+XRKK VKN VKN RKN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ replica of the keeper at eight times its width
+XRKI1 VKN NK RK1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_R ~ K/20 out of the replica stack: four long devices in series off the knee diode NK, so I_R tracks K at every corner
+XRKI2 RK1 NK RK2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 4
+XRKI3 RK2 NK RK3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 4
+XRKI4 RK3 NK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 4
 * --- 4. attack current, proportional to the excess (the reference's
 *        saturated input-output relation), both half-cycles summed ---
 XNXP PXD DP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 6 x the positive excess, out of PXD
@@ -123,31 +144,28 @@ XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=
 XNXD NXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ nfet diode of the negative excess
 XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3:1, out of PXD: 6 x the negative excess
 XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ sum of both excesses x 6
-XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=6 as=0.44 ad=0.44 ps=3.6 pd=3.6 $ a sixth of PLIM: the diode's source drops as PXO's, so the 1:6 holds until PLIM limits
-XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ x 6: attack current 36 x the excess over the knee (current gain A_c)
+XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=6 as=0.22 ad=0.22 ps=2.3 pd=2.3 $ a sixth of PLIM: the diode's source drops as PXO's, so the 1:6 holds until PLIM limits
+XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ x 6: attack current 36 x the excess over the knee (current gain A_c)
 XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
 XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
-* --- 5. DC reference: firing detectors, one step of C_D a firing, transconductor ---
-XNDT FPB DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ detector, 4 x the clamp NCL: FPB low while the positive excess passes ~30 nA
-XPDL FPB IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ detector load, ~I_Q (0.1 uA)
-XPDT FNX DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ detector, 4 x the clamp PCL: FNX high while the negative excess passes ~30 nA
-XNDL FNX NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ detector load, I_Q (~0.1 uA)
-XFP1 FP FPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter: FP high while the positive half-cycle fires
-XFP2 FP FPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
-XFN1 FNB FNX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
-XFN2 FNB FNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
-XFN3 FN FNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter: FN high while the negative half-cycle fires
-XFN4 FN FNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ inverter
-* pump: a fixed current I_P while a half-cycle fires, so VD integrates the
-* difference of the two firing times: equal firing times are equal peaks.
-* A long firing after a step of the input moves VD by I_P t / C_D only
-* (~25 mV, ~0.1 uA, for 0.8 us), the steady correction ~30 nA a period.
-XNPR PPR NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P ~ 25 nA (a fifth of the I_Q diode) into the pfet diode PPR
-XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode of I_P
-XPPU1 PU2 PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P up, 1:1
-XPPU2 VD FPB PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ up while the positive half-cycle fires
-XNPD1 PD NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_P down, ~25 nA (a fifth of the I_Q diode)
-XNPD2 VD FN PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ down while the negative half-cycle fires
+* --- 5. DC reference: a pump from both excesses, C_D, transconductor ---
+* VD integrates a fifth of the positive excess (up) against a fifth of the
+* negative one (down), each capped at I_PC ~ 15 nA: the loop settles where
+* both half-cycles deliver the same attack charge (equal peaks), and a long
+* firing after a step of the input moves VD by at most I_PC t / C_D
+* (~10 mV, ~50 nA of correction for 0.8 us).
+XNPU PPX DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~0.2 x the positive excess, out of the pfet diode PPX
+XPPX PPX PPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode
+XPPX2 PUX PPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ 1:1 copy
+XPPC VD PPR PUX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ cap in series: at most I_PC into VD
+XPPN NNX DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~0.2 x the negative excess, into the nfet diode NNX
+XNNX NNX NNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode
+XNNX2 NDX NNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ 1:1 copy
+XNNC VD NPC NDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ cap in series: at most I_PC out of VD
+XNPR PPR NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC reference ~15-30 nA (I_Q / 4-8) into the pfet diode PPR
+XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode of I_PC
+XNPC NPC NPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode of I_PC
+XPPC2 NPC PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC into NPC
 XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ C_D ~ 0.65 pF; top plate on VD, bottom on the driven VR
 XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero
 * transconductor: lvt pfet pair at VR ~ 0.27 VDD; D = I(PTA) - I(PTB) into Z, falls as VD rises
@@ -164,10 +182,6 @@ XNF NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 
 XKK IK PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~5 uA while PRESET: IK settles within ~0.3 us once PRESET falls
 * --- power-down ---
 XEPR PPR EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump source off
-XEPU PU2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump node defined
-XEPD PD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: pump node defined
-XEFP FPB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: FPB high, no step
-XEFN FNX ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: FNX low, no step
 XEI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XEI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
 * --- estimated wire loads, to be dropped once drawn ---
@@ -178,7 +192,5 @@ CW4 NDB VSS 2f
 CW5 CMR VSS 2f
 CW9 AT VSS 2f
 CW10 VD VSS 2f
-CW12 FPB VSS 1f
-CW13 FNX VSS 1f
 CW11 NSD VSS 2f
 .ends trokel_comparator
