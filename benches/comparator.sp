@@ -1,12 +1,21 @@
 * comparator: the knee threshold seen at the output, at unity gain and at
-* -30 dB (design review R1: it must not move with gain), and the
-* comparator's current gain (R5). The gain cell, loaded by the filter input,
-* feeds the comparator; S2 is set by a bench source by bisection for a
-* 100 kHz gain of 0 dB (S2 = 0) and of -30 dB; a DC differential input
-* current is swept and the output current i at which XA (positive) and XB
-* (negative) cross half supply is the threshold. The attack current into
-* VINT (held at 0.6 V) against the swept output current gives the gain:
-* a_c = 0.8 * I_att over the output-current change from 10 % to 90 % of I_att.
+* -30 dB (design review R1: it must not move with gain), the comparator's
+* current gain (R5) and its shortest attack pulse at the knee (R23).
+* The gain cell, loaded by the filter input, feeds the comparator; S2 is set
+* by a bench source, 0 for unity gain and by bisection for a 100 kHz gain
+* of -30 dB; VINT is held at 0.6 V by a bench source that reads the attack
+* current. The DC reference is held at zero correction (VD tied to VR by a
+* bench source on the inner nodes), so these are the static thresholds
+* without the loop's balancing.
+*   thr_pos_g0_ua, thr_neg_g0_ua  output current i at which the attack
+*     current reaches 10 % of its saturated value, each polarity, unity gain
+*   thr_pos_g30_ua, thr_neg_g30_ua  the same at -30 dB
+*   knee_shift_db  worse polarity's move between unity and -30 dB
+*   a_c  0.8 * I_att over the output-current change from 10 % to 90 % of the
+*     saturated attack current (the lower of the two polarities), unity gain
+*   pulse_ns  width at half height of the attack-current pulse for a 500 kHz
+*     tone 1 dB above the positive threshold, unity gain (the positive peak
+*     at 4.5 us of a 6 us run)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option scale=1e-6
@@ -26,9 +35,10 @@ IDC inn inp 0 ac 1
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 ib en vddm 0 trokel_gaincell
-xcmp rp rn ik ia vint en vddm 0 trokel_comparator
+xcmp rp rn ik ia vint 0 en vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
+VFD xcmp.vd xcmp.vr 0
 .control
 set num_threads=1
 * --- S2 for -30 dB, by bisection at 100 kHz (loop vectors in the const plot) ---
@@ -51,36 +61,38 @@ setplot const
 let s30 = (lo + hi)/2
 * --- unity gain ---
 alter VS2 dc = 0
-dc IDC -3u 3u 2n
-let vh = 0.5*v(vddm)[0]
+dc IDC -2u 2u 2n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
-let xa = v(xcmp.xa)
-let xb = v(xcmp.xb)
-let iatt = abs(i(vint))
-meas dc p0 find io when xa=vh rise=1
-meas dc n0 find io when xb=vh fall=1
+let iatt = i(vint)
 meas dc iamax max iatt
 let a10 = 0.1*iamax
 let a90 = 0.9*iamax
-meas dc i10 find io when iatt=a10 rise=last
-meas dc i90 find io when iatt=a90 rise=last
-let a_c = 0.8*iamax/(i90 - i10)
-let thr_pos_g0_ua = p0*1e6
-let thr_neg_g0_ua = -n0*1e6
+meas dc p10 find io when iatt=a10 rise=last
+meas dc p90 find io when iatt=a90 rise=last
+meas dc n10 find io when iatt=a10 fall=1
+meas dc n90 find io when iatt=a90 fall=1
+let ap = 0.8*iamax/(p90 - p10)
+let an = 0.8*iamax/(n10 - n90)
+let a_c = ap
+if an < ap
+  let a_c = an
+end
+let thr_pos_g0_ua = p10*1e6
+let thr_neg_g0_ua = -n10*1e6
 echo "thr_pos_g0_ua = $&thr_pos_g0_ua"
 echo "thr_neg_g0_ua = $&thr_neg_g0_ua"
 echo "a_c = $&a_c"
-set p0v = "$&p0"
-set n0v = "$&n0"
+set p0v = "$&p10"
+set n0v = "$&n10"
 * --- -30 dB ---
 alter VS2 dc = const.s30
-dc IDC -90u 90u 50n
-let vh = 0.5*v(vddm)[0]
+dc IDC -90u 90u 40n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
-let xa = v(xcmp.xa)
-let xb = v(xcmp.xb)
-meas dc p30 find io when xa=vh rise=1
-meas dc n30 find io when xb=vh fall=1
+let iatt = i(vint)
+meas dc iamax30 max iatt
+let b10 = 0.1*iamax30
+meas dc p30 find io when iatt=b10 rise=last
+meas dc n30 find io when iatt=b10 fall=1
 let thr_pos_g30_ua = p30*1e6
 let thr_neg_g30_ua = -n30*1e6
 let sp = abs(20*log10(p30/$p0v))
@@ -92,5 +104,18 @@ end
 echo "thr_pos_g30_ua = $&thr_pos_g30_ua"
 echo "thr_neg_g30_ua = $&thr_neg_g30_ua"
 echo "knee_shift_db = $&knee_shift_db"
+* --- pulse at the knee: a tone 1 dB above the positive threshold, unity gain ---
+alter VS2 dc = 0
+alter IDC dc = 0
+let amp = 1.122*$p0v
+alter VAMP dc = amp
+tran 2n 6u
+let iatt = i(vint)
+meas tran pk1 max iatt from=4u to=5u
+let h1 = 0.5*pk1
+meas tran r1 when iatt=h1 rise=1 from=4u to=5u
+meas tran f1 when iatt=h1 fall=1 from=4u to=5u
+let pulse_ns = (f1 - r1)*1e9
+echo "pulse_ns = $&pulse_ns"
 .endc
 .end
