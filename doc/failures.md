@@ -180,3 +180,40 @@ Each entry: what failed, in which run, its cause, and the fix.
   15 % above IREF = 2.5 uA. At 2.5 uA they would still give about 52 nA.
 - Open: the budget's 50 nA needs a smaller I_O or a larger unit, which the
   bandwidth row and the clip at I_O rule out as planned.
+
+## Current on VINT and drift of the DC reference over a quiet period of 2 ms (unmet)
+- Run: `signoff sim signoff/trokel.toml leakage --corner ff_hot` (also tt and
+  ss_cold), `benches/leakage.sp`, schematic, no mismatch: 2.1 ms at the
+  unity-gain floor with no tone, then knee +30 dB.
+- Seen: VINT stays on the floor (mean 0.537 V over the last 200 us of the
+  quiet period at ff 85 C, FLOOR = 1 for 40 % of it): the fall below the
+  floor that design review S2 feared does not happen, because the net
+  current at the floor flows into VINT, not out of it: 44.2 nA at ff 85 C
+  (leak_na = -44.2 against a budget of 3 nA), 13.1 nA at tt, 1.57 nA at
+  ss -40 C. The attack after the quiet period takes 71.5 us at ff 85 C and
+  102 us at tt (row 5 us); 4.82 us at ss -40 C.
+- Cause, the current: (1) the comparator's attack output with no tone,
+  25.8 nA at ff 85 C, 13.0 nA at tt, 1.57 nA at ss -40 C (leak_cmp_na, VINT
+  held at the floor): the excess devices' subthreshold current, with DP
+  and DN held 0.2 V short of their clamps, copied 24 times into VINT; it
+  grows while VD drifts (12.7 nA after 50 us, 24.6 nA after 2.1 ms at
+  ff 85 C, in the bench's run 2 with 0 V probes added to a scratch copy of
+  the netlists). (2) The power-down pull-up XMPU (pfet_01v8 1/0.15, VGS = 0,
+  1.44 V across it): 19.8 nA at ff 85 C, 0.1 nA at tt (same probes). The
+  preset, release and boost switches add under 0.3 nA.
+- Cause, the slow attack: C_D (0.65 pF) integrates the pumps' idle
+  mismatch when there is no tone, and nothing pulls VD back: v(VD) - v(VR)
+  reaches 155 mV at ff 85 C, 273 mV at tt and 883 mV at ss -40 C by the end
+  of the quiet period (vd_shift_v). After the step the correction is wrong:
+  the attack overshoots, the envelope falls to 5.3 dB (ff 85 C) and 6.9 dB
+  (tt) below the knee, and it comes back only as fast as the capped pump
+  walks VD back (about 3 mV a tone period). After 200 us of quiet at
+  ff 85 C (VD 58 mV off) the same step settles in 2.70 us (scratch run).
+  The time also depends on the dither's state at the step: a scratch run of
+  the same circuit with a 150 us record read 60.4 us at ff 85 C.
+- Open, no circuit changed: for the current, a longer or stacked power-down
+  pull-up, and an attack output that stays off below the knee at 85 C (for
+  example a small standing sink on PXD that takes the idle current before
+  PXO copies it); for the drift, a restoring path on VD (a weak
+  transconductance toward VR, slow against the tone period and fast against
+  a quiet period), or the pump frozen and VD held while FLOOR = 1.
