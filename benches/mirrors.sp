@@ -32,7 +32,7 @@ VPBK rbk iknee 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 ibg en vddm 0 trokel_gaincell
-xcmp rp rn ikc iac vint en vddm 0 trokel_comparator
+xcmp rp rn ikc iac vint 0 en vddm 0 trokel_comparator
 xint vint irx bst off floor pref en vddm 0 trokel_integrator
 xfol vint s2 floor ivf en vddm 0 trokel_follower
 xbias ibc ibt iknee en en off ib ia ir iv ik pref vddm 0 trokel_bias

@@ -28,21 +28,21 @@
 *    at I_Q ~ 0.1 uA. Both polarities share Z, so every DC error ahead of Z
 *    is one offset of s, which the DC reference (5) removes.
 * 3. Knee comparison, one for each half-cycle: DP is sunk by the knee
-*    K = 0.87 uA (NKP), DN is sourced by K (PKN). Above the knee DP rises
+*    K = 0.91 uA (NKP), DN is sourced by K (PKN). Above the knee DP rises
 *    until the clamp diode NCL takes the excess, DN falls until PCL supplies
 *    it (the reference's Qda/Qdb: Z is never pulled out of its class-AB
 *    range). Below the knee the keepers MKP, MKN hold DP and DN ~0.2 V short
 *    of their clamps instead of at the rails, so that a peak charges little
 *    node capacitance before the clamp conducts (that charge is a dead zone
 *    of the attack, and it spread the settled peak by 1 dB over the corners).
-*    K is 0.87 uA, not 1 uA: the replica carries 0.9 of the output's signal
+*    K is 0.91 uA, not 1 uA: the replica carries 0.9 of the output's signal
 *    (its drain sits at RP, the output's at the filter), and the loop settles
 *    slightly above the static threshold; the compress bench centres the
 *    settled peak on the knee with it.
 * 4. Attack current (the reference's saturated input-output relation): both
-*    clamp currents, times 6, are summed in the pfet diode PXD and copied
-*    4:1 by PXO into VINT, so the attack is 24 x the excess over the knee
-*    (current gain A_c) up to I_att, where PLIM (a copy of the current sunk
+*    clamp currents, times 6 (9 for the weaker pfet path), are summed in the
+*    pfet diode PXD and copied 8:1 by PXO into VINT, so the attack is about
+*    48 x the excess over the knee (current gain A_c, measured lower) up to I_att, where PLIM (a copy of the current sunk
 *    at IA) saturates it. A proportional attack holds the peak at the knee
 *    without the one-pulse-a-period dither of a switched attack.
 * 5. DC reference (architecture section 4, design review R12, R21, R22): VD
@@ -112,15 +112,15 @@ XSZ RZT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd
 * --- 3. knee comparisons and clamps ---
 XPK1 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 1 of 2 (0.25 uA a unit, strong inversion gm/Id ~8, sigma_VT 1.46 mV)
 XPK2 IK IK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee/2 diode, unit 2 of 2
-XPKN1 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ K into DN, unit 1 of 4 (W 1.74 against the diode's 2: K = 0.87 uA, see below): ratio ~1 %
-XPKN2 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 2 of 4
-XPKN3 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 3 of 4
-XPKN4 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 4 of 4
-XPKP1 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ K into the nfet knee diode, unit 1 of 4
-XPKP2 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 2 of 4
-XPKP3 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 3 of 4
-XPKP4 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=8 as=0.5 ad=0.5 ps=4.1 pd=4.1 $ unit 4 of 4
-XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, K = 0.87 uA, strong inversion (gm/Id ~8), 32 um^2: ratio 0.7 %
+XPKN1 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ K into DN, unit 1 of 4 (W 1.82 against the diode's 2: K = 0.91 uA, see below): ratio ~1 %
+XPKN2 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 2 of 4
+XPKN3 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 3 of 4
+XPKN4 DN IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 4 of 4
+XPKP1 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ K into the nfet knee diode, unit 1 of 4
+XPKP2 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 2 of 4
+XPKP3 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 3 of 4
+XPKP4 NK IK VDD VDD sky130_fd_pr__pfet_01v8 w=1.82 l=8 as=0.53 ad=0.53 ps=4.3 pd=4.3 $ unit 4 of 4
+XNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ knee diode, K = 0.91 uA, strong inversion (gm/Id ~8), 32 um^2: ratio 0.7 %
 XNKP DP NK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ K out of DP
 XNCL DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ clamp: takes the excess once the positive half-cycle passes K
 XPCL DN DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ clamp: supplies the excess of the negative half-cycle; standard VT: an lvt clamp and its copies leak tens of nA at ff 85 C with DN at VDD
@@ -148,36 +148,40 @@ XRKI4 RK3 NK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 
 * --- 4. attack current, proportional to the excess (the reference's
 *        saturated input-output relation), both half-cycles summed ---
 XNXP PXD DP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 6 x the positive excess, out of PXD
-XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ 2 x the negative excess, into NXD (small: DN's capacitance is part of the dead zone)
+XPXN NXD DN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3 x the negative excess, into NXD (small: DN's capacitance is part of the dead zone)
 XNXD NXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ nfet diode of the negative excess
-XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3:1, out of PXD: 6 x the negative excess
+XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3:1, out of PXD: 9 x the negative excess (the pfet path runs weaker than the nfet one)
+XPTH PXD PPR VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ I_TH ~ 12 I_PC ~ 0.12 uA into PXD: the attack starts once the clamps pass ~I_TH/6, so their weak-inversion handover below the knee (nA) gives no attack
 XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ sum of both excesses x 6
-XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=6 as=0.22 ad=0.22 ps=2.3 pd=2.3 $ a quarter of PLIM: the diode's source drops as PXO's, so the 1:4 holds until PLIM limits
-XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ x 4: attack current 24 x the excess over the knee (current gain A_c)
+XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ an eighth of PLIM: the diode's source drops as PXO's, so the 1:8 holds until PLIM limits
+XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ x 8: attack current ~48 x the excess over the knee (design; the comparator bench measures A_c)
 XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
 XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
 * --- 5. DC reference: a pump from both excesses, C_D, transconductor ---
-* VD integrates a fifth of the positive excess (up) against a fifth of the
-* negative one (down), each capped at I_PC ~ 15 nA: the loop settles where
-* both half-cycles deliver the same attack charge (equal peaks), and a long
-* firing after a step of the input moves VD by at most I_PC t / C_D
-* (~10 mV, ~50 nA of correction for 0.8 us).
-XNPU PPX DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~0.2 x the positive excess, out of the pfet diode PPX
+* VD integrates the positive excess (up) against the negative one (down),
+* each copied 1:1 and capped at I_PC ~ 10 nA, so that a half-cycle's firing
+* moves VD by I_PC times its length: the loop settles where both half-cycles
+* fire equally long (equal peaks), and the unequal first lobes after a step
+* of the input (~0.4 us net) move it by only ~4 periods' worth of correction.
+XNPU PPX DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ 1:1 of the positive excess, out of the pfet diode PPX
+XPPT PPX PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pump threshold ~I_PC/3 into PPX: the clamps' idle currents (nA) pump nothing, so VD holds through a long quiet period
 XPPX PPX PPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode
 XPPX2 PUX PPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ 1:1 copy
 XPPC VD PPR PUX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ cap in series: at most I_PC into VD
-XPPN NNX DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ ~0.2 x the negative excess, into the nfet diode NNX
+XPPN NNX DN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ 1:1 of the negative excess, into the nfet diode NNX
+XNNT NNX NPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pump threshold ~I_PC/2 out of NNX, the same for the negative side
 XNNX NNX NNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode
 XNNX2 NDX NNX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ 1:1 copy
 XNNC VD NPC NDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ cap in series: at most I_PC out of VD
-XNPR PPR NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC reference ~I_Q/4 into the pfet diode PPR
+XNPR PPR NQD NPR2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC reference ~I_Q/8 (two long devices in series) into the pfet diode PPR
+XNPR2 NPR2 NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 2
 XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode of I_PC
 XNPC NPC NPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode of I_PC
 XPPC2 NPC PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC into NPC
 XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ C_D ~ 0.65 pF; top plate on VD, bottom on the driven VR
 XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero
 * transconductor: lvt pfet pair at VR ~ 0.27 VDD; D = I(PTA) - I(NMB2) into Z, falls as VD rises
-XPTT NTT IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=6 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ tail ~0.5 uA: the correction spans +-0.5 uA
+XPTT NTT IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~0.25 uA: the correction spans +-0.25 uA (about 3 sigma of the offsets it nulls)
 XPTA Z VD NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ into Z, less as VD rises
 XPTB NMB VR NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ reference side
 XNMB NMB NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side

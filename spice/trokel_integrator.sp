@@ -77,7 +77,8 @@ XMHS VINT FLOORB HS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 XMPN VINT PRESET PREF VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ preset switch, low VT: conducts at VINT ~ 0.9 V with VDD = 1.62 V, ss, -40 C; 16 wide (from 4): it alone carries the preset transient there, with little overdrive
 XMPP VINT PRESETB PREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ preset switch, pfet half for VINT near VDD; standard VT: an lvt pfet leaked 0.73 uA in power-down at ff 85 C
 * --- power-down pull-up ---
-XMPU VINT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: VINT to VDD (maximum attenuation), no current once there
+XMPU VINT EN MPU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: VINT to VDD (maximum attenuation), no current once there; two long devices in series: a 1/0.15 pfet leaked 20 nA into VINT at ff 85 C
+XMPU2 MPU EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 2
 * --- logic inverters ---
 XMI1 FLOORB FLOOR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ FLOOR inverter
 XMI2 FLOORB FLOOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ FLOOR inverter

@@ -175,7 +175,10 @@ def test_runs_that_are_not_the_probe_are_refused():
 # --- command line ---------------------------------------------------------------------
 
 def _gain_file(path, t_cm, t_fo):
-    write_plots(path, probe_plots("cm", F, t_cm) + probe_plots("fo", F, t_fo))
+    """A stability raw file: the comparator's common-mode loop (cc) takes the cell loop's gain,
+    its input diode's loop (cl) the follower's, so every loop is judged on known gains."""
+    write_plots(path, probe_plots("cm", F, t_cm) + probe_plots("fo", F, t_fo)
+                + probe_plots("cc", F, t_cm) + probe_plots("cl", F, t_fo))
 
 
 def _run(*args):
@@ -197,10 +200,11 @@ def test_cli_worst_of_two_gains_in_both_orders(tmp_path):
         out.append(figs)
     assert out[0] == out[1]
     fc, pm = two_pole_margin(*poor)
-    for loop in ("cell_cm", "follower"):
+    for loop in ("cell_cm", "follower", "comp_cm", "comp_ls"):
         assert out[0][f"{loop}_pm_deg"] == pytest.approx(pm, abs=0.2)
         assert out[0][f"{loop}_fc_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
-    assert set(out[0]) == {"cell_cm_pm_deg", "cell_cm_fc_mhz", "follower_pm_deg", "follower_fc_mhz"}
+    assert set(out[0]) == {f"{loop}_{fig}" for loop in ("cell_cm", "follower", "comp_cm", "comp_ls")
+                           for fig in ("pm_deg", "fc_mhz")}
 
 
 def test_cli_loop_gain_below_one_prints_180_and_says_so(tmp_path):
@@ -249,8 +253,8 @@ def test_cli_prints_the_step_cross_check_beside(tmp_path):
     raw = tmp_path / "g.raw"
     tran = ("Transient Analysis", ["time", "icm", "v(s2)"],
             [t, step(3e-6, 0.5, 6e-6, 0.6e-6), step(6e-6, 0.7, 0.1, 0.01)])
-    write_plots(raw, probe_plots("cm", F, two_pole(F, 300.0, 50e3, 20e6))
-                + probe_plots("fo", F, two_pole(F, 300.0, 50e3, 20e6)) + [tran])
+    write_plots(raw, [p for tag in ("cm", "fo", "cc", "cl")
+                      for p in probe_plots(tag, F, two_pole(F, 300.0, 50e3, 20e6))] + [tran])
     r, figs = _run("--raw", str(raw), "--segments", "3e-6:5.9e-6,6e-6:9e-6")
     assert r.returncode == 0, r.stderr
     assert figs["cell_cm_pm_step_deg"] == pytest.approx(51.8, abs=1.0)     # zeta 0.5
