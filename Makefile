@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 # the sequencer's co-simulation library, found by its bare name (benches/lib/seq.sp)
 export LD_LIBRARY_PATH := $(CURDIR)/build/rtl$(if $(LD_LIBRARY_PATH),:$(LD_LIBRARY_PATH))
 
-.PHONY: all test measure-test cosim signoff agc clean
+.PHONY: all test measure-test cosim signoff agc crossings clean FORCE
 
 all: cosim
 
@@ -33,6 +33,38 @@ test: measure-test signoff
 agc:
 	signoff sim signoff/trokel.toml attack --corner tt
 	$(PYTHON) doc/plot_envelope.py build/signoff/trokel.sim.attack/spec/attack/tt/attack.raw 30e-6 doc/agc_attack.png
+
+# Corner crossings, outside CI and not part of `test`: each block's shortest
+# bench once at each crossing of benches/crossings.toml (doc/crossings.md).
+# One run at a time unless make is given -j (at most -j3 on a shared machine).
+# Each run writes build/crossings/CROSSING/BENCH.log and its folder beside it;
+# build/crossings/rows.txt collects the rows judged. The target fails if a run
+# gives no figure or misses a row at a crossing.
+CROSSINGS ?= ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSS_BENCHES ?= bandwidth comparator stability startup supply loop
+CROSS_CONFIG := benches/crossings.toml
+CROSS_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(c)/$(b).log))
+
+FORCE:
+
+# one bench at one crossing; the start-up bench with its 1 us ramp only
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	@c=$(*D); b=$(*F); at=; if [ $$b = startup ]; then at="--at ramp_us=1"; fi; \
+	echo "== signoff sim $(CROSS_CONFIG) $$b --corner $$c $$at"; \
+	rm -rf build/crossings/$$c/$$b; \
+	signoff sim $(CROSS_CONFIG) $$b --corner $$c $$at --out build/crossings/$$c/$$b > $@ 2>&1; \
+	echo "exit = $$?" >> $@; cat $@
+
+crossings: $(CROSS_RUNS)
+	@bad=0; rm -f build/crossings/rows.txt; for f in $(CROSS_RUNS); do \
+	  r=$${f#build/crossings/}; r=$${r%.log}; \
+	  grep '^row ' $$f | sed "s|^|$$r: |" >> build/crossings/rows.txt; \
+	  if ! grep -q '^row ' $$f || grep -q '^row .*not measured' $$f; then \
+	    echo "crossings: $$r gave no figure for a row"; bad=1; \
+	  elif ! grep -qx 'exit = 0' $$f; then \
+	    echo "crossings: $$r missed a row or failed"; bad=1; fi; \
+	done; echo "== build/crossings/rows.txt"; cat build/crossings/rows.txt; exit $$bad
 
 clean:
 	rm -rf build

@@ -180,3 +180,42 @@ Each entry: what failed, in which run, its cause, and the fix.
   15 % above IREF = 2.5 uA. At 2.5 uA they would still give about 52 nA.
 - Open: the budget's 50 nA needs a smaller I_O or a larger unit, which the
   bandwidth row and the clip at I_O rule out as planned.
+
+## Comparator current gain 9-13 against at least 20 (unmet)
+- Run: `make crossings` (`signoff sim benches/crossings.toml comparator`,
+  doc/crossings.md), then `signoff sim signoff/trokel.toml comparator` at
+  tt, ss_cold and ff_hot.
+- Seen: a_c 12.2 at ss -40 C 1.98 V, 9.52 at ff 85 C 1.62 V, 13.2 at ss
+  with low passives, 9.05 at ff with high passives; 10.9 at tt, 10.6 at
+  ss_cold, 9.88 at ff_hot. The knee thresholds (0.92-0.98 uA), the knee
+  shift (at most 0.02 dB) and the whole loop (0.45-0.69 dB) are fine.
+- Cause: the attack mirrors are ratios of single devices of unequal width at
+  L = 0.5 um. On single devices at 100 nA (tt) pfet 4/0.5 against a 1/0.5
+  diode copies 1.60 x (drawn 4: PXD to PXO), 2/0.5 against 1/0.5 1.13 x
+  (drawn 2: PCL to PXN); nfet 3/0.5 against 0.5/0.5 5.66 x at tt and 4.13 x
+  at ff (drawn 6: NCL to NXP). In the block at i = -1.05 uA the negative
+  path gives 3.9 x from PCL to NXN (drawn 6) and 2.8 x to VINT (drawn 4).
+- Open: ratios of repeated identical units in spice/trokel_comparator.sp,
+  then the comparator and compress benches again.
+
+## Bandwidth bench stopped loading after the comparator gained PRESET
+- Run: `make crossings`, and `signoff sim signoff/trokel.toml bandwidth
+  --corner tt`.
+- Seen: no figure at any corner: "Too few parameters for subcircuit type
+  trokel_comparator".
+- Cause: benches/bandwidth.sp (and noise.sp, gaincell_dc.sp, mirrors.sp)
+  still instantiate the comparator without its PRESET port.
+- Open: tie PRESET to 0 in those benches, as benches/comparator.sp does; a
+  local copy so mended gave 17.1-22.3 MHz at the four crossings.
+
+## Supply bench gives no current at ff with high passives
+- Run: `signoff sim benches/crossings.toml supply --corner ff_rc_high`
+  (ff, 1.8 V, 27 C, resistors and capacitors high).
+- Seen: no idd_ua; S2 at 10.3 mV at 30 us, above the bench's 10 mV check
+  for unity gain (floor_gain -0.44 dB, met).
+- Cause: the release from the preset to the unity floor ends at 30.1 us
+  there (18.2 us with typical passives, 7.7 us with low ones, same ff,
+  27 C, 1.8 V): the preset is deeper with high poly (V_P = 4 uA x RP) and
+  C_INT (MIM) is larger, so the release at I_rel takes longer.
+- Open: the bench's 30-40 us window assumes a release within 30 us; no row
+  is missed (the supply row holds at tt).
