@@ -1,7 +1,9 @@
 * startup: supply ramp of ramp_us with every enable tied high (to the ramp),
-* no input; t_us from the end of the ramp until the gain cell's
-* common-mode loop holds the output pair's current within 5% of its final
-* value (mean over the last 2 us) and stays there (measure/dcsettle.py).
+* no input; t_us from the end of the ramp until both common-mode loops hold
+* their bias within 5% of its final value (mean over the last 2 us) and stay
+* there, the later of the two (measure/dcsettle.py): the gain cell's loop by
+* the output pair's current icm, the comparator's by the gate voltage of its
+* error diode N5 (ccm = v(xcmp.cmr), which sets the input pair's added bias).
 * The measure takes several vectors (--vector icm,NAME) and reports the
 * latest of their times (measure/startup.py); the comparator's common-mode
 * loop, once built, adds its bias vector to the raw file and to --vector.
@@ -24,12 +26,13 @@ xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xdut vddm 0 inp inn outp outn ibc ibt iknee vddm vddm 0 0 trokel_agc
 .csparam ramp_cs = {ramp_us}
-.save i(v.xf.vsp) i(v.xf.vsn)
+.save i(v.xf.vsp) i(v.xf.vsn) v(xdut.xcmp.cmr)
 .control
 set num_threads=1
 let tend = (ramp_cs + 10)*1e-6
 tran 10n $&tend
 let icm = i(v.xf.vsp) + i(v.xf.vsn)
-write startup.raw icm
+let ccm = v(xdut.xcmp.cmr)
+write startup.raw icm ccm
 .endc
 .end

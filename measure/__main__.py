@@ -32,8 +32,9 @@ final_db: that final value against the knee, dB, signed; printed whenever the re
 thd_dbc: harmonics 2 to 10 over the fundamental.
 stability: phase margin (deg) and crossover (MHz) of each loop from its loop gain, the two .ac runs
   of a Tian probe (measure/loopgain.py), the least margin over the raw files given (one for each
-  gain) with the crossover of that file; margin 180 and no crossover printed for a loop gain below
-  1 everywhere. With --segments, the old estimate from the overshoot of closed-loop steps
+  gain) with the crossover of that file and its low-frequency loop gain (*_dc_db, |T| at the
+  sweep's lowest frequency); margin 180 and no crossover printed for a loop gain below 1
+  everywhere. With --segments, the old estimate from the overshoot of closed-loop steps
   (measure/stepresp.py) is printed beside it as a cross-check (*_pm_step_deg), the worst likewise.
 startup t_us: microseconds from --t-event until the vector last enters +-5% of its final value
   (mean of the last 2 us) and stays there; with several vectors, the latest of them.
@@ -174,6 +175,7 @@ def _stability(args, note):
         figures.append((f"{name}_pm_deg", worst.pm_deg))
         if worst.fc_hz is not None:
             figures.append((f"{name}_fc_mhz", worst.fc_hz / 1e6))
+        figures.append((f"{name}_dc_db", worst.dc_db))
     if args.segments:
         (tc, tce), (tf, tfe) = args.segments
         worst = {"cell_cm_pm_step_deg": 180.0, "follower_pm_step_deg": 180.0}

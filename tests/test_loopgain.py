@@ -204,7 +204,8 @@ def test_cli_worst_of_two_gains_in_both_orders(tmp_path):
         assert out[0][f"{loop}_pm_deg"] == pytest.approx(pm, abs=0.2)
         assert out[0][f"{loop}_fc_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
     assert set(out[0]) == {f"{loop}_{fig}" for loop in ("cell_cm", "follower", "comp_cm", "comp_ls")
-                           for fig in ("pm_deg", "fc_mhz")}
+                           for fig in ("pm_deg", "fc_mhz", "dc_db")}
+    assert out[0]["cell_cm_dc_db"] == pytest.approx(20 * np.log10(poor[0]), abs=0.1)
 
 
 def test_cli_loop_gain_below_one_prints_180_and_says_so(tmp_path):
