@@ -27,7 +27,7 @@ VEN en 0 {vdd}
 VS2 s2 0 0
 IIB ib 0 2.5u
 IIK ik 0 0.5u
-IIA ia 0 3u
+BIA ia 0 I=3u*(temper+273.15)/300.15
 VINT vint 0 0.6
 VMIX vmix 0 0.6
 VAMP amp 0 0

@@ -50,7 +50,7 @@ VEN en 0 {vdd}
 IIB ib 0 pwl(0 2.5u 3u 2.5u 3.01u 2.75u 9u 2.75u)
 IIV iv 0 2u
 IIK ik 0 0.5u
-IIA ia 0 3u
+BIA ia 0 I=3u*(temper+273.15)/300.15
 VVC vc 0 0.7
 EVI vint vc vstep 0 1
 VSTEP vstep 0 pwl(0 0 6u 0 6.01u 10m 9u 10m)

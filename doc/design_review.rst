@@ -84,9 +84,9 @@ run is not built yet say so and stand in ``signoff/pending``.
        the knee and the envelope after the event lies at least 6, 20 or
        10 dB from it, on the expected side.
      - ``tests/test_measure.py`` (flat envelope); planted fault
-       ``tests/faults/release_sink_open.patch`` (judged by
-       ``tests/release_check.sh``); the stuck-sequencer fault is pending
-       (``fault_logic``).
+       ``tests/faults/release_sink_open.patch``, caught by the project row
+       ``release_final`` (design review R16); the stuck-sequencer fault is
+       pending (``fault_logic``).
    * - R9
      - During BOOST with 11 x I_rel the output sits 2.3 dB above the knee;
        a first-entry time reads 1 us early.
@@ -110,13 +110,147 @@ run is not built yet say so and stand in ``signoff/pending``.
        60 nA, twenty times the plan's 3 nA leakage budget on VINT) in place
        of the release, so VINT rests on the floor.
      - ``attack_quiet`` (a project row: 60 us quiet at knee -10 dB, then
-       +30 dB, at most 5 us) at every corner; the leakage on VINT at
-       ff_hot and a quiet period of milliseconds are not simulated yet.
+       +30 dB, at most 5 us) at every corner; ``leakage`` at ff_hot (2 ms
+       at the floor with no tone, then +30 dB): project rows
+       ``attack_after_leakage`` and ``vint_leakage``.
    * - S3
      - Short M1 and long M2 channels leave the gain at S2 = S1 undefined
        (+5 dB or -5 dB at the floor).
      - blocks the limiter
      - M1, M2, M2' and M3 are one unit device (15/0.5) in one cell; the
        common-centroid array comes with the layout.
-     - ``supply.floor_gain_db`` (project row ``floor_gain``, every corner,
-       no mismatch run yet); the layout is pending.
+     - ``supply.floor_gain_db`` (project row ``floor_gain``, two-sided,
+       8 seeds at every corner, design review R17); the layout is pending.
+
+Review of the first transistor build
+------------------------------------
+
+The first build was reviewed as a whole (findings R10 to R25, with R20 to
+R25 from the revised plan). The covering runs are ``signoff run
+signoff/trokel.toml`` (schematic, four corners, 8 seeds at each where the
+row has samples) unless a row says otherwise; figures are in the README's
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The comparator was not the specification's second symmetrical
+       mirror: no common-mode loop, so its stability row printed nothing.
+     - blocks comparator_cm_stability, startup
+     - ``spice/trokel_comparator.sp``: input pair PDA/PDB with a
+       common-mode loop of gain two (P3A/P3B, NS, NS2 against PCM, N5,
+       N6A/N6B, the reference's Q3-Q6), both half-cycles compared through a
+       class-AB difference node, clamps (the reference's Qda/Qdb) and an
+       attack current proportional to the excess, saturated at I_att.
+     - ``stability`` (``comp_cm_pm_deg`` and ``comp_cm_dc_db`` from a Tian
+       probe, row ``comparator_cm_stability``); ``startup`` watches both
+       common-mode loops; ``comparator`` (thresholds, current gain).
+   * - R11
+     - lvt comparator mirrors of 2-4 um^2 put 278 nA (1 sigma) on each
+       polarity's threshold.
+     - blocks compression
+     - The DC errors ahead of the difference node are one offset of it and
+       the DC reference removes them; the knee path is long units in strong
+       inversion; bench reference mirrors of 320 um^2.
+     - ``compression`` with 32 draws; ``doc/mismatch.md``.
+   * - R12
+     - An output offset o leaves the other peak 2 o low while the
+       comparator's own offsets are not referred to the replica's DC.
+     - blocks compression
+     - DC reference inside the comparator: it balances the two half-cycles'
+       attack charge, so the output offset counts once; I_O 2.5 uA
+       (measured 2.9 at unity), M6 4 x 20/1 a side.
+     - ``compression`` with 32 draws (pending where it misses);
+       ``bandwidth`` at ss_hot.
+   * - R13
+     - I_rel from one 0.5/1 unit: about 13 % (1 sigma), against a 9 %
+       release margin at ss_cold.
+     - blocks release
+     - Every timing mirror made of repeated units in strong inversion;
+       I_rel 2.3 %, I_boost 2.0 %, I_att's bias part 1.3 % (budget in
+       ``doc/mismatch.md``).
+     - ``release``, ``attack``, ``wakeup`` with 32 draws.
+   * - R14
+     - A row with samples was judged at tt only.
+     - blocks compression at the extreme corners
+     - The lock lists all four corners (copied unchanged).
+     - the lock (``signoff lock``).
+   * - R15
+     - Phase margins were estimated from step overshoot.
+     - risks every loop
+     - Tian probes (0 V sources in the loops, current injection by the
+       bench) at the unity-gain floor, S2 = 30 mV and -30 dB; the step
+       estimate stays as a printed cross-check.
+     - ``stability``: cell, follower and comparator loops, and the
+       comparator's level-shifted input diode (printed, no row).
+   * - R16
+     - The release fault was judged by an own script.
+     - risks the faults check
+     - The release measure prints ``final_db`` on every run, held by the
+       project row ``release_final``; the fault names that row.
+     - ``signoff run`` faults check.
+   * - R17
+     - The floor-gain row was one-sided and had no mismatch draws.
+     - risks compression at +0 dB
+     - ``floor_gain`` is two-sided (-1.5 to +0.5 dB) with 8 seeds at
+       every corner.
+     - ``supply.floor_gain_db``.
+   * - R18
+     - The wake-up figure was the boost window, with the output 2.3-3.1 dB
+       above the knee while boosted.
+     - minor (met)
+     - I_boost 1 uA = 7 x I_rel against the proportional attack (24-48 x
+       the excess, saturating at I_att = 3 uA): while boosted the loop
+       holds the output near the knee.
+     - ``wakeup`` with 32 draws.
+   * - R19
+     - The gain law steepens where M1 leaves weak inversion.
+     - minor
+     - Carried by the model's fit (not built yet).
+     - pending (``model``).
+   * - R20
+     - I_O = 2 uA clips the output at +6 dB, so the attack measure refuses.
+     - blocks attack
+     - I_O from IB = 2.5 uA, 2.47-2.9 uA as measured.
+     - ``attack`` with 32 draws.
+   * - R21
+     - A DC-reference loop as fast as the bias stage sees the tone small.
+     - blocks compression
+     - The DC reference integrates the clamps' excess currents, which flow
+       only at the tone's peaks; it is off while the attack saturates (long
+       lobes after a step do not kick it) and below a pump threshold (a
+       quiet period does not drift it); C_D is shorted in power-down.
+     - ``compression``, ``wakeup``, ``leakage`` (2 ms quiet, then attack).
+   * - R22
+     - The DC reference's own sensing path brings back a mirror offset.
+     - blocks compression
+     - The reference senses the clamps' excess currents after the knee
+       comparison, so the replica's and the mirrors' DC offsets ahead of
+       the difference node are all nulled; what remains is the knee paths'
+       mismatch and the pumps' (budget in ``doc/mismatch.md``).
+     - ``compression`` with 32 draws.
+   * - R23
+     - Attack and boost sized from one-polarity duty.
+     - minor
+     - Both half-cycles fire; the comparator bench prints its attack pulse
+       at the knee (``pulse_ns``).
+     - ``comparator``, ``attack``, ``wakeup``.
+   * - R24
+     - The mismatch draws cost up to 88 CPU-minutes.
+     - minor
+     - CI time measured on a clean clone (README).
+     - ``.ci/run``.
+   * - R25
+     - The timing envelope included the output's DC offset.
+     - blocks release, wake-up
+     - Attack, release and wake-up read the tone's amplitude, half its
+       peak-to-peak a period (``measure/envelope.py``).
+     - ``tests/test_measure.py`` (steps with a DC offset of either sign);
+       ``release`` with 32 draws.

@@ -41,8 +41,8 @@
 *    settled peak on the knee with it.
 * 4. Attack current (the reference's saturated input-output relation): both
 *    clamp currents, times 6 (9 for the weaker pfet path), are summed in the
-*    pfet diode PXD and copied 8:1 by PXO into VINT, so the attack is about
-*    48 x the excess over the knee (current gain A_c, measured lower) up to I_att, where PLIM (a copy of the current sunk
+*    pfet diode PXD and copied 11:1 by PXO into VINT, so the attack is about
+*    66 x the excess over the knee (current gain A_c, measured lower) up to I_att, where PLIM (a copy of the current sunk
 *    at IA) saturates it. A proportional attack holds the peak at the knee
 *    without the one-pulse-a-period dither of a switched attack.
 * 5. DC reference (architecture section 4, design review R12, R21, R22): VD
@@ -84,7 +84,7 @@ XP3A NSD GA VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 
 XP3B NSD GB VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=5 as=0.64 ad=0.64 ps=5 pd=5 $ CM sense b, 1/5 of PDB
 XNS NSD NSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ a fifth of the input pair's summed current
 XNS2 CMX NSD VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ 3.5:1 copy: about the whole sum (the short, narrow sense copies run 40 % high), compared at CMX with 2*I_R
-XPCM CMX IA VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=6 as=1.33 ad=1.33 ps=11.2 pd=11.2 $ 2*I_R ~ 4.6 uA (1.5 x PA): sets the input pair's common mode only
+XPCM CMX IA VDD VDD sky130_fd_pr__pfet_01v8 w=6.9 l=6 as=2 ad=2 ps=14.6 pd=14.6 $ 2*I_R ~ 6.9 uA (2.3 x PA, PTAT): above the sensed sum at every corner (at 1.5 x PA the loop had no current left at ss -40 C); sets the input pair's common mode only
 XN5 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ excess 2*I_R - sum = I6 ~ 0.2-0.4 uA
 VPCC CMR CMX 0 $ loop-gain probe point of the common-mode loop (benches/stability.sp): 0 V, no signal in operation
 XN6A RP CMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ I6 out of input a (1:1): loop gain 2 with N6B
@@ -153,8 +153,8 @@ XNXD NXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd
 XNXN PXD NXD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ 3:1, out of PXD: 9 x the negative excess (the pfet path runs weaker than the nfet one)
 XPTH PXD PPR VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ I_TH ~ 12 I_PC ~ 0.12 uA into PXD: the attack starts once the clamps pass ~I_TH/6, so their weak-inversion handover below the knee (nA) gives no attack
 XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ sum of both excesses x 6
-XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ an eighth of PLIM: the diode's source drops as PXO's, so the 1:8 holds until PLIM limits
-XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ x 8: attack current ~48 x the excess over the knee (design; the comparator bench measures A_c)
+XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=9.2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ an eleventh of PLIM: the diode's source drops as PXO's, so the 1:11 holds until PLIM limits
+XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ x 11: attack current ~66 x the excess over the knee (design; the comparator bench measures A_c)
 XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
 XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
 * --- 5. DC reference: a pump from both excesses, C_D, transconductor ---
