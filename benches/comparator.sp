@@ -14,7 +14,7 @@
 *   a_c  0.8 * I_att over the output-current change from 10 % to 90 % of the
 *     saturated attack current (the lower of the two polarities), unity gain
 *   pulse_ns  width at half height of the attack-current pulse for a 500 kHz
-*     tone 1 dB above the positive threshold, unity gain (the positive peak
+*     tone 3 dB above the positive threshold, unity gain (the positive peak
 *     at 4.5 us of a 6 us run)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -104,17 +104,17 @@ end
 echo "thr_pos_g30_ua = $&thr_pos_g30_ua"
 echo "thr_neg_g30_ua = $&thr_neg_g30_ua"
 echo "knee_shift_db = $&knee_shift_db"
-* --- pulse at the knee: a tone 1 dB above the positive threshold, unity gain ---
+* --- pulse at the knee: a tone 3 dB above the positive threshold, unity gain ---
 alter VS2 dc = 0
 alter IDC dc = 0
-let amp = 1.122*$p0v
+let amp = 1.413*$p0v
 alter VAMP dc = amp
 tran 2n 6u
 let iatt = i(vint)
-meas tran pk1 max iatt from=4u to=5u
+meas tran pk1 max iatt from=4u to=5.4u
 let h1 = 0.5*pk1
-meas tran r1 when iatt=h1 rise=1 from=4u to=5u
-meas tran f1 when iatt=h1 fall=1 from=4u to=5u
+meas tran r1 when iatt=h1 rise=1 from=4u to=5.4u
+meas tran f1 when iatt=h1 fall=1 from=4u to=5.4u
 let pulse_ns = (f1 - r1)*1e9
 echo "pulse_ns = $&pulse_ns"
 .endc

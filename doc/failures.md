@@ -76,7 +76,7 @@ Each entry: what failed, in which run, its cause, and the fix.
 - Fix: 1.25 pF MIM on CMS; and 72 fF on the follower's Y for the follower
   loop (49 deg before). Now 64-72 deg and 61-63 deg at the four corners.
 
-## Compression with mismatch: 2-6 dB at tt (unmet)
+## Compression with mismatch: 2-6 dB at tt (first comparator; superseded)
 - Run: `signoff sim signoff/trokel.toml compress --samples 8` (8 seeds, tt).
 - Seen: the worst half-cycle peak 3-6 dB under the knee; at nominal tt it is
   +0.65 dB. Both half-cycle peaks sit low in most samples.
@@ -181,7 +181,7 @@ Each entry: what failed, in which run, its cause, and the fix.
 - Open: the budget's 50 nA needs a smaller I_O or a larger unit, which the
   bandwidth row and the clip at I_O rule out as planned.
 
-## Current on VINT and drift of the DC reference over a quiet period of 2 ms (unmet)
+## Current on VINT and drift of the DC reference over a quiet period of 2 ms
 - Run: `signoff sim signoff/trokel.toml leakage --corner ff_hot` (also tt and
   ss_cold), `benches/leakage.sp`, schematic, no mismatch: 2.1 ms at the
   unity-gain floor with no tone, then knee +30 dB.
@@ -211,14 +211,14 @@ Each entry: what failed, in which run, its cause, and the fix.
   ff 85 C (VD 58 mV off) the same step settles in 2.70 us (scratch run).
   The time also depends on the dither's state at the step: a scratch run of
   the same circuit with a 150 us record read 60.4 us at ff 85 C.
-- Open, no circuit changed: for the current, a longer or stacked power-down
-  pull-up, and an attack output that stays off below the knee at 85 C (for
-  example a small standing sink on PXD that takes the idle current before
-  PXO copies it); for the drift, a restoring path on VD (a weak
-  transconductance toward VR, slow against the tone period and fast against
-  a quiet period), or the pump frozen and VD held while FLOOR = 1.
+- Fix: the power-down pull-up is two pfets 0.42/1 in series; the attack
+  path has a threshold I_TH (XPTH sources ~0.12 uA into PXD, so the clamps'
+  idle currents give no attack); each pump path has a threshold of its own
+  (XPPT, XNNT, ~I_PC/3), so the clamps' idle currents pump nothing and VD
+  holds through the quiet period. After the fix (same bench, ff_hot):
+  leak_na 0.28 nA, attack after 2 ms of quiet 2.80 us.
 
-## Comparator current gain 9-13 against at least 20 (unmet)
+## Comparator current gain 9-13 against at least 20
 - Run: `make crossings` (`signoff sim benches/crossings.toml comparator`,
   doc/crossings.md), then `signoff sim signoff/trokel.toml comparator` at
   tt, ss_cold and ff_hot.
@@ -232,18 +232,23 @@ Each entry: what failed, in which run, its cause, and the fix.
   (drawn 2: PCL to PXN); nfet 3/0.5 against 0.5/0.5 5.66 x at tt and 4.13 x
   at ff (drawn 6: NCL to NXP). In the block at i = -1.05 uA the negative
   path gives 3.9 x from PCL to NXN (drawn 6) and 2.8 x to VINT (drawn 4).
-- Open: ratios of repeated identical units in spice/trokel_comparator.sp,
-  then the comparator and compress benches again.
+- Fix: more gain at the output (PXO 11/0.5 on the 1/0.5 diode, its limiter
+  diode at an eleventh of PLIM) and the attack threshold I_TH, which cuts
+  the soft start of the curve that the 10-90 % slope read as low gain.
+  Repeated units throughout (tried: every ratio a count of 0.5/0.5 or 1/0.5
+  units) made the negative path so much stronger that its idle tail moved
+  its threshold to 0.65 uA at ff 85 C, and was not kept. After the fix
+  (`signoff sim signoff/trokel.toml comparator`): a_c 24.8 at tt, 20.3 at
+  ff_hot.
 
-## Bandwidth bench stopped loading after the comparator gained PRESET
+## Bandwidth bench stopped loading after the comparator gained PRESET (mended)
 - Run: `make crossings`, and `signoff sim signoff/trokel.toml bandwidth
   --corner tt`.
 - Seen: no figure at any corner: "Too few parameters for subcircuit type
   trokel_comparator".
 - Cause: benches/bandwidth.sp (and noise.sp, gaincell_dc.sp, mirrors.sp)
   still instantiate the comparator without its PRESET port.
-- Open: tie PRESET to 0 in those benches, as benches/comparator.sp does; a
-  local copy so mended gave 17.1-22.3 MHz at the four crossings.
+- Fix: PRESET tied to 0 in those benches, as benches/comparator.sp does.
 
 ## Supply bench gives no current at ff with high passives
 - Run: `signoff sim benches/crossings.toml supply --corner ff_rc_high`
@@ -256,3 +261,49 @@ Each entry: what failed, in which run, its cause, and the fix.
   C_INT (MIM) is larger, so the release at I_rel takes longer.
 - Open: the bench's 30-40 us window assumes a release within 30 us; no row
   is missed (the supply row holds at tt).
+
+## Comparator: from a cross-coupled comparison to the symmetrical mirror
+These are the attempts at the compression row with the comparator that the
+specification names (attempts 4 to 7 of the row; 1 to 3 are above). Each
+figure is from `signoff sim signoff/trokel.toml compress --corner C
+--samples 0` (nominal, the four corners) unless said.
+- Attempt 4, a switched attack: symmetrical mirror with a common-mode loop
+  of gain two, class-AB difference node, clamped knee comparisons and
+  detectors steering I_att. Seen: the peaks dithered by 1.8 dB (0.92 to
+  1.23 uA at tt): one 80 ns pulse of 3 uA moves the gain by ~1.7 dB, so the
+  loop fires on every other half-cycle. Fix: the attack made proportional to
+  the clamp's excess, saturating at I_att (the reference's saturated
+  input-output relation): steady peaks, +0.15 dB at tt.
+- Replica drain voltage: with plain pfet diodes RP sat 0.6 V below the
+  output's drains and the replica carried 0.87 of the output's signal
+  (DIBL at L = 0.5), +1.2 dB on the knee. Fix: level-shifted input diodes
+  (follower MSA, MSB): RP near OUTP at every corner. Their local loop rang
+  (margin 27 deg) until 1.15 pF went on RP and RN (56 deg, comp_ls).
+- Leakage: lvt clamps and copies at DN leaked tens of nA at ff 85 C with DN
+  at VDD, copied 36 times into VINT: the gain collapsed at ff_hot (output
+  0.1 nA). Fix: standard-VT devices at DN; ZR lowered to 0.37 VDD so the
+  standard clamp stays above Z at ss -40 C.
+- Attempt 5, dead zone: the peaks settled 0.7-1.8 dB above the knee, spread
+  by 1 dB over the corners: a peak must first charge DP (0 to 0.55 V) and
+  DN (VDD to VDD - 0.9 V) before the clamps conduct. Fix: keepers (source
+  followers MKP, MKN biased by replica stacks at I_R ~ K/20, keeper at an
+  eighth of its replica's width) hold DP and DN ~0.2 V short of their
+  clamps; first try had the width ratio the wrong way round and the clamps
+  idled at ~100 nA (attack at idle); second had I_R from the I_Q mirror
+  (not the knee), and at ff 85 C the negative threshold fell to 0.48 uA.
+  With I_R from the knee: nominal -0.9 to +0.35 dB.
+- DC reference, attempts: (a) a fixed pump current while a half-cycle fires:
+  the long lobes after each input step kicked VD by 0.1-0.2 uA; (b) one
+  switched-capacitor step per firing: blind to unequal firing lengths, the
+  peaks settled 65 nA apart; (c) a pump proportional to the excess, capped:
+  kicks bounded, convergence ~10 periods; (d) (c) turned off while the
+  attack saturates: the peaks wandered by segment (-2.2 to +1.2 dB), not
+  kept. Kept: (c) with a halved transconductor tail and pump thresholds.
+- Knee: K is set at 0.91 uA (not 1 uA) to centre the settled peak: the
+  replica carries 0.9 of the output's signal and the loop settles a little
+  above the static threshold. Kit model bins make K's ratio (1.82/8 units
+  against 2/8) a calibrated, not a drawn, 0.91.
+- Where it stands: see the compression row in signoff/pending; the output
+  offset (gain cell, 61 nA) and the knee +0 dB segment (unity-gain floor at
+  -0.4 to -1.2 dB from the mixer's 100 kOhm against 1/gm1) take most of
+  the 2 dB.

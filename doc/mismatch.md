@@ -9,10 +9,9 @@ on pfet_01v8. A mirror's ratio error is sigma(dVT) * gm/Id, so every matched
 ratio below is made of repeated instances of one unit device, in strong
 inversion on long channels where that is possible.
 
-This file covers the blocks sized in this change: the bias block's mirrors,
-the integrator's release and boost mirrors, the gain cell's output offset
-and standing current, and the bench reference mirrors. The comparator's
-mirrors are being redesigned and are not budgeted here.
+This file covers the bias block's mirrors, the integrator's release and
+boost mirrors, the gain cell's output offset and standing current, the bench
+reference mirrors, and the comparator (its own section, below).
 
 ## Runs
 
@@ -72,7 +71,7 @@ Whole paths that leave this change's files (for their owners; [S], tt):
 | quantity | devices outside this change | their share | end to end |
 |---|---|---|---|
 | I_V into the follower's Y | trokel_follower XMPD, XMPV (pfet 2/2 at 2 uA, sigma_VT 2.93 mV) | 3.2 % | 3.5 % (over 3 %) |
-| I_att out of the comparator | trokel_comparator XMA, XMA2 (pfet 4/1 at 3 uA, sigma_VT 2.93 mV) | 4.8 % | 5.0 % (over 3 %) |
+| I_att out of the comparator | trokel_comparator XPA, XPLIM (pfet 3/6 at 3 uA, sigma_VT 1.38 mV, gm/Id ~12, estimate) | 2.3 % | 2.7 % |
 
 ## Bench reference mirrors (`benches/lib/fixtures.sp`, trokel_refs)
 
@@ -109,6 +108,36 @@ I_O itself, `gaincell_dc` without mismatch: 2.89 uA at unity and 2.68 uA at
 -30 dB at tt (2.66/2.47 at ss_cold, 3.07/2.83 at ff_hot, 2.79/2.58 at
 ss_hot). The input pair carries 156 uA a side at -30 dB at tt (139-156 uA at
 the four corners), against the 31.6 uA input peak: class A.
+
+## Comparator (spice/trokel_comparator.sp)
+
+Estimate from sigma_VT = A/sqrt(WL) and gm/Id at the operating point (tt,
+from the simulator's operating points while sizing); the [S] script above
+was not run on the comparator. Quantities are in nA of the output current i
+(the knee is 1000 nA).
+
+| contributor | devices | W/L, area | current | gm/Id | sigma_VT | error | in i |
+|---|---|---|---|---|---|---|---|
+| DC offsets ahead of Z (replica pair M2'a/b, PDA/PCA, PDB/PCB, NDB/NCB, N6A/N6B) | see the netlist | 7.5-55 um^2 | 0.3-1.8 uA | 20-25 | 0.75-1.36 mV | ~80 nA (1 sigma) | nulled by the DC reference (range +-0.25 uA) |
+| AC ratio of s (PCA:PDA, PCB:PDB, NCB:NDB) | pfet 11/5; nfet 5/4 | 55, 20 um^2 | ~1.8 uA | ~20 | 0.79, 0.75 mV | 2.2 %, 2.2 %, 2.1 % | 19 nA (gain of s: root sum square / 2) |
+| knee, positive (PK:PKP 4 x 1.82/8 on 2 x 2/8; NK:NKP 2/16) | pfet, nfet | 14.6, 32 um^2 | 0.23 uA a unit; 0.91 uA | ~8 | 1.54, 0.59 mV | 1.07 %, 0.67 % | 11 nA |
+| knee, negative (PK:PKN, 4 x 1.82/8 on 2 x 2/8) | pfet | 14.6 um^2 | 0.23 uA a unit | ~8 | 1.54 mV | 1.07 % | 10 nA |
+| knee, mean of the two (the DC reference balances their difference) | | | | | | | 7 nA |
+| knee reference IK from the bias block | XMIK, XMDK1-2 | | 0.5 uA | | | 1.00 % | 9 nA |
+| replica AC ratio to the output (M2' one unit against M2 two) | 15/0.5 units | 7.5 um^2 | 1.45 uA | 23 | 1.36 mV | ~3 % | 30 nA |
+| DC reference's sensing (pumps NPU:PPX, PPN:NNX and their thresholds) | | | 10-50 nA | | | balance of firing charge | < 10 nA (estimate) |
+| **threshold of one polarity, all terms** | | | | | | | **~38 nA** |
+
+With the output pair's offset (61 nA, above) the settled peaks spread by
+about sqrt(38^2 + 61^2) = 72 nA (1 sigma), 0.65 dB; 32 draws reach about
+2.5 sigma, 1.6 dB, on top of the nominal error.
+
+The timing currents that pass the comparator: I_att (XPA to XPLIM, 1:1,
+3/6 pfet, 18 um^2 at 3 uA) 2.3 % (estimate), 2.7 % end to end with the bias
+block's 1.31 %. The follower's I_V mirror (XMPD, XMPV 2/2 pfet) is 3.2 %,
+3.5 % end to end, over the 3 % that the timing currents are held to; I_V is
+not a timing current (it biases the follower), and the mirror is left as it
+is.
 
 ## What the loop shows with 8 seeds [B8]
 
