@@ -31,7 +31,7 @@ test: measure-test signoff
 
 # the whole loop at typical on a 25 dB step up, and a PNG of its envelope
 agc:
-	signoff sim signoff/trokel.toml attack --corner tt
+	signoff sim signoff/trokel.toml attack --corner tt --samples 0
 	$(PYTHON) doc/plot_envelope.py build/signoff/trokel.sim.attack/spec/attack/tt/attack.raw 30e-6 doc/agc_attack.png
 
 # Corner crossings, outside CI and not part of `test`: each block's shortest

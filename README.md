@@ -18,10 +18,10 @@ JSSC, 1994), sections II to IV, in weak-inversion CMOS.
              └──▲ S2 (G = exp(-(S2 - VSS)/U_T), G <= 1) ──┬───┘
                 │                                         │ RP, RN: I_O/2 ± i/2
       ┌─────────┴────────┐                       ┌────────▼─── trokel_comparator ┐
-      │ trokel_follower  │◄── VINT ──┬───────────│ |i| > knee, both half-cycles: │
-      │ flipped follower │           │           │ I_att into VINT               │
+      │ trokel_follower  │◄── VINT ──┬───────────│ sym. mirror, CM loop gain 2;  │
+      │ flipped follower │           │           │ |i| > knee on both half-cycles│
       └───────┬──────────┘   ┌───────┴───────────┴───────────────────────────────┘
-              │ FLOOR        │ trokel_integrator: C_INT 20 pF MIM, I_rel, 8 x I_rel
+              │ FLOOR        │ trokel_integrator: C_INT 20 pF MIM, I_rel, 7 x I_rel
               └─────────────►│ boost, release stop and hold at the floor, preset
                              └───────────────────────────────────────────────────
   IBC, IBT, IKNEE ──► trokel_bias (mirrors, PREF, power-down) ──► every block
@@ -31,54 +31,66 @@ JSSC, 1994), sections II to IV, in weak-inversion CMOS.
 Blocks: `spice/trokel_gaincell.sp`, `spice/trokel_comparator.sp`,
 `spice/trokel_integrator.sp`, `spice/trokel_follower.sp`,
 `spice/trokel_bias.sp`, top `spice/trokel_agc.sp`; sequencer
-`rtl/trokel_seq.sv`. Benches are plain ngspice decks in `benches/`; their
+`rtl/trokel_seq.sv`. The comparator compares both half-cycles of the
+replica's current through a symmetrical mirror with a common-mode loop of
+gain two, clamped knee comparisons, an attack current proportional to the
+excess over the knee and a DC reference that balances the two half-cycles
+(block notes in the netlist). Benches are plain ngspice decks in `benches/`; their
 envelopes, times and THD come from `measure/` (Python, numpy and scipy).
 Design review: `doc/design_review.rst`; design failures met on the way:
 `doc/failures.md`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/trokel.toml` (configuration
-`trokel`, kind models), on the schematic netlists (no block is drawn yet),
-transistors throughout; "worst" is the worst over the corners tt, ss_cold,
-ff_hot, ss_hot unless the row names fewer (supply at tt, power-down at
-ff_hot, as the specification states). Rows not met stand in
-`signoff/pending`, with the parts of the specification not built yet: the
-gain-cell layout, the real-number model, the datasheet, three of the four
-planted faults, and the comparator's common-mode loop.
+Every figure below is from `signoff run signoff/trokel.toml --only spec`
+(configuration `trokel`, kind models) on the schematic netlists (no block is
+drawn yet), transistors throughout; "worst" is the worst over the corners
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and
+ss_hot (1.62 V, 85 C), and over 8 mismatch seeds at each corner where the
+row has samples (32 draws), unless the row names fewer corners. Rows not met
+stand in `signoff/pending`, with the parts of the specification not built
+yet: the gain-cell layout, the real-number model, the datasheet and three of
+the four planted faults.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 8 mismatch seeds | at most 2 dB | 5.88 dB (0.89-5.88) | tt, seeds 1-8 | **unmet, pending** |
-| compression without mismatch (same bench) | at most 2 dB | 1.53 dB (0.71-1.53) | ff_hot | printed by the run, no row |
-| attack, 25 dB step up | at most 5 us | 2.09 us (1.12-2.09) | ss_cold | met |
-| release, 25 dB step down | at most 40 us | 36.5 us (25.8-36.5) | ss_cold | met |
-| gain-cell bandwidth, 0 and -30 dB | at least 10 MHz | 19.6 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met on the schematic; extracted view pending |
-| supply at unity gain | at most 190 uA | 43.7 uA | tt | met |
-| power-down | at most 1 uA | 0.24 uA | ff_hot | met |
-| wake-up, input knee +10 dB, sequencer co-simulated | at most 10 us | 6.54 us (5.79-6.54) | ff_hot | met |
-| dynamic range, estimate from .noise (stretch) | at least 35 dB | 48.0 dB | ff_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -28.9 dBc (-31.3 to -28.9) | ff_hot | missed (printed, gates nothing) |
-| function, loop from start, knee +15 dB | at most 2 dB | 0.73 dB at tt; 1.54 dB worst | ff_hot | met |
-| cell CM loop phase margin (step-overshoot estimate) | at least 45 deg | 63.9 deg | ff_hot | met |
-| comparator CM loop phase margin | at least 45 deg | none: the comparator has no CM loop | | **pending** |
-| follower phase margin (step-overshoot estimate) | at least 45 deg | 61.1 deg | ff_hot | met |
-| start-up after 1 and 100 us supply ramps | at most 2 us | 0.40 us | ss_cold, 1 us ramp | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 3.72 dB (1.13-3.72, 8 draws outside) | ff_hot, sample 3 | **unmet, pending** |
+| attack, 25 dB step up, 32 draws | at most 5 us | 4.65 us (2.40-4.65) | ss_cold, sample 4 | met |
+| release, 25 dB step down, 32 draws | at most 40 us | 31.3 us (22.1-31.3) | ss_cold, sample 6 | met |
+| gain-cell bandwidth, 0 and -30 dB | at least 10 MHz | 16.9 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met on the schematic; extracted view pending |
+| supply at unity gain | at most 190 uA | 59.5 uA | tt | met |
+| power-down | at most 1 uA | 0.17 uA | ff_hot | met |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 10.87 us (4.59-10.87, 1 draw outside) | ss_hot, sample 6 | **unmet, pending** |
+| dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.2 dB | ff_hot | met (printed) |
+| THD at the knee (stretch) | at most -30 dBc | -29.4 dBc (-32.1 to -29.4) | ff_hot | missed (printed, gates nothing) |
+| function, loop from start, knee +15 dB | at most 2 dB | 1.39 dB | tt | met |
+| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 63.7 deg | ss_cold | met |
+| comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 62.5 deg | ss_cold | met |
+| follower phase margin (loop gain, Tian probe) | at least 45 deg | 76.0 deg | ss_cold | met |
+| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.37 us | ss_hot, 1 us ramp | met |
 | model attack agreement | at most 15 % | no model yet | | **pending** |
 | sequencer bench failures / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.121 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| attack after a quiet period (project row) | at most 5 us | 2.53 us | ss_cold | met |
-| gain at the unity floor, knee -10 dB (project row) | at most 0.5 dB | -0.23 dB (-1.05 to -0.23) | ff_hot | met |
-| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.77 V | ss_cold | met |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.19 dB | ss_hot | met |
-| comparator current gain (project row) | at least 20 | 469 | ss_cold | met |
+| attack after a quiet period (project row) | at most 5 us | 4.60 us | ss_cold | met |
+| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.78 us | ff_hot | met |
+| net leakage on VINT at the floor (project row) | -3 to 3 nA | 0.28 nA | ff_hot | met |
+| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.31 dB (-1.31 to -0.18) | tt..ss_hot | met |
+| final envelope after the release step (project row) | -2 to 2 dB | -0.29 dB | ss_cold | met |
+| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.014 dB | ss_cold | met |
+| comparator current gain (project row) | at least 20 | 20.3 | ff_hot | met |
 
-Figures from `signoff run signoff/trokel.toml` on a clean clone of this
-revision (`bash .ci/run`), schematic view, corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ff_hot (1.98 V, 85 C), ss_hot (1.62 V, 85 C). Phase margins
-are estimates from the overshoot of closed-loop steps (`benches/stability.sp`),
-and noise is an estimate from `.noise`. The verdict is SIGNOFF OPEN: every
-failure is on the pending list. The envelope of the attack step at tt
+The knee shift and the current gain are from `signoff sim
+signoff/trokel.toml comparator` at each corner (the whole run above voided
+that bench at ss_cold before its pulse figure was mended; ss_cold then gave
+a_c 25.5 and 0.014 dB). Phase margins come from the loop gain (a Tian probe
+in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
+-30 dB; the closed-loop step overshoot is printed beside them as a
+cross-check. Noise is an estimate from `.noise`. The crossings outside the
+four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
+budget is in `doc/mismatch.md` and the design failures met on the way in
+`doc/failures.md`. A whole run takes about 13 minutes on 8 cores (the
+2 ms leakage bench alone about 7). The envelope of the attack step at tt
 (`make agc`):
 
 ![attack step at tt](doc/agc_attack.png)
@@ -96,6 +108,7 @@ failed is listed in `signoff/pending`.
 
     make agc     # the whole loop at typical on a 25 dB step up; writes doc/agc_attack.png
     make test    # what CI runs: measure tests, then signoff run on each configuration
+    make crossings  # outside CI: each block's shortest bench at the four corner crossings (doc/crossings.md)
 
 `make test` builds the sequencer's co-simulation library (`make cosim`, Verilator
 through `ngspice vlnggen`) first. `.ci/run` installs what the project uses
