@@ -139,15 +139,20 @@ block's 1.31 %. The follower's I_V mirror (XMPD, XMPV 2/2 pfet) is 3.2 %,
 not a timing current (it biases the follower), and the mirror is left as it
 is.
 
-## What the loop shows with 8 seeds [B8]
+## What the loop shows with 8 seeds at every corner
 
-- `compress --corner tt --samples 8`: 0.79 to 3.94 dB, 7 of 8 over 2 dB
-  (the worst at input knee +0 dB). The comparator is the first build's: its
-  thresholds, measured by `benches/comparator.sp` with IB = 2.5 uA and 8
-  seeds, spread by sigma 0.18-0.25 uA, against 38 nA in the architecture's
-  budget, and set this figure.
-- `release --corner ss_cold --samples 8`: 33.5, 35.2, 36.7, 36.7 us on four
-  seeds (33.3 us without mismatch); the other four refused by the measure
-  (final 5.4 and 5.8 dB under the knee; envelope after the event 13.7 and
-  19.9 dB from final), again the comparator's threshold and the output
-  offset.
+From `signoff run signoff/trokel.toml --only spec` on the revision of the
+README's results (schematic, 8 seeds at each of the four corners):
+
+- compression: 1.13 to 3.72 dB over the 32 draws, 8 outside 2 dB; nominal
+  (`signoff sim ... compress --samples 0`) -1.1 to +0.9 dB. The budget's
+  spread, sqrt(38^2 + 61^2) = 72 nA (0.65 dB, 1 sigma), with the nominal
+  error gives about the measured range: the output offset (61 nA against its
+  50 nA budget) is the larger term, and the knee +0 dB segment, at the
+  unity-gain floor, starts 0.4-1.2 dB low (the mixer's 100 kOhm against
+  1/gm1).
+- attack 2.40-4.65 us, release 22.1-31.3 us, wake-up 4.59-10.87 us (one
+  draw over 10 us), floor gain -1.31 to -0.18 dB.
+- The comparator's thresholds over seeds with its DC reference held at zero
+  correction (the raw offsets that the reference nulls) were not run; the
+  budget's ~80 nA estimate against its +-0.25 uA range stands unmeasured.
