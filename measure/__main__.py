@@ -54,10 +54,9 @@ import sys
 from . import MeasureError
 from .compress import headroom, worst_error
 from .loopgain import phase_margin, probe_runs, tian_loop_gain, worst_margin
-from .rawfile import read_raw
 from .startup import latest_settling
 from .stepresp import overshoot, phase_margin_deg
-from .rawfile import read_transient
+from .rawfile import read_raw, read_transient
 from .settle import MIN_STEP_DB, envelope_after, settle
 from .thd import thd_dbc
 

@@ -1,7 +1,7 @@
 """Start-up of several bias loops: the latest of their settling times.
 
-Each vector (for example the gain cell's common-mode current, and later the
-comparator's common-mode bias) settles on its own (measure/dcsettle.py: the
+Each vector (the gain cell's common-mode current and the comparator's
+common-mode bias, benches/startup.sp) settles on its own (measure/dcsettle.py: the
 last entry into +-5 % of its final value after the ramp ends); the macro has
 started when the last of them has, so the figure is the latest time. A vector
 that does not settle refuses the whole measure.
