@@ -22,7 +22,7 @@ VAMP amp 0 0
 IAC inn inp 0 ac 1
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
-xgc inp inn outp outn rp rn s2 ib en vddm 0 trokel_gaincell
+xgc inp inn outp outn rp rn s2 cms cms ib en vddm 0 trokel_gaincell
 xcmp rp rn ik ia vint 0 en vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f

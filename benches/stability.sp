@@ -11,13 +11,13 @@
 * margin = 180 + phase of T where |T| falls through 1. The least margin of
 * the three points is printed, with the crossover at that point:
 *   cell_cm_pm_deg, cell_cm_fc_mhz  the gain cell's common-mode bias loop
-*     (M3a/M3b sense, CMS, M4, M5, M6a/M6b, the input pair); probe VPCM in
-*     spice/trokel_gaincell.sp, in series between the sense drains CM3
-*     (return side) and CMS (forward side);
+*     (M3a/M3b sense, CMS, M4, M5, M6a/M6b, the input pair); probe VPCM
+*     below, in series between the cell's pins CM3 (sense drains, return
+*     side) and CMS (error node, forward side), which the macro joins;
 *   follower_pm_deg, follower_fc_mhz  the flipped follower's local loop
-*     (MF1, Y, MF2, S2); probe VPF in spice/trokel_follower.sp, in MF2's gate
-*     lead between Y (return side) and YG (forward side).
-* Each probe is a 0 V source in the cell (no signal in operation). For each
+*     (MF1, Y, MF2, S2); probe VPF below, in MF2's gate lead between the
+*     cell's pins Y (return side) and YG (forward side), which the macro joins.
+* Each probe is a 0 V source (no signal in operation). For each
 * loop two .ac runs: the probe's ac magnitude set to 1 (voltage injection),
 * then back to 0 with a unit current pushed into the return-side node by a
 * bench source (ICMI, IFOI) through a 0 V meter (VCMI, VFOI) that records
@@ -59,8 +59,10 @@ VMIX vmix 0 0.6
 VAMP amp 0 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
-xgc inp inn outp outn rp rn s2 ib en vddm 0 trokel_gaincell
-xfol vint s2 floor iv en vddm 0 trokel_follower
+xgc inp inn outp outn rp rn s2 cms cm3 ib en vddm 0 trokel_gaincell
+VPCM cms cm3 0
+xfol vint s2 yf yg floor iv en vddm 0 trokel_follower
+VPF yg yf 0
 xcmp rp rn ik ia vcmp 0 en vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
@@ -68,16 +70,16 @@ CWRN rn 0 10f
 IAC inn inp 0 dc 0 ac 0
 * current injection of the Tian probes, into each probe's return-side node
 ICMI 0 pcmi dc 0 ac 0
-VCMI pcmi xgc.cm3 0
+VCMI pcmi cm3 0
 IFOI 0 pfoi dc 0 ac 0
-VFOI pfoi xfol.y 0
+VFOI pfoi yf 0
 ICCI 0 pcci dc 0 ac 0
 VCCI pcci xcmp.cmx 0
 ICLI 0 pcli dc 0 ac 0
 VCLI pcli xcmp.gas 0
 .save i(v.xf.vsp) i(v.xf.vsn) v(s2) v(floor) v(vddm)
-.save v(xgc.cms) v(xgc.cm3) i(v.xgc.vpcm) i(vcmi)
-.save v(xfol.yg) v(xfol.y) i(v.xfol.vpf) i(vfoi)
+.save v(cms) v(cm3) i(vpcm) i(vcmi)
+.save v(yg) v(yf) i(vpf) i(vfoi)
 .save v(xcmp.cmr) v(xcmp.cmx) i(v.xcmp.vpcc) i(vcci)
 .save v(xcmp.ga) v(xcmp.gas) i(v.xcmp.vpla) i(vcli)
 .control
@@ -140,38 +142,38 @@ while j < 3
   echo "stability: point $&j: gain at 100 kHz $&g100k dB"
   alter @iac[acmag] = 0
 * gain cell CM loop: voltage injection, then current injection
-  alter @v.xgc.vpcm[acmag] = 1
+  alter @vpcm[acmag] = 1
   ac dec 40 10 10G
-  let cmv_fwd = v(xgc.cms)
-  let cmv_ret = v(xgc.cm3)
-  let cmv_ip = i(v.xgc.vpcm)
+  let cmv_fwd = v(cms)
+  let cmv_ret = v(cm3)
+  let cmv_ip = i(vpcm)
   let cmv_ii = i(vcmi)
   unset appendwrite
   write $rawf cmv_fwd cmv_ret cmv_ip cmv_ii
-  alter @v.xgc.vpcm[acmag] = 0
+  alter @vpcm[acmag] = 0
   alter @icmi[acmag] = 1
   ac dec 40 10 10G
-  let cmi_fwd = v(xgc.cms)
-  let cmi_ret = v(xgc.cm3)
-  let cmi_ip = i(v.xgc.vpcm)
+  let cmi_fwd = v(cms)
+  let cmi_ret = v(cm3)
+  let cmi_ip = i(vpcm)
   let cmi_ii = i(vcmi)
   set appendwrite
   write $rawf cmi_fwd cmi_ret cmi_ip cmi_ii
   alter @icmi[acmag] = 0
 * follower loop: voltage injection, then current injection
-  alter @v.xfol.vpf[acmag] = 1
+  alter @vpf[acmag] = 1
   ac dec 40 10 10G
-  let fov_fwd = v(xfol.yg)
-  let fov_ret = v(xfol.y)
-  let fov_ip = i(v.xfol.vpf)
+  let fov_fwd = v(yg)
+  let fov_ret = v(yf)
+  let fov_ip = i(vpf)
   let fov_ii = i(vfoi)
   write $rawf fov_fwd fov_ret fov_ip fov_ii
-  alter @v.xfol.vpf[acmag] = 0
+  alter @vpf[acmag] = 0
   alter @ifoi[acmag] = 1
   ac dec 40 10 10G
-  let foi_fwd = v(xfol.yg)
-  let foi_ret = v(xfol.y)
-  let foi_ip = i(v.xfol.vpf)
+  let foi_fwd = v(yg)
+  let foi_ret = v(yf)
+  let foi_ip = i(vpf)
   let foi_ii = i(vfoi)
   write $rawf foi_fwd foi_ret foi_ip foi_ii
   alter @ifoi[acmag] = 0

@@ -20,10 +20,10 @@
 * The five leaf blocks are in their own files (spice/trokel_*.sp); a deck
 * includes them and this file (benches/lib/cells.sp).
 .subckt trokel_agc VDD VSS INP INN OUTP OUTN IBC IBT IKNEE EN_BIAS EN_LOOP PRESET BOOST
-xgc INP INN OUTP OUTN RP RN S2 IB EN_BIAS VDD VSS trokel_gaincell
+xgc INP INN OUTP OUTN RP RN S2 CMS CMS IB EN_BIAS VDD VSS trokel_gaincell
 xcmp RP RN IK IA VINT PRESET EN_LOOP VDD VSS trokel_comparator
 xint VINT IR BOOST PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
-xfol VINT S2 FLOOR IV EN_LOOP VDD VSS trokel_follower
+xfol VINT S2 YF YF FLOOR IV EN_LOOP VDD VSS trokel_follower
 xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VDD VSS trokel_bias
 * --- estimated wire loads between blocks, to be dropped once drawn ---
 CWRP RP VSS 10f

@@ -21,20 +21,21 @@
 * Ports: VINT (input, gate only), S2 (output), FLOOR (1 at the unity-gain
 *        floor), IV (the bias block sinks I_V = 2 uA out of this pin),
 *        EN (1 = on), VDD, VSS.
+*        Y, YG: MF1's drain node and MF2's gate, one net in the macro
+*        (trokel_agc joins them); two pins so that the stability bench can
+*        break the follower loop there with its Tian probe, since the drawn
+*        cell holds no ideal element.
 *
 * I_V = 2 uA (plan 1 uA): gm(MF1) sets the non-dominant pole at S2, which
 * carries the cell's source capacitance (~0.3 pF); at 2 uA the loop's phase
 * margin holds with a small Y capacitor.
 *
-.subckt trokel_follower VINT S2 FLOOR IV EN VDD VSS
+.subckt trokel_follower VINT S2 Y YG FLOOR IV EN VDD VSS
 XMPD IV IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_V reference diode, 2 uA; L = 2 for output resistance and matching
 XMPV Y IV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ I_V = 2 uA into Y
 XMF1 YD VINT S2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower device, 2 uA, weak inversion (gm/Id ~ 24 /V); body at VSS gives the 1/n slope
 XMFS Y EN YD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ power-down switch in MF1's drain; drops about 2 mV at 2 uA
 XMF2 S2 YG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ shunt device: 14 uA in weak inversion; wide so that at the floor (Y > 1.1 V) it holds S2 within ~1.5 mV of VSS
-* loop-gain probe point of the follower loop (benches/stability.sp, Tian probe):
-* 0 V in series in MF2's gate lead; carries no signal in operation
-VPF YG Y 0
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: moves the dominant pole to Y for the follower loop's phase margin
 * floor flag: a current comparison at FLB, a 2 uA pull-up (copy of I_V) against
 * MFLN on Y. MFLN passes 2 uA only at Y = VT + 0.37 V (~1.0-1.1 V), far above

@@ -50,6 +50,10 @@
 *        OUTP OUTN  output pair drains (I_O +- i) into the filter input
 *        RP RN  replica drains (I_O/2 +- i/2) into the comparator
 *        S2  control node, driven by trokel_follower
+*        CMS CM3  the CM loop's error node and the sense drains: one net in
+*              the macro (trokel_agc joins them); two pins so that the
+*              stability bench can break the loop there with its Tian probe,
+*              since the drawn cell holds no ideal element
 *        IB  reference: the bias block sinks IB = 2.5 uA out of this pin
 *        EN  1 = on (1.8 V logic); 0 = every current off
 *
@@ -61,7 +65,7 @@
 * M2 moves the unity-gain floor by about +0.5 dB (DIBL), which the budget
 * carries.
 *
-.subckt trokel_gaincell INP INN OUTP OUTN RP RN S2 IB EN VDD VSS
+.subckt trokel_gaincell INP INN OUTP OUTN RP RN S2 CMS CM3 IB EN VDD VSS
 * --- translinear quad, side a (units of 15/0.5) ---
 XM1a1 INP INP VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ input, unit 1 of 2: 1.45-78 uA, carries I_O/G
 XM1a2 INP INP VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.6 pd=30.6 $ input, unit 2 of 2
@@ -90,9 +94,6 @@ XM6b1 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=4
 XM6b2 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ unit 2 of 4
 XM6b3 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ unit 3 of 4
 XM6b4 INN D4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ unit 4 of 4
-* loop-gain probe point of the CM loop (benches/stability.sp, Tian probe): 0 V in
-* series between the sense drains CM3 and CMS; carries no signal in operation
-VPCM CMS CM3 0
 XCC CMS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: CM loop dominant pole at CMS; crossing 1.5-2.3 MHz at unity, below the M5 diode's pole (~5 MHz)
 * --- power-down ---
 XMEN1 IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: reference mirror off
