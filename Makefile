@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 # the sequencer's co-simulation library, found by its bare name (benches/lib/seq.sp)
 export LD_LIBRARY_PATH := $(CURDIR)/build/rtl$(if $(LD_LIBRARY_PATH),:$(LD_LIBRARY_PATH))
 
-.PHONY: all test measure-test cosim signoff agc crossings clean FORCE
+.PHONY: all test measure-test cosim layout signoff agc crossings clean FORCE
 
 all: cosim
 
@@ -13,12 +13,25 @@ all: cosim
 cosim:
 	$(MAKE) -C rtl cosim
 
+# the drawn core: one Magic Tcl script a cell (layout/), placing the kit's
+# device generators with the sizes read from spice/; GDS into build/gds/
+LAYOUT_CELLS := trokel_gaincell trokel_follower
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/sizes.tcl spice/%.sp
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.log 2>&1 \
+	  || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "layout: $@ not written"; exit 1; }
+
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the pending list is printed;
 # the run fails on FAIL or ERROR (SIGNOFF OPEN lists only pending items)
-signoff: cosim
+signoff: cosim layout
 	@mkdir -p build
 	@set -e; for c in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$c"; \
