@@ -43,9 +43,9 @@ tran 5n 30u
 
 * expected edges: the state table, clock edges at 0.125 us + n x 0.25 us
 *   WAKE up at 2 us: sync edges 2.125, 2.375; bias at 2.625 (4 cycles);
-*   boost at 3.625 (12 cycles) would end at 6.625: run
+*   boost at 3.625 (24 cycles) would end at 9.625: run
 *   WAKE down at 5 us: sync edges 5.125, 5.375; power-down at 5.625
-*   WAKE up at 8 us: bias 8.625, boost 9.625, run 12.625
+*   WAKE up at 8 us: bias 8.625, boost 9.625, run 15.625
 *   WAKE down at 25 us: power-down 25.625
 let errors = 0
 let tol = 2n
@@ -121,8 +121,8 @@ if abs(t - 9.625u) > tol
 end
 let t = -1
 meas tran t when v(boost)=thr fall=2
-echo "BOOST fall 2: $&t s (expected 12.625 us, 12 cycles)"
-if abs(t - 12.625u) > tol
+echo "BOOST fall 2: $&t s (expected 15.625 us, 24 cycles)"
+if abs(t - 15.625u) > tol
   let errors = errors + 1
 end
 
@@ -184,8 +184,8 @@ if abs(t - 9.625u) > tol
 end
 let t = -1
 meas tran t when v(boost)=thr fall=last
-if abs(t - 12.625u) > tol
-  echo "BOOST: last fall at $&t s, not 12.625 us"
+if abs(t - 15.625u) > tol
+  echo "BOOST: last fall at $&t s, not 15.625 us"
   let errors = errors + 1
 end
 let t = -1

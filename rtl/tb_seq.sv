@@ -19,7 +19,7 @@
 module tb_seq;
 
     localparam int  N_BIAS  = 4;
-    localparam int  N_BOOST = 20;
+    localparam int  N_BOOST = 24;
     localparam int  K_MAX   = N_BIAS + N_BOOST + 1;
     localparam real T       = 250.0;          // ns, 4 MHz
     localparam real E       = T / 8.0;        // stimulus grid, never on an edge

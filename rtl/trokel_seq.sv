@@ -3,7 +3,7 @@
 //   state       EN_BIAS EN_LOOP PRESET BOOST   length
 //   power-down     0       0      0      0     while WAKE is low
 //   bias           1       0      1      0     N_BIAS cycles (1 us at 4 MHz)
-//   boost          1       1      0      1     N_BOOST cycles (5 us at 4 MHz)
+//   boost          1       1      0      1     N_BOOST cycles (6 us at 4 MHz)
 //   run            1       1      0      0     while WAKE is high
 //
 // WAKE passes a two-flop synchroniser. Synchronised WAKE low returns to
@@ -21,7 +21,7 @@
 
 module trokel_seq #(
     parameter int N_BIAS  = 4,   // clock cycles in bias (PRESET window)
-    parameter int N_BOOST = 20   // clock cycles in boost (boosted release): 5 us covers the ~0.24 V of VINT from the preset to the final gain at ss 85 C
+    parameter int N_BOOST = 24   // clock cycles in boost (boosted release): 6 us covers the 0.29-0.33 V of VINT from the preset to the final gain at ss 85 C over the mismatch draws
 ) (
     input  logic CLK,      // 4 MHz
     input  logic RST_N,    // asynchronous, active low

@@ -14,10 +14,9 @@ module trokel_seq_cosim (
     output logic [3:0] dout
 );
 
-    trokel_seq #(
-        .N_BIAS (4),
-        .N_BOOST(20)
-    ) u_seq (
+    // the sequencer's own window lengths (its parameter defaults), so that
+    // the analog benches run the product's timing
+    trokel_seq u_seq (
         .CLK    (din[0]),
         .RST_N  (din[1]),
         .WAKE   (din[2]),

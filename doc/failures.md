@@ -170,6 +170,27 @@ Each entry: what failed, in which run, its cause, and the fix.
   so V_P = 4 uA x RP was 0.263 V against 0.243 V before, a deeper preset.
 - Fix: four instances of unit T: V_P 0.243 V, wake-up 6.45 us there.
 
+## Wake-up 10.87 us on one draw of 32 (ss 85 C)
+- Run: `signoff sim signoff/trokel.toml wakeup --corner ss_hot --samples 8`
+  (one draw of the whole run's 32: sample 6; the other 31 within 8.3 us).
+- Seen: at the end of the 5 us boost window the envelope of sample 6 was
+  still 6.6 dB below final, with VINT 0.674 V against 0.63 V final; the
+  unboosted release (I_rel = 143 nA on 20 pF, 7 mV/us) then took 6 us more.
+  Every ss 85 C draw came out of the window only just at final (-1.2 to
+  +1.6 dB): the window ended the wake-up there, not the loop.
+- Cause: the preset lands 0.29-0.33 V of VINT above the final gain at ss
+  85 C over the draws, against 0.27 V that 5 us of boost and release
+  (1.14 uA on 20 pF, 57 mV/us) cover. The analog benches also ran the
+  co-simulation wrapper's own copy of the window lengths, so a change of
+  the sequencer's default did not reach them.
+- Fix: N_BOOST = 24 cycles (6 us at 4 MHz, 0.34 V of VINT); the wrapper
+  `rtl/trokel_seq_cosim.sv` takes the sequencer's defaults. The loop holds
+  the output within 2 dB of the knee while boosted where the gain arrives
+  early (R18), so the longer window costs the fast draws nothing beyond
+  the window itself. Same run at the four corners, 8 draws each: 6.53-7.88
+  us (ss_hot 6.53-7.72, ss_cold 7.47-7.88, tt 7.63-7.74, ff_hot
+  7.60-7.79).
+
 ## Output offset above its 50 nA budget (unmet)
 - Run: linear sensitivities at tt and `benches/gaincell_dc.sp` over 8 and
   40 seeds (doc/mismatch.md).
