@@ -53,11 +53,6 @@ XMES S2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=
 XMEF FLB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN low: FLB high, FLOOR low
 XMI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
-* --- estimated wire loads, to be dropped once drawn ---
-CW1 Y VSS 3f
-CW6 YD VSS 2f
-CW2 S2 VSS 10f
-CW3 FLB VSS 2f
-CW4 FLOOR VSS 5f
-CW5 VINT VSS 5f
+* wiring: none here; the drawn cell (layout/trokel_follower.tcl) gives it by
+* C-only extraction (build/extracted/trokel_follower.spice)
 .ends trokel_follower

@@ -307,3 +307,18 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   offset (gain cell, 61 nA) and the knee +0 dB segment (unity-gain floor at
   -0.4 to -1.2 dB from the mixer's 100 kOhm against 1/gm1) take most of
   the 2 dB.
+
+## Follower alone: 25 deg of phase margin behind an ideal 12 uA sink
+- Run: benches/follower.sp, the follower alone (schematic, tt), S2 loaded
+  first by an ideal 12 uA source and 0.3 pF, loop gain by the Tian probe
+  between Y and YG, -30 dB point (S2 = 95 mV).
+- Seen: crossover 64 MHz, margin 25 deg; in the macro the same loop has
+  76 deg (benches/stability.sp).
+- Cause: the fixture, not the follower. The gain cell's eight source units
+  on S2 (12 uA, weak inversion) present a conductance of 12 uA/(n U_T),
+  about 0.35 mS, seven times gm of MF1; an ideal source leaves it out, so
+  S2's pole fell to gm1/C_S2 (~25 MHz), below the crossover gm2/C_Y.
+- Fix: the fixture is the cell's own eight 15/0.5 units with their gates held
+  at AC ground and servoed to 12 uA at DC (as the cell's common-mode loop
+  holds I_O), plus the 0.3 pF. Extracted: 75.7-76.4 deg at the four
+  corners, crossover 19-25 MHz. No device of the follower changed.
