@@ -151,8 +151,17 @@ README's results (schematic, 8 seeds at each of the four corners):
   50 nA budget) is the larger term, and the knee +0 dB segment, at the
   unity-gain floor, starts 0.4-1.2 dB low (the mixer's 100 kOhm against
   1/gm1).
-- attack 2.40-4.65 us, release 22.1-31.3 us, wake-up 4.59-10.87 us (one
-  draw over 10 us), floor gain -1.31 to -0.18 dB.
-- The comparator's thresholds over seeds with its DC reference held at zero
-  correction (the raw offsets that the reference nulls) were not run; the
-  budget's ~80 nA estimate against its +-0.25 uA range stands unmeasured.
+- attack 2.40-4.65 us, release 22.1-31.3 us, floor gain -1.31 to -0.18 dB.
+  Wake-up was 4.59-10.87 us (one draw over 10 us) with a 5 us boost window;
+  with 6 us (doc/failures.md) `signoff sim ... wakeup --samples 8` at each
+  corner gives 6.53-7.88 us over the 32 draws.
+- The comparator's static thresholds over seeds, with its DC reference held
+  at zero correction (the raw offsets that the reference nulls in the loop):
+  `signoff sim signoff/trokel.toml comparator --corner tt --samples 8`
+  (schematic): positive 0.850-0.984 uA (sigma 53 nA), negative 0.922-1.080
+  uA (sigma 63 nA) at unity gain, and the same within 2 nA at -30 dB. The
+  budget's ~80 nA for these DC offsets stands against 53-63 nA measured on 8
+  draws, inside the DC reference's +-0.25 uA range. The same run gives the
+  current gain a_c 18.6-26.3 over the 8 draws (sigma 2.7): the row
+  comparator_gain is judged on the nominal draw only (no samples), and two
+  of the 8 draws are under its 20.
