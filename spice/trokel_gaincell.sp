@@ -46,6 +46,11 @@
 * inputs can, and the class-A bias is five times the largest input peak, so
 * the reference's input shunts Qda/Qdb have no counterpart here.
 *
+* Layout: layout/trokel_gaincell.tcl (the kit's generators, one
+* common-centroid array for the quad with a ring of dummy units). The
+* schematic holds devices only; the wiring capacitance comes from the
+* extracted layout (build/extracted/trokel_gaincell.spice).
+*
 * Ports: INP INN  input currents from the mixer (DC common mode ~0)
 *        OUTP OUTN  output pair drains (I_O +- i) into the filter input
 *        RP RN  replica drains (I_O/2 +- i/2) into the comparator
@@ -103,12 +108,4 @@ XMEN4 INP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 
 XMEN5 INN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN low: input gates to VSS
 XMI1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ enable inverter
 XMI2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ enable inverter
-* --- estimated wire loads, to be dropped once drawn ---
-CW1 INP VSS 10f
-CW2 INN VSS 10f
-CW3 S2 VSS 15f
-CW4 CMS VSS 3f
-CW5 D4 VSS 5f
-CW6 OUTP VSS 5f
-CW7 OUTN VSS 5f
 .ends trokel_gaincell

@@ -1,0 +1,329 @@
+# trokel_gaincell: the gain cell drawn with the kit's device generators.
+# Run from the project root (make layout); writes build/gds/trokel_gaincell.gds.
+#
+# Floorplan, bottom to top, all in one column on the left:
+#   SN  the small nfets (M4, power-down switches, inverter) in a p-tap ring
+#   Q   the translinear quad: 12 units of the input unit in one common-centroid
+#       array, 2 x 6, inside a ring of dummy units (4 x 8), in a p-tap ring
+#   P   one n-well with its n-tap ring: the small pfets, the MB/MREF mirror
+#       (ABBA, halves) and the M5/M6 bias array (2 x 5, common centroid, dummy
+#       columns)
+# On the right a channel of metal3 straps, one a net (the ports are labelled
+# there), then the CM capacitor XCC.
+# Wiring: metal1 inside a device and for short stubs, metal2 horizontal
+# tracks, metal3 vertical straps, metal4 for the MIM plates.
+# Every size comes from the schematic (layout/sizes.tcl); nets too.
+
+source layout/sizes.tcl
+set D [spice_devices spice/trokel_gaincell.sp trokel_gaincell]
+set R $sky130::ruleset
+set fp_half [dict get $R gate_to_diffcont]   ;# gate edge to diffusion contact centre
+set chalf [expr {[dict get $R contact_size] / 2.0}]
+
+proc f {x} {format %.3f $x}
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+# via1 at (x, y): metal1 landing long in y (v, on a strip) or in x (h, on a
+# gate bar); metal2 long in x (tracks are horizontal)
+proc v1 {x y {o v}} {
+    if {$o eq "v"} {rect m1 [- $x 0.13] [- $y 0.16] [+ $x 0.13] [+ $y 0.16]} \
+        else {rect m1 [- $x 0.16] [- $y 0.13] [+ $x 0.16] [+ $y 0.13]}
+    rect m2 [- $x 0.16] [- $y 0.13] [+ $x 0.16] [+ $y 0.13]
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+}
+proc v2 {x y} {
+    rect m2 [- $x 0.185] [- $y 0.14] [+ $x 0.185] [+ $y 0.14]
+    rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+    rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+}
+proc v3 {x y} {
+    rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+    rect m4 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+}
+# a tap ring's li carried out to (x, y) and up to a metal2 track
+proc tie {xring x y} {
+    rect li $xring [- $y 0.165] [+ $x 0.165] [+ $y 0.165]
+    rect m1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    rect mcon [- $x 0.085] [- $y 0.085] [+ $x 0.085] [+ $y 0.085]
+    v1 $x $y
+}
+namespace path {::tcl::mathop}
+# one internal unit in um (the float that Magic gives, rounded to the 5 nm grid)
+set S [expr {round([cif scale out] * 1e6) / 1e6}]
+
+# devcell INST NF PARTS TOPONLY: a cell holding one of PARTS equal parallel
+# parts of schematic instance INST, drawn by the kit's generator with NF
+# fingers; the geometry needed for wiring is measured from the drawn cell.
+proc devcell {inst nf {parts 1} {toponly 0}} {
+    global D G
+    set model [dict get $D $inst model]
+    set w [expr {[dict get $D $inst w] / double($parts)}]
+    set l [dict get $D $inst l]
+    set name [string map {. p} "trokel_gc_[string range $model 14 end]_w${w}_l${l}_nf${nf}[expr {$toponly ? "_t" : ""}]"]
+    if {[info exists G($name)]} {return $name}
+    load $name
+    box values 0 0 0 0
+    set p [dict merge [sky130::${model}_defaults] [list w [expr {$w / $nf}] l $l nf $nf guard 0]]
+    if {$toponly} {dict set p botc 0}
+    sky130::${model}_draw $p
+    set gtype [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
+    box values -1000000 -1000000 1000000 1000000
+    select area $gtype
+    lassign [select bbox] x1 y1 x2 y2
+    box values -1000000 -1000000 1000000 1000000
+    select area pc
+    set pcy2 [lindex [select bbox] 3]
+    select clear
+    set s $::S
+    set cx [expr {($x1 + $x2) * $s / 2}]
+    set cy [expr {($y1 + $y2) * $s / 2}]
+    set G($name) [dict create cx $cx cy $cy fw [expr {($y2 - $y1) * $s}] l $l nf $nf \
+        gty [expr {$pcy2 * $s - $::chalf - $cy}] fp [expr {$l + 2 * $::fp_half}]]
+    return $name
+}
+# place a device cell with its centre at (x, y) in the top cell
+proc place {cell x y} {
+    global G
+    load trokel_gaincell
+    box values 0 0 0 0
+    getcell $cell child [f [dict get $G($cell) cx]]um [f [dict get $G($cell) cy]]um parent [f $x]um [f $y]um
+    select clear
+}
+proc g {cell key} {dict get $::G($cell) $key}
+proc nets {inst} {dict get $::D $inst nets}
+# x of strip k (0 .. nf) of a device centred at x: even strips drain, odd source
+proc strip {cell x k} {expr {$x + ($k - [g $cell nf] / 2.0) * [g $cell fp]}}
+
+# metal2 tracks: net, y, left end; taken to the net's strap at the end
+set TRACKS {}
+proc track {net y xl} {lappend ::TRACKS [list $net $y $xl]}
+proc order {nets} {
+    lsort -command {apply {{a b} {expr {[lsearch $::ORDER $a] - [lsearch $::ORDER $b]}}}} [lsort -unique $nets]
+}
+set ORDER {VSS VDD S2 INP INN OUTP OUTN CM3 RP RN CMS IB D4 EN ENB}
+
+# unit_row: matched units side by side at pitch dx, centres on y; "-" is a
+# dummy (every terminal on SUPPLY). Drains and sources go by via1 to metal2
+# tracks across the units' bodies; gates to a track over the top gate bars
+# (first gate net) or the bottom ones (second).
+proc unit_row {insts ref nf parts x0 y dx supply} {
+    set cell [devcell $ref $nf $parts]
+    set sd {}; set gates {}
+    foreach i $insts {
+        if {$i eq "-"} {lappend sd $supply; continue}
+        if {[devcell $i $nf $parts] ne $cell} {error "unit_row: $i is not a unit of $ref"}
+        lappend sd [lindex [nets $i] 0] [lindex [nets $i] 2]
+        lappend gates [lindex [nets $i] 1]
+    }
+    set sd [order $sd]; set gates [order $gates]
+    set fw [g $cell fw]; set gty [g $cell gty]
+    set pitch 0.9
+    if {([llength $sd] - 1) * $pitch + 0.32 > $fw - 0.3} {error "unit_row: $first holds no [llength $sd] tracks"}
+    foreach n $sd {dict set ty $n [expr {$y + ([lsearch $sd $n] - ([llength $sd] - 1) / 2.0) * $pitch}]}
+    set xl [expr {[strip $cell $x0 0] - 0.4}]
+    dict for {n yt} $ty {track $n $yt $xl}
+    set gy $gty
+    if {[llength $gates] > 0} {track [lindex $gates 0] [+ $y $gy] $xl}
+    if {[llength $gates] > 1} {track [lindex $gates 1] [- $y $gy] $xl}
+    set x $x0
+    foreach i $insts {
+        place $cell $x $y
+        set nf [g $cell nf]
+        if {$i eq "-"} {
+            # dummy: gate, drain and source shorted on metal1 and to the supply
+            rect m1 [- [strip $cell $x 0] 0.115] [expr {$y + $fw / 2.0 - 0.3}] [+ [strip $cell $x $nf] 0.115] [+ $y $gy 0.115]
+            v1 [strip $cell $x 0] [dict get $ty $supply]
+        } else {
+            lassign [nets $i] nd ng ns
+            for {set k 0} {$k <= $nf} {incr k} {
+                v1 [strip $cell $x $k] [dict get $ty [expr {$k % 2 ? $ns : $nd}]]
+            }
+            # join the fingers' gate contacts, top and bottom
+            foreach s {1 -1} {
+                set yg [expr {$y + $s * $gty}]
+                rect m1 [+ [strip $cell $x 0] 0.25] [- $yg 0.115] [- [strip $cell $x $nf] 0.25] [+ $yg 0.115]
+            }
+            set s [expr {$ng eq [lindex $gates 0] ? 1 : -1}]
+            v1 $x [expr {$y + $s * $gty}] h
+        }
+        set x [+ $x $dx]
+    }
+}
+
+# stub_row: small devices side by side, their diffusions starting at yb,
+# each with a top gate contact only; metal1 stubs run down from drain and
+# source to tracks under the row and up from the gate to tracks over it.
+proc stub_row {insts x0 yb dx} {
+    set sd {}; set gates {}; set top 0
+    foreach i $insts {
+        set c [devcell $i 1 1 1]
+        lappend sd [lindex [nets $i] 0] [lindex [nets $i] 2]
+        lappend gates [lindex [nets $i] 1]
+        set top [expr {max($top, $yb + [g $c fw] / 2.0 + [g $c gty])}]
+    }
+    set sd [order $sd]; set gates [order $gates]
+    set xl [expr {$x0 - 1.0}]
+    foreach n $sd {dict set ty $n [expr {$yb - 0.7 * ([lsearch $sd $n] + 1)}]; track $n [dict get $ty $n] $xl}
+    foreach n $gates {dict set tg $n [expr {$top + 0.7 * ([lsearch $gates $n] + 1)}]; track $n [dict get $tg $n] $xl}
+    set x $x0
+    foreach i $insts {
+        set c [devcell $i 1 1 1]
+        set fw [g $c fw]
+        place $c $x [expr {$yb + $fw / 2.0}]
+        lassign [nets $i] nd ng ns
+        foreach k {0 1} n [list $nd $ns] {
+            set xs [strip $c $x $k]
+            set yt [dict get $ty $n]
+            rect m1 [- $xs 0.115] [- $yt 0.16] [+ $xs 0.115] [+ $yb [expr {min(0.2, $fw / 2.0)}]]
+            v1 $xs $yt
+        }
+        set yg [expr {$yb + $fw / 2.0 + [g $c gty]}]
+        set yt [dict get $tg $ng]
+        rect m1 [- $x 0.115] $yg [+ $x 0.115] [+ $yt 0.16]
+        v1 $x $yt
+        set x [+ $x $dx]
+    }
+    return [expr {$top + 0.7 * [llength $gates]}]
+}
+
+# a tap ring (centre line x1 y1 x2 y2) by the kit's procs, tied to the
+# supply's tracks where they cross its right side
+proc ring {kind x1 y1 x2 y2 supply} {
+    load trokel_gaincell
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    if {$kind eq "p"} {sky130::subconn_guard_draw} else {sky130::nwell_draw}
+    foreach t $::TRACKS {
+        lassign $t n y
+        if {$n eq $supply && $y > $y1 && $y < $y2} {tie $x2 [+ $x2 0.6] $y}
+    }
+}
+
+load trokel_gaincell
+set RIGHT 0.0   ;# right edge of the device column so far (ring centre lines)
+
+# --- SN: small nfets ---
+set t0 [llength $TRACKS]
+set ytop [stub_row {XM4 XMEN3 XMEN4 XMEN5 XMI2} 2.0 [expr {1.2 + 0.7 * 6}] 2.4]
+set xr [expr {2.0 + 4 * 2.4 + 1.6}]
+ring p 0 0 $xr [+ $ytop 1.2] VSS
+set RIGHT [expr {max($RIGHT, $xr)}]
+set ybase [+ $ytop 1.2 2.0]
+
+# --- Q: the translinear quad, 4 x 8 with the dummy ring ---
+set qc [devcell XM1A1 2]
+set qdx 2.4
+set qdy 9.0
+set qh [expr {[g $qc gty] + 0.3}]
+set quad {
+    {- -    -     -     -     -     -     -}
+    {- XM3A XM2A1 XM1A1 XM1B1 XM2B1 XM2RB -}
+    {- XM2RA XM2B2 XM1B2 XM1A2 XM2A2 XM3B -}
+    {- -    -     -     -     -     -     -}
+}
+set y [expr {$ybase + 1.3 + $qh}]
+set yq0 $ybase
+foreach row [lreverse $quad] {
+    unit_row $row XM1A1 2 1 2.2 $y $qdx VSS
+    set y [+ $y $qdy]
+}
+set xr [expr {2.2 + 7 * $qdx + 2.2}]
+set yq1 [expr {$y - $qdy + $qh + 1.3}]
+ring p 0 $yq0 $xr $yq1 VSS
+set RIGHT [expr {max($RIGHT, $xr)}]
+set ybase [+ $yq1 3.0]
+
+# --- P: n-well with the small pfets, MB/MREF and the M5/M6 array ---
+set yp0 $ybase
+set y [stub_row {XMEN1 XMEN2 XMI1} 2.2 [expr {$yp0 + 1.2 + 0.7 * 4}] 2.4]
+set mc [devcell XMB 1 2]
+set mh [expr {[g $mc gty] + 0.3}]
+set y [expr {$y + 1.2 + $mh}]
+unit_row {XMB XMREF XMREF XMB} XMB 1 2 4.0 $y 5.4 VDD
+set xr [expr {4.0 + 3 * 5.4 + 3.6}]
+set pc [devcell XM5A 2]
+set ph [expr {[g $pc gty] + 0.3}]
+set y [expr {$y + $mh + 1.0 + $ph}]
+set pdx 3.4
+foreach row {
+    {- XM6B3 XM6A3 XM5B XM6A4 XM6B4 -}
+    {- XM6A1 XM6B1 XM5A XM6B2 XM6A2 -}
+} {
+    unit_row $row XM5A 2 1 2.4 $y $pdx VDD
+    set y [expr {$y + 2 * $ph + 0.8}]
+}
+set y [expr {$y - 2 * $ph - 0.8 + $ph + 1.3}]
+set xr [expr {max($xr, 2.4 + 6 * $pdx + 2.4)}]
+ring n 0 $yp0 $xr $y VDD
+set RIGHT [expr {max($RIGHT, $xr)}]
+set YTOP $y
+
+# --- channel: one metal3 strap a net ---
+set straps {INP INN OUTP OUTN RP RN S2 CM3 IB EN ENB D4 VDD CMS VSS}
+set x [expr {$RIGHT + 1.5}]
+foreach n $straps {dict set SX $n $x; set x [+ $x 0.8]}
+foreach n $straps {dict set SY $n [list 1e9 -1e9]}
+proc reach {n y} {
+    lassign [dict get $::SY $n] a b
+    dict set ::SY $n [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+}
+foreach t $TRACKS {
+    lassign $t n y xl
+    set xs [dict get $SX $n]
+    rect m2 $xl [- $y 0.15] [+ $xs 0.3] [+ $y 0.15]
+    v2 $xs $y
+    reach $n $y
+}
+
+# --- XCC: the kit's MIM generator, right of the channel ---
+set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w [dict get $D XCC w] l [dict get $D XCC l]]]
+set cc trokel_gc_cap_mim_m3_1_w[dict get $D XCC w]_l[dict get $D XCC l]
+load $cc
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+set s $S
+box values -1000000 -1000000 1000000 1000000
+select area m3
+lassign [lmap v [select bbox] {expr {$v * $s}}] bx1 by1 bx2 by2
+box values -1000000 -1000000 1000000 1000000
+select area mimcap
+lassign [lmap v [select bbox] {expr {$v * $s}}] cx1 cy1 cx2 cy2
+select clear
+set G($cc) [dict create cx 0 cy 0]
+set xm [expr {[dict get $SX VSS] + 0.2 + 2.5 - $bx1}]
+set ym [expr {($yq0 + $yq1) / 2.0}]
+place $cc $xm $ym
+# top plate (CMS) on metal4 to its strap
+set xs [dict get $SX CMS]
+rect m4 [- $xs 0.3] [- $ym 0.5] [+ $xm $cx1 2.0] [+ $ym 0.5]
+v3 $xs $ym
+reach CMS $ym
+# bottom plate (VSS): the generator's metal4 strip on its right side, under
+# the capacitor and back to the VSS strap
+set yb [expr {$ym + $by1 - 1.8}]
+set xs [dict get $SX VSS]
+rect m4 [+ $xm $cx2 1.0] [- $yb 0.4] [+ $xm $bx2] [+ $ym $by1 0.5]
+rect m4 [- $xs 0.3] [- $yb 0.4] [+ $xm $bx2] [+ $yb 0.4]
+v3 $xs $yb
+reach VSS $yb
+
+# straps and port labels
+set ports {INP INN OUTP OUTN RP RN S2 CMS CM3 IB EN VDD VSS}
+foreach n $straps {
+    lassign [dict get $SY $n] a b
+    set xs [dict get $SX $n]
+    if {$b - $a < 1.0} {set b [+ $a 1.0]}
+    rect m3 [- $xs 0.2] [- $a 0.3] [+ $xs 0.2] [+ $b 0.3]
+    if {[set i [lsearch $ports $n]] >= 0} {
+        box values [f [- $xs 0.2]]um [f [- $b 0.3]]um [f [+ $xs 0.2]]um [f [+ $b 0.3]]um
+        label $n c m3
+        port make [+ $i 1]
+    }
+}
+
+select top cell
+gds write build/gds/trokel_gaincell.gds
+quit -noprompt
