@@ -5,9 +5,9 @@
 #   SN  the small nfets (M4, power-down switches, inverter) in a p-tap ring
 #   Q   the translinear quad: 12 units of the input unit in one common-centroid
 #       array, 2 x 6, inside a ring of dummy units (4 x 8), in a p-tap ring
-#   P   one n-well with its n-tap ring: the small pfets, the MB/MREF mirror
-#       (ABBA, halves) and the M5/M6 bias array (2 x 5, common centroid, dummy
-#       columns)
+#   P   one n-well with its n-tap ring: the M5/M6 bias array (2 x 5, common
+#       centroid, dummy columns), the MB/MREF mirror (ABBA, in halves) and the
+#       small pfets
 # On the right a channel of metal3 straps, one a net (the ports are labelled
 # there), then the CM capacitor XCC.
 # Wiring: metal1 inside a device and for short stubs, metal2 horizontal
@@ -103,7 +103,9 @@ proc track {net y xl} {lappend ::TRACKS [list $net $y $xl]}
 proc order {nets} {
     lsort -command {apply {{a b} {expr {[lsearch $::ORDER $a] - [lsearch $::ORDER $b]}}}} [lsort -unique $nets]
 }
-set ORDER {VSS VDD S2 INP INN OUTP OUTN CM3 RP RN CMS IB D4 EN ENB}
+# the order of the tracks in a row: INP and INN never side by side, since
+# their coupling counts twice on the input pole
+set ORDER {VSS VDD INP S2 OUTP CM3 D4 INN OUTN RP RN CMS IB EN ENB}
 
 # unit_row: matched units side by side at pitch dx, centres on y; "-" is a
 # dummy (every terminal on SUPPLY). Drains and sources go by via1 to metal2
@@ -120,21 +122,20 @@ proc unit_row {insts ref nf parts x0 y dx supply} {
     }
     set sd [order $sd]; set gates [order $gates]
     set fw [g $cell fw]; set gty [g $cell gty]
-    set pitch 0.9
-    if {([llength $sd] - 1) * $pitch + 0.32 > $fw - 0.3} {error "unit_row: $first holds no [llength $sd] tracks"}
+    set pitch 0.9   ;# body tracks: 0.3 wide, 0.6 apart
+    if {([llength $sd] - 1) * $pitch + 0.32 > $fw - 0.3} {error "unit_row: $ref holds no [llength $sd] tracks"}
     foreach n $sd {dict set ty $n [expr {$y + ([lsearch $sd $n] - ([llength $sd] - 1) / 2.0) * $pitch}]}
     set xl [expr {[strip $cell $x0 0] - 0.4}]
     dict for {n yt} $ty {track $n $yt $xl}
-    set gy $gty
-    if {[llength $gates] > 0} {track [lindex $gates 0] [+ $y $gy] $xl}
-    if {[llength $gates] > 1} {track [lindex $gates 1] [- $y $gy] $xl}
+    if {[llength $gates] > 0} {track [lindex $gates 0] [+ $y $gty] $xl}
+    if {[llength $gates] > 1} {track [lindex $gates 1] [- $y $gty] $xl}
     set x $x0
     foreach i $insts {
         place $cell $x $y
         set nf [g $cell nf]
         if {$i eq "-"} {
             # dummy: gate, drain and source shorted on metal1 and to the supply
-            rect m1 [- [strip $cell $x 0] 0.115] [expr {$y + $fw / 2.0 - 0.3}] [+ [strip $cell $x $nf] 0.115] [+ $y $gy 0.115]
+            rect m1 [- [strip $cell $x 0] 0.115] [expr {$y + $fw / 2.0 - 0.3}] [+ [strip $cell $x $nf] 0.115] [+ $y $gty 0.115]
             v1 [strip $cell $x 0] [dict get $ty $supply]
         } else {
             lassign [nets $i] nd ng ns
@@ -205,7 +206,6 @@ load trokel_gaincell
 set RIGHT 0.0   ;# right edge of the device column so far (ring centre lines)
 
 # --- SN: small nfets ---
-set t0 [llength $TRACKS]
 set ytop [stub_row {XM4 XMEN3 XMEN4 XMEN5 XMI2} 2.0 [expr {1.2 + 0.7 * 6}] 2.4]
 set xr [expr {2.0 + 4 * 2.4 + 1.6}]
 ring p 0 0 $xr [+ $ytop 1.2] VSS
@@ -214,8 +214,8 @@ set ybase [+ $ytop 1.2 2.0]
 
 # --- Q: the translinear quad, 4 x 8 with the dummy ring ---
 set qc [devcell XM1A1 2]
-set qdx 2.4
-set qdy 9.0
+set qdx 2.4   ;# unit pitch: diffusions 0.5 apart, drain vias 0.5 apart
+set qdy 9.0   ;# row pitch: the gate tracks of two rows 0.65 apart
 set qh [expr {[g $qc gty] + 0.3}]
 set quad {
     {- -    -     -     -     -     -     -}
@@ -235,18 +235,13 @@ ring p 0 $yq0 $xr $yq1 VSS
 set RIGHT [expr {max($RIGHT, $xr)}]
 set ybase [+ $yq1 3.0]
 
-# --- P: n-well with the small pfets, MB/MREF and the M5/M6 array ---
+# --- P: n-well with the M5/M6 array next to the quad (short INP, INN
+# straps), the MB/MREF mirror and the small pfets ---
 set yp0 $ybase
-set y [stub_row {XMEN1 XMEN2 XMI1} 2.2 [expr {$yp0 + 1.2 + 0.7 * 4}] 2.4]
-set mc [devcell XMB 1 2]
-set mh [expr {[g $mc gty] + 0.3}]
-set y [expr {$y + 1.2 + $mh}]
-unit_row {XMB XMREF XMREF XMB} XMB 1 2 4.0 $y 5.4 VDD
-set xr [expr {4.0 + 3 * 5.4 + 3.6}]
 set pc [devcell XM5A 2]
 set ph [expr {[g $pc gty] + 0.3}]
-set y [expr {$y + $mh + 1.0 + $ph}]
-set pdx 3.4
+set pdx 3.4   ;# unit pitch: diffusions 0.5 apart
+set y [expr {$yp0 + 1.3 + $ph}]
 foreach row {
     {- XM6B3 XM6A3 XM5B XM6A4 XM6B4 -}
     {- XM6A1 XM6B1 XM5A XM6B2 XM6A2 -}
@@ -254,21 +249,25 @@ foreach row {
     unit_row $row XM5A 2 1 2.4 $y $pdx VDD
     set y [expr {$y + 2 * $ph + 0.8}]
 }
-set y [expr {$y - 2 * $ph - 0.8 + $ph + 1.3}]
-set xr [expr {max($xr, 2.4 + 6 * $pdx + 2.4)}]
+set xr [expr {2.4 + 6 * $pdx + 2.4}]
+set mc [devcell XMB 1 2]
+set mh [expr {[g $mc gty] + 0.3}]
+set y [expr {$y - $ph - 0.8 + 1.0 + $mh}]
+unit_row {XMB XMREF XMREF XMB} XMB 1 2 4.0 $y 5.4 VDD
+set xr [expr {max($xr, 4.0 + 3 * 5.4 + 3.6)}]
+set y [stub_row {XMEN1 XMEN2 XMI1} 2.2 [expr {$y + $mh + 1.2 + 0.7 * 4}] 2.4]
+set y [+ $y 1.2]
 ring n 0 $yp0 $xr $y VDD
 set RIGHT [expr {max($RIGHT, $xr)}]
-set YTOP $y
 
-# --- channel: one metal3 strap a net ---
-set straps {INP INN OUTP OUTN RP RN S2 CM3 IB EN ENB D4 VDD CMS VSS}
+# --- channel: one metal3 strap a net, at a 0.8 um pitch; "-" leaves a
+# pitch empty, so that the long INP and INN straps stand apart ---
+set straps {INP - - INN - - OUTP OUTN RP RN S2 CM3 IB EN ENB D4 VDD CMS VSS}
 set x [expr {$RIGHT + 1.5}]
-foreach n $straps {dict set SX $n $x; set x [+ $x 0.8]}
-foreach n $straps {dict set SY $n [list 1e9 -1e9]}
-proc reach {n y} {
-    lassign [dict get $::SY $n] a b
-    dict set ::SY $n [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-}
+foreach n $straps {if {$n ne "-"} {dict set SX $n $x}; set x [+ $x 0.8]}
+set straps [lsearch -all -inline -not $straps -]
+foreach n $straps {dict set SY $n {}}
+proc reach {n y} {dict lappend ::SY $n $y}
 foreach t $TRACKS {
     lassign $t n y xl
     set xs [dict get $SX $n]
@@ -310,10 +309,16 @@ rect m4 [- $xs 0.3] [- $yb 0.4] [+ $xm $bx2] [+ $yb 0.4]
 v3 $xs $yb
 reach VSS $yb
 
-# straps and port labels
-set ports {INP INN OUTP OUTN RP RN S2 CMS CM3 IB EN VDD VSS}
+# straps and port labels, in the order of the subcircuit's ports; a strap
+# that nothing reaches is drawn at the foot of the channel
+set fh [open spice/trokel_gaincell.sp]
+regexp -nocase -line {^\.subckt\s+trokel_gaincell\s+(.*)$} [read $fh] -> ports
+close $fh
+foreach n $ports {if {![dict exists $SX $n]} {error "port $n has no strap"}}
 foreach n $straps {
-    lassign [dict get $SY $n] a b
+    set ys [lsort -real [dict get $SY $n]]
+    if {$ys eq ""} {set ys 0.5}
+    set a [lindex $ys 0]; set b [lindex $ys end]
     set xs [dict get $SX $n]
     if {$b - $a < 1.0} {set b [+ $a 1.0]}
     rect m3 [- $xs 0.2] [- $a 0.3] [+ $xs 0.2] [+ $b 0.3]

@@ -307,3 +307,28 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   offset (gain cell, 61 nA) and the knee +0 dB segment (unity-gain floor at
   -0.4 to -1.2 dB from the mixer's 100 kOhm against 1/gm1) take most of
   the 2 dB.
+
+## Gain cell layout: CMS, EN and ENB shorted at the first extraction
+- Run: `signoff run signoff/trokel_gaincell.toml --only drc,lvs,pex`, first
+  drawing (layout/trokel_gaincell.tcl).
+- Seen: DRC clean; extraction refused: "the ports CMS and EN are shorted"
+  (and ENB with them).
+- Cause: in the row of small nfets, the nets of the gate tracks (over the
+  row) and of the drain and source tracks (under it) were kept in one table.
+  CMS and ENB are both gates (M4, MEN3-5) and drains (MEN3, MI2), so their
+  drain stubs were sent up to the gate tracks, across the gate contacts.
+- Fix: one table for the tracks over the row and one for those under it.
+  LVS now matches uniquely (35 devices after parallel units merge).
+
+## Gain cell layout: extracted bandwidth 17 % under the schematic's
+- Run: `signoff sim signoff/trokel_gaincell.toml bandwidth`, four corners,
+  extracted against `--schematic`.
+- Seen: 14.3 MHz extracted against 17.2 MHz at ss_hot (unity gain); the row
+  (at least 10 MHz) is met.
+- Cause: wiring on the input nodes: INP and INN had 26 fF to each other
+  (their straps side by side over the cell's height, their tracks adjacent in
+  every row), which counts twice on the differential input pole.
+- Fix: INP and INN straps two pitches apart, never adjacent tracks in a row,
+  the M5/M6 array next to the quad so the straps are shorter: 12 fF between
+  them, 14.7 MHz at ss_hot. The rest (INP, INN to VSS, VDD and D4, ~20 fF
+  each) is the price of one routing channel.

@@ -109,6 +109,18 @@ I_O itself, `gaincell_dc` without mismatch: 2.89 uA at unity and 2.68 uA at
 ss_hot). The input pair carries 156 uA a side at -30 dB at tt (139-156 uA at
 the four corners), against the 31.6 uA input peak: class A.
 
+Layout (layout/trokel_gaincell.tcl, doc/gaincell_layout.png): the twelve
+15/0.5 units of M1, M2, M2' and M3 stand in one 2 x 6 common-centroid array
+inside a ring of dummy units (4 x 8 in all): M1a, M1b, M2a and M2b each have
+their two units on opposite corners of a cross about the centre, so a linear
+gradient cancels in the input-output ratio that sets G = 1; the single units
+M2'a/M2'b and M3a/M3b stand as point-symmetric pairs at the row ends. M5 and
+M6 are a 2 x 5 common-centroid array of 20/1 units with dummy columns; MB and
+MREF are drawn ABBA in 8/4 halves. Each unit is drawn as two fingers of half
+its width (7.5/0.5, 10/1); the kit draws one threshold per finger, and two
+draws of W/2 give the sigma of one of W (the geometry factor is 1 at 7.5 um),
+so the budget above holds for the extracted netlist.
+
 ## Comparator (spice/trokel_comparator.sp)
 
 Estimate from sigma_VT = A/sqrt(WL) and gm/Id at the operating point (tt,
