@@ -11,6 +11,12 @@
 .param vdd=1.8
 .param ramp_us=1
 .option scale=1e-6
+* Gear integration: with the trapezoidal rule the current through the
+* filter fixture's 0 V meters rang point to point (+-0.27 uA on 5.2 uA, every
+* 10 ns step) once the bias had settled, at ss -40 C, which the 5 % band
+* reads as not settled; an alternation at the step rate is the integration
+* rule's own (with Gear the same run at ss -40 C settles in 1.27 us)
+.option method=gear
 .include benches/lib/cells.sp
 .include benches/lib/fixtures.sp
 VDDM vddm 0 pwl(0 0 {ramp_us*1u} {vdd})

@@ -368,3 +368,15 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   the M5/M6 array next to the quad so the straps are shorter: 12 fF between
   them, 14.7 MHz at ss_hot. The rest (INP, INN to VSS, VDD and D4, ~20 fF
   each) is the price of one routing channel.
+
+## Start-up refused at ss -40 C: the output current alternating every step
+- Run: `signoff sim signoff/trokel.toml startup --corner ss_cold` (ramp
+  1 us), extracted core and schematic alike.
+- Seen: "icm: the last sample lies outside the band: not settled". The
+  output pair's current alternated point to point, 5.455 and 4.921 uA on
+  successive 10 ns steps, for the whole record after the bias had settled.
+- Cause: the trapezoidal rule's ringing on the current through the filter
+  fixture's 0 V meters; a swing at exactly the step rate is no circuit
+  behaviour. Earlier runs sat just inside the 5 % band.
+- Fix: the start-up deck integrates with Gear (`.option method=gear`):
+  1.27 us at ss_cold.
