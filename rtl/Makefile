@@ -2,7 +2,9 @@
 #
 #   make -C rtl cosim   shared library for ngspice's d_cosim (ngspice vlnggen,
 #                       Verilator): build/rtl/trokel_seq_cosim.so
-#   make -C rtl logic   self-checking Verilator bench; prints "failures = N"
+#   make -C rtl logic   self-checking Verilator benches: tb_seq (the sequencer
+#                       alone) and tb_seq_model (the sequencer driving the
+#                       AGC model); prints "failures = N", the sum of both
 #   make -C rtl reset   Icarus reset test; prints "unknowns = N"
 #   make -C rtl lint    Verilator lint of the RTL, every warning on
 #   make -C rtl clean   removes build/rtl
@@ -13,6 +15,7 @@
 
 BUILD    := ../build/rtl
 RTL      := trokel_seq.sv
+MODEL    := ../model/trokel_agc.sv
 COSIM_SV := trokel_seq_cosim.sv $(RTL)
 COSIM_SO := $(BUILD)/trokel_seq_cosim.so
 
@@ -48,15 +51,35 @@ $(COSIM_SO): $(COSIM_SV) Makefile
 	mv -f $(COSIM_DIR)/.so $@
 	@echo "built $@"
 
-# The bench's own build is quiet; its run prints the checks and the figure.
-logic: $(BUILD)/logic/tb_seq
-	$(BUILD)/logic/tb_seq +verilator+quiet
+# The benches' own builds are quiet; their runs print the checks. Each bench
+# ends with its own "failures = N"; this target prints every other line of
+# both, each bench's count, and last their sum as the one "failures = N". A
+# bench that prints no count (a crash) counts as one failure.
+LOGIC_TBS := tb_seq tb_seq_model
 
-$(BUILD)/logic/tb_seq: tb_seq.sv $(RTL) Makefile
-	mkdir -p $(BUILD)/logic
+logic: $(foreach t,$(LOGIC_TBS),$(BUILD)/logic/$(t)/$(t))
+	@total=0; \
+	for t in $(LOGIC_TBS); do \
+	    $(BUILD)/logic/$$t/$$t +verilator+quiet > $(BUILD)/logic/$$t/run.log 2>&1; \
+	    n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/logic/$$t/run.log | tail -n 1); \
+	    grep -v -e '^failures = ' -e 'Verilog \$$finish' $(BUILD)/logic/$$t/run.log; \
+	    if [ -z "$$n" ]; then echo "FAIL: $$t printed no failure count"; n=1; fi; \
+	    echo "$$t: $$n failed"; \
+	    total=$$((total + n)); \
+	done; \
+	echo "failures = $$total"
+
+$(BUILD)/logic/tb_seq/tb_seq: tb_seq.sv $(RTL) Makefile
+	mkdir -p $(@D)
 	$(VERILATOR) --binary --timing --sched-zero-delay --top-module tb_seq \
-	    -Mdir $(BUILD)/logic -o tb_seq tb_seq.sv $(RTL) > $(BUILD)/logic/build.log 2>&1 \
-	    || { cat $(BUILD)/logic/build.log; exit 1; }
+	    -Mdir $(@D) -o tb_seq tb_seq.sv $(RTL) > $(@D)/build.log 2>&1 \
+	    || { cat $(@D)/build.log; exit 1; }
+
+$(BUILD)/logic/tb_seq_model/tb_seq_model: tb_seq_model.sv $(RTL) $(MODEL) Makefile
+	mkdir -p $(@D)
+	$(VERILATOR) --binary --timing --sched-zero-delay --top-module tb_seq_model \
+	    -Mdir $(@D) -o tb_seq_model tb_seq_model.sv $(RTL) $(MODEL) > $(@D)/build.log 2>&1 \
+	    || { cat $(@D)/build.log; exit 1; }
 
 reset:
 	mkdir -p $(BUILD)/reset
