@@ -21,7 +21,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/sizes.tcl spice/%.sp
-	@mkdir -p build/gds
+	@mkdir -p build/gds; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.log 2>&1 \
 	  || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "layout: $@ not written"; exit 1; }

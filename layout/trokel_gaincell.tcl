@@ -4,12 +4,16 @@
 # Floorplan, bottom to top, all in one column on the left:
 #   SN  the small nfets (M4, power-down switches, inverter) in a p-tap ring
 #   Q   the translinear quad: 12 units of the input unit in one common-centroid
-#       array, 2 x 6, inside a ring of dummy units (4 x 8), in a p-tap ring
+#       array, 2 x 6, inside a ring of dummy units (4 x 8), in a p-tap ring;
+#       the upper row is the lower one mirrored (side a for side b)
 #   P   one n-well with its n-tap ring: the M5/M6 bias array (2 x 5, common
 #       centroid, dummy columns), the MB/MREF mirror (ABBA, in halves) and the
 #       small pfets
 # On the right a channel of metal3 straps, one a net (the ports are labelled
-# there), then the CM capacitor XCC.
+# there), with VSS shields about each differential pair, then the CM
+# capacitor XCC. The two sides are drawn as mirror images, so that every net
+# couples alike to OUTP and OUTN, RP and RN, INP and INN (layout/symmetry.py
+# prints the extracted table).
 # Wiring: metal1 inside a device and for short stubs, metal2 horizontal
 # tracks, metal3 vertical straps, metal4 for the MIM plates.
 # Every size comes from the schematic (layout/sizes.tcl); nets too.
@@ -103,30 +107,48 @@ proc track {net y xl} {lappend ::TRACKS [list $net $y $xl]}
 proc order {nets} {
     lsort -command {apply {{a b} {expr {[lsearch $::ORDER $a] - [lsearch $::ORDER $b]}}}} [lsort -unique $nets]
 }
-# the order of the tracks in a row: INP and INN never side by side, since
-# their coupling counts twice on the input pole
+# the default order of the tracks in a row without differential nets
 set ORDER {VSS VDD INP S2 OUTP CM3 D4 INN OUTN RP RN CMS IB EN ENB}
+# the two sides of the cell: a row or a channel drawn for one side is drawn
+# for the other by swapping these names
+set PAIRS {INP INN OUTP OUTN RP RN}
+proc mirror {nets} {
+    set m [dict create {*}$::PAIRS {*}[lreverse $::PAIRS]]
+    lmap n $nets {expr {[dict exists $m $n] ? [dict get $m $n] : $n}}
+}
 
 # unit_row: matched units side by side at pitch dx, centres on y; "-" is a
 # dummy (every terminal on SUPPLY). Drains and sources go by via1 to metal2
 # tracks across the units' bodies; gates to a track over the top gate bars
-# (first gate net) or the bottom ones (second).
-proc unit_row {insts ref nf parts x0 y dx supply} {
+# (first gate net) or the bottom ones (second). BODY, when given, is the
+# order of the body tracks from the bottom up, of which the row draws those
+# of its own nets (a net may come twice: the vias go to its first track, the
+# other is a shield), and GATES the nets of the top and bottom gate tracks.
+proc unit_row {insts ref nf parts x0 y dx supply {body {}} {gates {}}} {
     set cell [devcell $ref $nf $parts]
-    set sd {}; set gates {}
+    set sd {}; set gn {}
     foreach i $insts {
         if {$i eq "-"} {lappend sd $supply; continue}
         if {[devcell $i $nf $parts] ne $cell} {error "unit_row: $i is not a unit of $ref"}
         lappend sd [lindex [nets $i] 0] [lindex [nets $i] 2]
-        lappend gates [lindex [nets $i] 1]
+        lappend gn [lindex [nets $i] 1]
     }
-    set sd [order $sd]; set gates [order $gates]
+    if {$body eq ""} {set body [order $sd]}
+    set body [lmap n $body {expr {$n in $sd ? $n : [continue]}}]
+    if {$gates eq ""} {set gates [order $gn]}
+    foreach n $sd {if {$n ni $body} {error "unit_row: no track for $n"}}
+    foreach n $gn {if {$n ni $gates} {error "unit_row: no gate track for $n"}}
     set fw [g $cell fw]; set gty [g $cell gty]
     set pitch 0.9   ;# body tracks: 0.3 wide, 0.6 apart
-    if {([llength $sd] - 1) * $pitch + 0.32 > $fw - 0.3} {error "unit_row: $ref holds no [llength $sd] tracks"}
-    foreach n $sd {dict set ty $n [expr {$y + ([lsearch $sd $n] - ([llength $sd] - 1) / 2.0) * $pitch}]}
+    if {([llength $body] - 1) * $pitch + 0.32 > $fw - 0.3} {error "unit_row: $ref holds no [llength $body] tracks"}
     set xl [expr {[strip $cell $x0 0] - 0.4}]
-    dict for {n yt} $ty {track $n $yt $xl}
+    set ty [dict create]; set k 0
+    foreach n $body {
+        set yt [expr {$y + ($k - ([llength $body] - 1) / 2.0) * $pitch}]
+        if {![dict exists $ty $n]} {dict set ty $n $yt}
+        track $n $yt $xl
+        incr k
+    }
     if {[llength $gates] > 0} {track [lindex $gates 0] [+ $y $gty] $xl}
     if {[llength $gates] > 1} {track [lindex $gates 1] [- $y $gty] $xl}
     set x $x0
@@ -134,8 +156,10 @@ proc unit_row {insts ref nf parts x0 y dx supply} {
         place $cell $x $y
         set nf [g $cell nf]
         if {$i eq "-"} {
-            # dummy: gate, drain and source shorted on metal1 and to the supply
+            # dummy: gate, drain and source shorted on metal1, at the top
+            # and at the bottom alike, and to the supply
             rect m1 [- [strip $cell $x 0] 0.115] [expr {$y + $fw / 2.0 - 0.3}] [+ [strip $cell $x $nf] 0.115] [+ $y $gty 0.115]
+            rect m1 [- [strip $cell $x 0] 0.115] [- $y $gty 0.115] [+ [strip $cell $x $nf] 0.115] [expr {$y - $fw / 2.0 + 0.3}]
             v1 [strip $cell $x 0] [dict get $ty $supply]
         } else {
             lassign [nets $i] nd ng ns
@@ -157,7 +181,9 @@ proc unit_row {insts ref nf parts x0 y dx supply} {
 # stub_row: small devices side by side, their diffusions starting at yb,
 # each with a top gate contact only; metal1 stubs run down from drain and
 # source to tracks under the row and up from the gate to tracks over it.
-proc stub_row {insts x0 yb dx} {
+# UNDER, when given, is the order of the tracks under the row from the top
+# down (a net may come twice: the stubs go to its first track).
+proc stub_row {insts x0 yb dx {under {}}} {
     set sd {}; set gates {}; set top 0
     foreach i $insts {
         set c [devcell $i 1 1 1]
@@ -165,9 +191,17 @@ proc stub_row {insts x0 yb dx} {
         lappend gates [lindex [nets $i] 1]
         set top [expr {max($top, $yb + [g $c fw] / 2.0 + [g $c gty])}]
     }
-    set sd [order $sd]; set gates [order $gates]
+    if {$under eq ""} {set under [order $sd]}
+    foreach n $sd {if {$n ni $under} {error "stub_row: no track for $n"}}
+    set gates [order $gates]
     set xl [expr {$x0 - 1.0}]
-    foreach n $sd {dict set ty $n [expr {$yb - 0.7 * ([lsearch $sd $n] + 1)}]; track $n [dict get $ty $n] $xl}
+    set ty [dict create]; set k 0
+    foreach n $under {
+        set yt [expr {$yb - 0.7 * (1 + $k)}]
+        if {![dict exists $ty $n]} {dict set ty $n $yt}
+        track $n $yt $xl
+        incr k
+    }
     foreach n $gates {dict set tg $n [expr {$top + 0.7 * ([lsearch $gates $n] + 1)}]; track $n [dict get $tg $n] $xl}
     set x $x0
     foreach i $insts {
@@ -206,7 +240,9 @@ load trokel_gaincell
 set RIGHT 0.0   ;# right edge of the device column so far (ring centre lines)
 
 # --- SN: small nfets ---
-set ytop [stub_row {XM4 XMEN3 XMEN4 XMEN5 XMI2} 2.0 [expr {1.2 + 0.7 * 6}] 2.4]
+# tracks under the row, top down: INP and INN each between two VSS shields
+set under {VSS D4 CMS ENB VSS INP VSS INN VSS}
+set ytop [stub_row {XM4 XMEN3 XMEN4 XMEN5 XMI2} 2.0 [expr {1.2 + 0.7 * [llength $under]}] 2.4 $under]
 set xr [expr {2.0 + 4 * 2.4 + 1.6}]
 ring p 0 0 $xr [+ $ytop 1.2] VSS
 set RIGHT [expr {max($RIGHT, $xr)}]
@@ -215,19 +251,34 @@ set ybase [+ $ytop 1.2 2.0]
 # --- Q: the translinear quad, 4 x 8 with the dummy ring ---
 set qc [devcell XM1A1 2]
 set qdx 2.4   ;# unit pitch: diffusions 0.5 apart, drain vias 0.5 apart
-set qdy 9.0   ;# row pitch: the gate tracks of two rows 0.65 apart
+set qdy 9.8   ;# row pitch: the gate tracks of two rows 1.45 apart, a VSS shield between
 set qh [expr {[g $qc gty] + 0.3}]
+# The two matched rows are mirror images about the line between them: the
+# upper row holds, column by column, the units of the other side, and its
+# tracks are the lower row's mirrored and in reverse order. M1a, M1b, M2a,
+# M2b each have one unit in either row, in columns that sum to five, so all
+# four share the array's centre.
 set quad {
     {- -    -     -     -     -     -     -}
     {- XM3A XM2A1 XM1A1 XM1B1 XM2B1 XM2RB -}
-    {- XM2RA XM2B2 XM1B2 XM1A2 XM2A2 XM3B -}
+    {- XM3B XM2B2 XM1B2 XM1A2 XM2A2 XM2RA -}
     {- -    -     -     -     -     -     -}
 }
+# the tracks of the lower matched row, bottom up (RP or RN: the replica the
+# row holds), and its gate tracks (top, bottom); the gate tracks that face
+# each other between the rows (INP below, INN above) have a VSS track
+# between them
+set qbody {INN VSS OUTN S2 CM3 RP RN OUTP INP}
+set qgates {INP INN}
+set qtracks [list {} {} $qbody $qgates [lreverse [mirror $qbody]] [mirror [lreverse $qgates]] {} {}]
 set y [expr {$ybase + 1.3 + $qh}]
 set yq0 $ybase
-foreach row [lreverse $quad] {
-    unit_row $row XM1A1 2 1 2.2 $y $qdx VSS
+set k 0
+foreach row [lreverse $quad] {body gates} $qtracks {
+    unit_row $row XM1A1 2 1 2.2 $y $qdx VSS $body $gates
+    if {$k == 1} {track VSS [+ $y [/ $qdy 2.0]] [expr {[strip $qc 2.2 0] - 0.4}]}
     set y [+ $y $qdy]
+    incr k
 }
 set xr [expr {2.2 + 7 * $qdx + 2.2}]
 set yq1 [expr {$y - $qdy + $qh + 1.3}]
@@ -242,11 +293,12 @@ set pc [devcell XM5A 2]
 set ph [expr {[g $pc gty] + 0.3}]
 set pdx 3.4   ;# unit pitch: diffusions 0.5 apart
 set y [expr {$yp0 + 1.3 + $ph}]
+# each row holds both sides alike: tracks symmetric about D4, with VDD outside
 foreach row {
     {- XM6B3 XM6A3 XM5B XM6A4 XM6B4 -}
     {- XM6A1 XM6B1 XM5A XM6B2 XM6A2 -}
 } {
-    unit_row $row XM5A 2 1 2.4 $y $pdx VDD
+    unit_row $row XM5A 2 1 2.4 $y $pdx VDD {VDD INP D4 INN VDD} {D4}
     set y [expr {$y + 2 * $ph + 0.8}]
 }
 set xr [expr {2.4 + 6 * $pdx + 2.4}]
@@ -261,11 +313,21 @@ ring n 0 $yp0 $xr $y VDD
 set RIGHT [expr {max($RIGHT, $xr)}]
 
 # --- channel: one metal3 strap a net, at a 0.8 um pitch; "-" leaves a
-# pitch empty, so that the long INP and INN straps stand apart ---
-set straps {INP - - INN - - OUTP OUTN RP RN S2 CM3 IB EN ENB D4 VDD CMS VSS}
+# pitch empty. Mirror-symmetric for every pair: the two straps of a pair
+# side by side (INP and INN apart, with a VSS shield between them), a VSS
+# shield on either side, the same length, so that every other strap, and
+# every track that crosses them on its way to its own strap further right,
+# sees both alike. The VSS straps left of the last are shields, tied by
+# every VSS track that runs past them to the last. ---
+set straps {VSS - INP - VSS - INN - VSS OUTP OUTN VSS RP RN VSS S2 CM3 IB EN ENB D4 VDD CMS VSS}
 set x [expr {$RIGHT + 1.5}]
-foreach n $straps {if {$n ne "-"} {dict set SX $n $x}; set x [+ $x 0.8]}
-set straps [lsearch -all -inline -not $straps -]
+set SHIELDS {}; set SX [dict create]
+foreach n $straps {
+    if {$n eq "VSS" && [dict exists $SX VSS]} {lappend SHIELDS [dict get $SX VSS]}
+    if {$n ne "-"} {dict set SX $n $x}
+    set x [+ $x 0.8]
+}
+set straps [lsort -unique [lsearch -all -inline -not $straps -]]
 foreach n $straps {dict set SY $n {}}
 proc reach {n y} {dict lappend ::SY $n $y}
 foreach t $TRACKS {
@@ -273,6 +335,7 @@ foreach t $TRACKS {
     set xs [dict get $SX $n]
     rect m2 $xl [- $y 0.15] [+ $xs 0.3] [+ $y 0.15]
     v2 $xs $y
+    if {$n eq "VSS"} {foreach xv $SHIELDS {v2 $xv $y}}
     reach $n $y
 }
 
@@ -315,6 +378,18 @@ set fh [open spice/trokel_gaincell.sp]
 regexp -nocase -line {^\.subckt\s+trokel_gaincell\s+(.*)$} [read $fh] -> ports
 close $fh
 foreach n $ports {if {![dict exists $SX $n]} {error "port $n has no strap"}}
+# the two straps of a pair span the same height (their union), the shields
+# that of all the pairs and of every VSS track (each is tied to them)
+foreach {p q} $PAIRS {
+    foreach n [list $p $q] {dict set SY $n [concat [dict get $SY $p] [dict get $SY $q]]}
+}
+set all {}
+foreach n $PAIRS {set all [concat $all [dict get $SY $n]]}
+foreach t $TRACKS {if {[lindex $t 0] eq "VSS"} {lappend all [lindex $t 1]}}
+set all [lsort -real $all]
+foreach xs $SHIELDS {
+    rect m3 [- $xs 0.2] [- [lindex $all 0] 0.3] [+ $xs 0.2] [+ [lindex $all end] 0.3]
+}
 foreach n $straps {
     set ys [lsort -real [dict get $SY $n]]
     if {$ys eq ""} {set ys 0.5}

@@ -380,3 +380,34 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   behaviour. Earlier runs sat just inside the 5 % band.
 - Fix: the start-up deck integrates with Gear (`.option method=gear`):
   1.27 us at ss_cold.
+
+## Wake-up refused on the drawn gain cell: one-sided wiring coupling
+- Run: `signoff sim signoff/trokel.toml wakeup --corner ss_hot --samples 0`
+  (extracted gain cell and follower).
+- Seen: "measure wakeup: no figure: envelope just after the event is
+  -4.17 dB from final" (the schematic netlists gave a figure). At loop
+  enable (3.63 us) the follower takes S2 from 1.63 to 0.25 V at up to
+  400 V/us, and the differential output jumped to -0.88 uA (+0.36 uA on the
+  ringing) while the signal there is a few nA.
+- Cause: the extracted coupling of the two sides was not alike: S2-OUTP
+  6.96 fF against S2-OUTN 3.61, CM3-OUTP 5.26 against 0.71, OUTN-RN and
+  OUTN-RP ~2.7 fF against ~0.2, INP-OUTP 3.15 against INN-OUTN 6.37. The
+  tracks of a row were sorted by one net list for both rows (S2 and CM3
+  beside OUTP only), the straps of a pair stood apart with different
+  neighbours, and in the quad both M3 units sat beside M2a units and both
+  replicas beside M2b units. S2's edge through the difference is a
+  differential current step.
+- Fix (layout/trokel_gaincell.tcl): the quad's upper row is the lower row
+  mirrored column by column (M3b and M2'a swapped in the lower row, the
+  common centroid of M1a, M1b, M2a, M2b kept), its tracks the lower row's
+  mirrored in reverse order, a VSS track between the rows' facing INP and
+  INN gate tracks, dummies shorted at both ends; the M5/M6 rows' tracks
+  symmetric about D4 (VDD INP D4 INN VDD); INP and INN under the small
+  nfets each between VSS tracks; in the channel each pair's straps side by
+  side, equally long, inside VSS shields (INP VSS INN apart). Every pair
+  now matches within 0.36 fF or 6 % (`python3 layout/symmetry.py`; the
+  largest, VSS-INP 29.0 against VSS-INN 30.9 fF). Glitch at loop enable
+  -0.05/+0.10 uA; step after the event -22.3 dB; wake-up 7.21 us at
+  ss_hot. Bandwidth 14.8 MHz at ss_hot (was 14.7), INP-INN 8.6 fF (was
+  12.3). The layout build now removes the old GDS first, since Magic exits
+  0 on a script error and the old file passed for the new.

@@ -114,7 +114,10 @@ Layout (layout/trokel_gaincell.tcl, doc/layout.png): the twelve
 inside a ring of dummy units (4 x 8 in all): M1a, M1b, M2a and M2b each have
 their two units on opposite corners of a cross about the centre, so a linear
 gradient cancels in the input-output ratio that sets G = 1; the single units
-M2'a/M2'b and M3a/M3b stand as point-symmetric pairs at the row ends. M5 and
+M2'a/M2'b and M3a/M3b stand one above the other at the row ends (M3 left,
+M2' right), the upper row being the lower one's other side, column by
+column, so that the wiring of the two sides is drawn as mirror images
+(doc/failures.md, "wake-up refused on the drawn gain cell"). M5 and
 M6 are a 2 x 5 common-centroid array of 20/1 units with dummy columns; MB and
 MREF are drawn ABBA in 8/4 halves. Each unit is drawn as two fingers of half
 its width (7.5/0.5, 10/1); the kit draws one threshold per finger, and two
