@@ -411,3 +411,25 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   ss_hot. Bandwidth 14.8 MHz at ss_hot (was 14.7), INP-INN 8.6 fF (was
   12.3). The layout build now removes the old GDS first, since Magic exits
   0 on a script error and the old file passed for the new.
+
+## Compression at nominal tt: 1.75 dB, the release's droop between firings
+- Run: `signoff sim signoff/trokel.toml compress --corner tt --samples 0`
+  (extracted core), then each half-cycle's peak and VINT's change read from
+  its raw file.
+- Seen: err_db 1.75 (schematic 1.80) at the knee +10 dB segment. The peaks
+  repeat with a period of three half-cycles: +0.82, -0.93, +1.07 (fires,
+  VINT +9.5 mV), -0.88, +1.01, -1.14 (fires, +17.4 mV), then again. Between
+  firings VINT falls 6.8 mV a half-cycle (I_rel = 143 nA on 20 pF), which
+  at a gain of -10 dB moves the peak by about 1.15 dB; at -30 dB the same
+  droop moves it by about 0.5 dB, and the peaks there stay within 0.96-1.06
+  uA.
+- Cause: the release current is set by the release row at ss_cold (31.3 us
+  of 40 over the draws), where the gain law is shallow (large V_S near -30
+  dB); near the knee the law is steep, and the same current droops the gain
+  by more than a decibel each half-cycle, so the loop fires in bursts and
+  the lowest peak sits about 1.7 dB under the highest. The mismatch terms
+  (output offset 61 nA, thresholds ~38 nA) come on top of that.
+- Not mended: a release current that follows the local slope of the gain
+  law (smaller near unity, larger towards -30 dB) would keep the droop in
+  decibels even; it needs a new block in the integrator and the whole
+  sign-off again. The row stays in signoff/pending with this cause.
