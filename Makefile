@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 # the sequencer's co-simulation library, found by its bare name (benches/lib/seq.sp)
 export LD_LIBRARY_PATH := $(CURDIR)/build/rtl$(if $(LD_LIBRARY_PATH),:$(LD_LIBRARY_PATH))
 
-.PHONY: all test measure-test cosim layout signoff agc crossings clean FORCE
+.PHONY: all test measure-test cosim layout signoff agc crossings model-records clean FORCE
 
 all: cosim
 
@@ -78,6 +78,15 @@ crossings: $(CROSS_RUNS)
 	  elif ! grep -qx 'exit = 0' $$f; then \
 	    echo "crossings: $$r missed a row or failed"; bad=1; fi; \
 	done; echo "== build/crossings/rows.txt"; cat build/crossings/rows.txt; exit $$bad
+
+# Long records of the real-number model at its default parameters (the tt fit of
+# model/fit.py), outside CI and not part of `test`: compression over knee +0 to
+# +40 dB, THD and settled peak against frequency, wake-up time against level,
+# attack and release against step size (doc/model_records.md). CSVs into
+# build/model_records/; MODEL_RECORD picks one (compress, thd, wakeup, steps).
+MODEL_RECORD ?= all
+model-records:
+	$(PYTHON) model/records.py $(MODEL_RECORD) --out build/model_records
 
 clean:
 	rm -rf build

@@ -380,3 +380,46 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   behaviour. Earlier runs sat just inside the 5 % band.
 - Fix: the start-up deck integrates with Gear (`.option method=gear`):
   1.27 us at ss_cold.
+
+## Model attack 32 % short of the transistors' at ss -40 C
+- Run: `signoff sim signoff/trokel.toml model --corner ss_cold`, the first
+  cut of model/fit.py (the comparator fitted on the unity-gain floor only).
+- Seen: the model settled in 2.75 us against the transistors' 4.06 us
+  (32 %, row model_attack at most 15 %); tt 8.5 %, ff_hot 6.9 %, ss_hot
+  4.4 %.
+- Cause: the transistors' attack slows in its tail. With the output down to
+  peaks of 1.2-1.6 uA (gain near -28 dB), VINT gained 0.2-0.5 pC a lobe,
+  where a tone of the same peak at unity gain draws 0.9-1.2 pC a lobe from
+  the comparator (block run, within 3 % of the static curve above 1.5 K, so
+  the loss is not the comparator's dynamics at unity). DC sweeps at -15 and
+  -30 dB tell: at -30 dB the saturated attack current is 0.15 uA against
+  2.16 uA at 0 and -15 dB, the current gain 2.1 (positive) and 10.4
+  (negative) against 30 and 25. The model, fitted at unity, attacked with
+  the full I_att down to the knee. The cause inside the circuit is not
+  traced yet (the attack row holds there, 4.06 us against 5 us).
+- Tried first: a dead-zone charge per half-cycle at the comparator's nodes,
+  fitted on the unity-gain tone; it could not match small and large
+  overdrive together, since at unity the charge was not short.
+- Fix: K, A and I_att are measured at several gains and the model takes
+  them linear in dB of gain (below, the second step of the fix).
+
+## Model attack 18 % long at ss 85 C once the comparator followed the gain
+- Run: `signoff sim signoff/trokel.toml model`, four corners, with the
+  comparator measured at 0, -15 and -30 dB (above).
+- Seen: ss_cold 1.0 %, but ss_hot 3.15 us against 2.67 us (18 %); the
+  model's VINT settled at 0.833 V against the transistors' 0.816 V.
+- Cause 1: the model's gain was the law re its floor, 1 on the floor, while
+  the transistors lose 0.35 dB (tt) to 0.91 dB (ss_hot) there: the mixer's
+  100 kOhm against the input pair's 1/gm. The model needed 0.9 dB more
+  attenuation, 12 mV more VINT, for the same output.
+- Cause 2: at ss_hot the attack current holds 3.1 uA to -25 dB and falls to
+  1.34 uA only at -30 dB; linear in dB from -15 dB, the model cut it from
+  -15 dB on and crawled through -20 to -28 dB.
+- Fix: the floor's gain G_F (measured, i_out/i_in on the floor) multiplies
+  the law, so the model's gain is the measured one at every knot; the
+  comparator is measured at 0, -20, -25 and -30 dB (VINT below VG[0], at
+  VG[4], VG[5], VG[6]). Attack error: tt 9.1 %, ss_cold 13.2 %, ff_hot
+  7.3 %, ss_hot 2.1 %. ss_cold, 4.59 us against 4.06 us,
+  keeps the least margin: its attack current falls already from -20 dB
+  (0.64 uA at -25 dB, 0.15 uA at -30 dB), where the linear interpolation in
+  dB is coarse.
