@@ -2,6 +2,8 @@
 * (input 10 dB below the knee), average over 30-40 us after the start.
 * Also floor_gain_db: the gain that the limiter leaves below the knee,
 * half the output peak-to-peak over the input amplitude, 36-40 us.
+* Then the same run at knee +30 dB (full attenuation), for the datasheet:
+* idd_full_ua, the supply when the class-A input pair carries I_O/G (no row).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option scale=1e-6
@@ -27,5 +29,11 @@ else
   let idd_ua = iavg*1e6
   echo "idd_ua = $&idd_ua"
 end
+alter vamp dc = 31.623u
+tran 10n 40u
+let itot = -i(vddm) + i(vpbc) + i(vpbt) + i(vpbk)
+meas tran iavgf avg itot from=30u to=40u
+let idd_full_ua = iavgf*1e6
+echo "idd_full_ua = $&idd_full_ua"
 .endc
 .end

@@ -36,7 +36,9 @@ run is not built yet say so and stand in ``signoff/pending``.
      - Timing currents are sized from the VINT span that the transistors
        need for 23 dB through the follower (0.165 V at tt), not from U_T:
        I_rel = 125 nA, I_att = 3 uA.
-     - ``release`` and ``attack`` at every corner; the model row is pending.
+     - ``release`` and ``attack`` at every corner; ``model`` fits the law
+       through the follower at each corner (local V_S 44-59 mV at the floor,
+       ``model.v_s0_mv``) and row ``model_attack`` compares the times.
    * - R3
      - Clamps and a preset fixed in volts miss at the temperature ends;
        a clamp inside the range moves the compression.
@@ -213,8 +215,10 @@ table.
    * - R19
      - The gain law steepens where M1 leaves weak inversion.
      - minor
-     - Carried by the model's fit (not built yet).
-     - pending (``model``).
+     - Carried by the model's fit: the law is VINT at every 5 dB of gain
+       from the gain cell and follower's block run, so the local V_S grows
+       from 44-59 mV at the floor to 127-172 mV at -30 to -35 dB.
+     - ``model`` (rows ``model_attack``, ``model_release``).
    * - R20
      - I_O = 2 uA clips the output at +6 dB, so the attack measure refuses.
      - blocks attack
