@@ -34,7 +34,11 @@ i_out, as the benches' posts take them; and the transistors' attack bench (bench
 on the same header and netlist) gives the time compared.
 
 Prints `name = number`: attack_err_pct, attack_us, attack_tr_us, release_us and the fitted
-parameters; notes go to stderr. Exits 1 on any failed simulation, fit or measure.
+parameters; notes go to stderr. Exits 1 on any failed simulation or fit. A time that the
+settle measure refuses (an envelope too close to final after the event, or not settled by
+the end of the record) is left out with its reason on stderr, and so is attack_err_pct when
+either attack time is; the other figures are printed and the exit is 0, as the measure
+package does with a refused figure, so that the refused row is not measured and fails.
 """
 
 import math
@@ -239,6 +243,18 @@ def attack_time(t, y, t_event, bench="attack"):
     """The measure package's settling time (measure/settle.py) of record y, seconds."""
     e = envelope_after(np.asarray(t), np.asarray(y), t_event, F_TONE, KNEE)
     return settle(e, t_event, MIN_STEP_DB[bench]).t
+
+
+def time_or_refusal(t, y, t_event, bench, what):
+    """attack_time, or None when the settle measure refuses the record (its reason goes to
+    stderr, as the measure package does with a refused figure); a fit's error still raises."""
+    try:
+        return attack_time(t, y, t_event, bench)
+    except FitError:
+        raise
+    except MeasureError as exc:
+        note(f"no time for {what}: {exc}")
+        return None
 
 
 def read_record(path):
@@ -710,23 +726,30 @@ def main():
             stim = env.dir / f"model_{bench}.stim"
             stim.write_text(stim_text(t_stop, waves))
             t, y, _ = run_model(exe, stim, env.dir / f"model_{bench}.txt")
-            times[bench] = attack_time(t, y, t_event, bench)
+            times[bench] = time_or_refusal(t, y, t_event, bench, f"the model's {bench}")
 
         deck, t_event = bench_setup("attack")
         ngspice(env, "attack_tr", deck_from_bench(env, deck), ["attack.raw"])
         t, (y,) = read_transient(env.dir / "attack.raw", "iout")
-        t_tr = attack_time(t, y, t_event, "attack")
+        t_tr = time_or_refusal(t, y, t_event, "attack", "the transistors' attack")
     except (MeasureError, OSError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
 
+    # a refused time leaves its figures out (their rows are then not measured, which fails
+    # them) and the others are printed, as the measure package does
     t_m = times["attack"]
     vs = local_vs(p["VG"])
-    figures = [
-        ("attack_err_pct", 100.0 * abs(t_m - t_tr) / t_tr),
-        ("attack_us", t_m * 1e6),
-        ("attack_tr_us", t_tr * 1e6),
-        ("release_us", times["release"] * 1e6),
+    figures = []
+    if t_m is not None and t_tr is not None:
+        figures.append(("attack_err_pct", 100.0 * abs(t_m - t_tr) / t_tr))
+    if t_m is not None:
+        figures.append(("attack_us", t_m * 1e6))
+    if t_tr is not None:
+        figures.append(("attack_tr_us", t_tr * 1e6))
+    if times["release"] is not None:
+        figures.append(("release_us", times["release"] * 1e6))
+    figures += [
         ("v_s0_mv", vs[0] * 1e3),
         ("vint0_v", p["VG"][0]),
         ("floor_gain_db", 20 * math.log10(p["G_F"])),

@@ -193,3 +193,24 @@ def test_params_svh_lists_every_parameter():
         assert text.count(f".{k}(") == 1
     assert ".K_P('{9.000000e-07, 1.000000e-06, 1.100000e-06})" in text
     assert ".VG('{0.500000, " in text
+
+
+def test_time_or_refusal_gives_time_or_none():
+    # a 500 kHz tone at the knee whose amplitude jumps to 4x at 10 us and decays back with a
+    # 2 us time constant: within 2 dB (1.259x) after 2 us * ln(3/0.259) = 4.9 us; the same
+    # record with the tone unchanged (no step): the settle measure refuses, giving None
+    t = np.arange(0, 60e-6, 5e-9)
+    amp = np.where(t < 10e-6, 0.5e-6, 1e-6 * (1 + 3 * np.exp(-(t - 10e-6) / 2e-6)))
+    y = amp * np.sin(2 * np.pi * 500e3 * t)
+    got = fit.time_or_refusal(t, y, 10e-6, "attack", "test")
+    assert got is not None and 3.5e-6 < got < 6.5e-6
+    flat = 1e-6 * np.sin(2 * np.pi * 500e3 * t)
+    assert fit.time_or_refusal(t, flat, 10e-6, "attack", "test") is None
+
+
+def test_time_or_refusal_raises_on_fit_error(monkeypatch):
+    def broken(*a, **k):
+        raise fit.FitError("garbled")
+    monkeypatch.setattr(fit, "attack_time", broken)
+    with pytest.raises(fit.FitError):
+        fit.time_or_refusal(np.zeros(3), np.zeros(3), 0.0, "attack", "test")
