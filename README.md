@@ -38,7 +38,25 @@ excess over the knee and a DC reference that balances the two half-cycles
 (block notes in the netlist). Benches are plain ngspice decks in `benches/`; their
 envelopes, times and THD come from `measure/` (Python, numpy and scipy).
 Design review: `doc/design_review.rst`; design failures met on the way:
-`doc/failures.md`.
+`doc/failures.md`. The datasheet is **[doc/datasheet.md](doc/datasheet.md)**.
+
+The core is drawn: the gain cell (its quad as one common-centroid array with
+dummies, the common-mode loop and its MIM beside it) and the follower, each by
+one Magic Tcl script (`layout/trokel_gaincell.tcl`,
+`layout/trokel_follower.tcl`) that places the kit's device generators with the
+sizes read from `spice/` (`make layout`, GDS into `build/gds/`). Each has its
+own analog configuration (`signoff/trokel_gaincell.toml`,
+`signoff/trokel_follower.toml`: DRC, LVS, extraction, one row on the block
+alone, and for the gain cell a planted layout fault), and the macro's rows run
+on their extracted netlists (capacitance only) with the schematics of the other
+blocks.
+
+The real-number model `model/trokel_agc.sv` (SystemVerilog, the loop's
+equations) takes every parameter from block runs that `model/fit.py` makes at
+each corner (bench `model`), and is compared with the transistors' attack time
+(row model_attack); `make model-records` runs the long records on it
+(`doc/model_records.md`). The sequencer's bench drives the model in the loop
+(`rtl/tb_seq_model.sv`).
 
 ## Results
 
@@ -107,7 +125,9 @@ failed is listed in `signoff/pending`.
 ## Use
 
     make agc     # the whole loop at typical on a 25 dB step up; writes doc/agc_attack.png
+    make layout  # the drawn gain cell and follower (Magic), GDS into build/gds/
     make test    # what CI runs: measure tests, then signoff run on each configuration
+    make model-records  # outside CI: the model's long records (doc/model_records.md)
     make crossings  # outside CI: each block's shortest bench at the four corner crossings (doc/crossings.md)
 
 `make test` builds the sequencer's co-simulation library (`make cosim`, Verilator
