@@ -1,6 +1,7 @@
 """Write the datasheet's results table from signoff runs.
 
     python3 doc/datasheet_table.py RUN_DIR [RUN_DIR ...] --run "WHAT RAN" [--datasheet doc/datasheet.md]
+        [--view CONFIG:LABEL=TEXT ...] [--model-rows ROW,ROW]
 
 Each RUN_DIR is a signoff output folder (build/signoff/NAME) holding
 spec/values.csv (row, where, value, unit, netlist) and report.json. For every
@@ -9,7 +10,10 @@ mismatch samples and swept points there, the view that made it (the netlist
 column: schematic, extracted core, model) and the configuration. The table
 replaces the lines between the markers "<!-- results: begin -->" and
 "<!-- results: end -->" in the datasheet; the text around it is hand-written.
-A missing file, an empty table or a line that does not parse fails.
+--view renames a configuration's netlist label (signoff labels a models run whose drawn
+cells are extracted and the rest schematic "schematic"); --model-rows names the rows whose
+figure the real-number model makes, shown with the view "model" (with the netlist in
+brackets). A missing file, an empty table or a line that does not parse fails.
 """
 
 import argparse
@@ -58,7 +62,14 @@ def fmt(v):
     return f"{v:.4g}"
 
 
-def table(runs, what):
+def view_of(name, row, views, renames, model_rows):
+    names = sorted(renames.get((name, v), v) for v in views)
+    text = ", ".join(names)
+    return f"model, fitted from block runs of: {text}" if row in model_rows else text
+
+
+def table(runs, what, renames=None, model_rows=()):
+    renames = renames or {}
     out = [f"Made by `python3 doc/datasheet_table.py` from {what}.", "",
            "| configuration | row | corner | value | unit | draws or points | view |",
            "|---|---|---|---|---|---|---|"]
@@ -67,7 +78,7 @@ def table(runs, what):
             lo, hi = min(e["vals"]), max(e["vals"])
             val = fmt(lo) if lo == hi else f"{fmt(lo)} to {fmt(hi)}"
             out.append(f"| {name} | {row} | {corner} | {val} | {e['unit']} | {e['n']} | "
-                       f"{', '.join(sorted(e['views']))} |")
+                       f"{view_of(name, row, e['views'], renames, model_rows)} |")
     return out
 
 
@@ -76,14 +87,25 @@ def main(argv=None):
     ap.add_argument("runs", nargs="+")
     ap.add_argument("--run", required=True, help="what ran: command, revision, where")
     ap.add_argument("--datasheet", default="doc/datasheet.md")
+    ap.add_argument("--view", action="append", default=[], help="CONFIG:LABEL=TEXT")
+    ap.add_argument("--model-rows", default="")
     a = ap.parse_args(argv)
+    renames = {}
+    for v in a.view:
+        try:
+            key, text = v.split("=", 1)
+            config, label = key.split(":", 1)
+        except ValueError:
+            sys.exit(f"datasheet_table: --view {v!r} is not CONFIG:LABEL=TEXT")
+        renames[(config, label)] = text
+    model_rows = {r for r in a.model_rows.split(",") if r}
     runs = [read_run(r) for r in a.runs]
     path = Path(a.datasheet)
     text = path.read_text().split("\n")
     if BEGIN not in text or END not in text:
         sys.exit(f"datasheet_table: {path} lacks the markers {BEGIN} and {END}")
     i, j = text.index(BEGIN), text.index(END)
-    path.write_text("\n".join(text[:i + 1] + table(runs, a.run) + text[j:]))
+    path.write_text("\n".join(text[:i + 1] + table(runs, a.run, renames, model_rows) + text[j:]))
     print(f"datasheet_table: {sum(len(r) for _, r in runs)} row-corners into {path}")
 
 

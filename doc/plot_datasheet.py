@@ -115,6 +115,7 @@ def gain_law(run, out):
     ax.set_xlabel("VINT (V)")
     ax.set_ylabel("gain at 100 kHz (dB)")
     ax.set_ylim(-40, 2)
+    ax.set_xlim(0.4, 1.1)
     ax.set_title("Gain against VINT: gain cell and follower (extracted), model fit's block run", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)

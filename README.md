@@ -60,55 +60,59 @@ each corner (bench `model`), and is compared with the transistors' attack time
 
 ## Results
 
-Every figure below is from `signoff run signoff/trokel.toml --only spec`
-(configuration `trokel`, kind models) on the schematic netlists (no block is
-drawn yet), transistors throughout; "worst" is the worst over the corners
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and
-ss_hot (1.62 V, 85 C), and over 8 mismatch seeds at each corner where the
-row has samples (32 draws), unless the row names fewer corners. Rows not met
-stand in `signoff/pending`, with the parts of the specification not built
-yet: the gain-cell layout, the real-number model, the datasheet and three of
-the four planted faults.
+Every figure below is from the whole run of `.ci/run` on a clean clone of
+this revision (`signoff run signoff/trokel.toml`, configuration `trokel`,
+kind models): the gain cell and the follower as their **extracted** netlists
+(Magic, capacitance only, from `make layout`), the comparator, integrator,
+bias block and the sequencer's buffers as schematics; signoff prints "met on
+the schematic" for such a mixed run, and its notes name the blocks simulated
+from SPICE. "Worst" is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ff_hot (1.98 V, 85 C) and ss_hot (1.62 V, 85 C), and over 8 mismatch
+seeds at each corner where the row has samples (32 draws), unless the row
+names fewer corners. The rows on the drawn cells alone come from their own
+configurations (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`)
+in the same run. Rows not met stand in `signoff/pending`. Every row at every
+corner is in the datasheet's results table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 3.72 dB (1.13-3.72, 8 draws outside) | ff_hot, sample 3 | **unmet, pending** |
-| attack, 25 dB step up, 32 draws | at most 5 us | 4.65 us (2.40-4.65) | ss_cold, sample 4 | met |
-| release, 25 dB step down, 32 draws | at most 40 us | 31.3 us (22.1-31.3) | ss_cold, sample 6 | met |
-| gain-cell bandwidth, 0 and -30 dB | at least 10 MHz | 16.9 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met on the schematic; extracted view pending |
-| supply at unity gain | at most 190 uA | 59.5 uA | tt | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 3.93 dB (1.30-3.93, 18 draws outside) | ss_hot, sample 5 | **unmet, pending** |
+| attack, 25 dB step up, 32 draws | at most 5 us | 4.82 us (2.32-4.82) | ss_cold, sample 6 | met |
+| release, 25 dB step down, 32 draws | at most 40 us | 33.5 us (22.1-33.5) | ss_cold, sample 5 | met |
+| gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 14.8 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met |
+| supply at unity gain | at most 190 uA | 59.7 uA | tt | met |
 | power-down | at most 1 uA | 0.17 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 10.87 us (4.59-10.87, 1 draw outside) | ss_hot, sample 6 | **unmet, pending** |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 7.99 us (6.64-7.99) | ss_hot, sample 2 | met |
 | dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.2 dB | ff_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -29.4 dBc (-32.1 to -29.4) | ff_hot | missed (printed, gates nothing) |
-| function, loop from start, knee +15 dB | at most 2 dB | 1.39 dB | tt | met |
-| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 63.7 deg | ss_cold | met |
-| comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 62.5 deg | ss_cold | met |
-| follower phase margin (loop gain, Tian probe) | at least 45 deg | 76.0 deg | ss_cold | met |
-| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.37 us | ss_hot, 1 us ramp | met |
-| model attack agreement | at most 15 % | no model yet | | **pending** |
-| sequencer bench failures / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
-| sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.121 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| attack after a quiet period (project row) | at most 5 us | 4.60 us | ss_cold | met |
-| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.78 us | ff_hot | met |
+| THD at the knee (stretch) | at most -30 dBc | -29.4 dBc (-30.7 to -29.4) | ff_hot | missed (printed, gates nothing) |
+| function, loop from start, knee +15 dB | at most 2 dB | 1.68 dB (tt 1.48) | ff_hot | met |
+| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 62.4 deg | ss_cold | met |
+| comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 63.0 deg | ss_cold | met |
+| follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 77.7 deg | ss_cold | met |
+| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.43 us | ss_hot, 1 us ramp | met |
+| model attack against the transistors' | at most 15 % | 13.1 % (2.2-13.1) | ss_cold | met |
+| sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
+| sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
+| model release (project row) | at most 40 us | 31.2 us (24.8-31.2) | ss_cold | met |
+| attack after a quiet period (project row) | at most 5 us | 4.65 us | ss_cold | met |
+| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.80 us | ff_hot | met |
 | net leakage on VINT at the floor (project row) | -3 to 3 nA | 0.28 nA | ff_hot | met |
-| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.31 dB (-1.31 to -0.18) | tt..ss_hot | met |
-| final envelope after the release step (project row) | -2 to 2 dB | -0.29 dB | ss_cold | met |
+| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.45 dB (-1.45 to -0.24) | ss_cold, sample 1 | met |
+| final envelope after the release step (project row) | -2 to 2 dB | -0.36 dB | ff_hot | met |
 | output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
 | knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.014 dB | ss_cold | met |
 | comparator current gain (project row) | at least 20 | 20.3 | ff_hot | met |
+| gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 14.8 MHz at 0 dB (14.8-19.4); above 1 GHz at -30 dB; area 9374 um^2 | ss_hot | met; DRC, LVS clean; layout fault caught |
+| follower alone: phase margin, extracted (own configuration) | at least 45 deg | 75.7 deg (75.7-76.4); area 654 um^2 | ss_cold | met; DRC, LVS clean |
 
-The knee shift and the current gain are from `signoff sim
-signoff/trokel.toml comparator` at each corner (the whole run above voided
-that bench at ss_cold before its pulse figure was mended; ss_cold then gave
-a_c 25.5 and 0.014 dB). Phase margins come from the loop gain (a Tian probe
+Phase margins come from the loop gain (a Tian probe
 in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 -30 dB; the closed-loop step overshoot is printed beside them as a
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. A whole run takes about 13 minutes on 8 cores (the
-2 ms leakage bench alone about 7). The envelope of the attack step at tt
+`doc/failures.md`. The macro's spec check took 25 minutes of the whole run on 8 cores (the model bench fits at four corners, 6-9 minutes each,
+and the 2 ms leakage bench about 7), and `.ci/run` 40 minutes in all (faults 14). The envelope of the attack step at tt
 (`make agc`):
 
 ![attack step at tt](doc/agc_attack.png)
@@ -120,7 +124,17 @@ this repository): it runs the benches at every corner and sample, holds each
 figure to the locked limits in `signoff/trokel.limits.toml` (a copy of the
 specification's), and plants the faults. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+failed is listed in `signoff/pending`. Configurations: `signoff/trokel.toml`
+(the macro, kind models), `signoff/trokel_gaincell.toml` and
+`signoff/trokel_follower.toml` (the drawn cells, kind analog). In the last
+whole run the macro is OPEN (compression, pending) and both drawn cells PASS.
+
+Planted faults (patches in `tests/faults/`, each caught in the last run):
+`release_sink_open` (the release sink left open: row release_final),
+`release_diode_doubled` (the release reference diode pasted twice: the fit's
+I_rel halves and row model_release fails, 53.7 us at ff_hot),
+`gaincell_replica_side` (a replica unit drawn on the wrong side: LVS) and
+`seq_boost_short` (the boost window a cycle short: the sequencer bench).
 
 ## Use
 

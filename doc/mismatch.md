@@ -156,20 +156,19 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From `signoff run signoff/trokel.toml --only spec` on the revision of the
-README's results (schematic, 8 seeds at each of the four corners):
+From the whole run of `.ci/run` on a clean clone of the README's revision
+(`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
+other blocks as schematics; 8 seeds at each of the four corners):
 
-- compression: 1.13 to 3.72 dB over the 32 draws, 8 outside 2 dB; nominal
-  (`signoff sim ... compress --samples 0`) -1.1 to +0.9 dB. The budget's
-  spread, sqrt(38^2 + 61^2) = 72 nA (0.65 dB, 1 sigma), with the nominal
-  error gives about the measured range: the output offset (61 nA against its
-  50 nA budget) is the larger term, and the knee +0 dB segment, at the
-  unity-gain floor, starts 0.4-1.2 dB low (the mixer's 100 kOhm against
-  1/gm1).
-- attack 2.40-4.65 us, release 22.1-31.3 us, floor gain -1.31 to -0.18 dB.
-  Wake-up was 4.59-10.87 us (one draw over 10 us) with a 5 us boost window;
-  with 6 us (doc/failures.md) `signoff sim ... wakeup --samples 8` at each
-  corner gives 6.53-7.88 us over the 32 draws.
+- compression: 1.30 to 3.93 dB over the 32 draws, 18 outside 2 dB; nominal
+  tt 1.75 dB (`signoff sim ... compress --corner tt --samples 0`). The
+  nominal error is the release's droop between firings near the knee (about
+  1.2 dB of gain a half-cycle at -10 dB; doc/failures.md, "Compression at
+  nominal tt"), and the budget's spread, sqrt(38^2 + 61^2) = 72 nA (0.65 dB,
+  1 sigma), comes on top of it: the output offset (61 nA against its 50 nA
+  budget) is the larger mismatch term.
+- attack 2.32-4.82 us, release 22.1-33.5 us, wake-up 6.64-7.99 us (boost
+  window 6 us), floor gain -1.45 to -0.24 dB.
 - The comparator's static thresholds over seeds, with its DC reference held
   at zero correction (the raw offsets that the reference nulls in the loop):
   `signoff sim signoff/trokel.toml comparator --corner tt --samples 8`
