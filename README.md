@@ -130,11 +130,11 @@ failed is listed in `signoff/pending`. Configurations: `signoff/trokel.toml`
 whole run the macro is OPEN (compression, pending) and both drawn cells PASS.
 
 Planted faults (patches in `tests/faults/`, each caught in the last run):
-`release_sink_open` (the release sink left open: row release_final),
+`release_sink_open` (the release sink left open: row release_final, -25.0 to -28.0 dB),
 `release_diode_doubled` (the release reference diode pasted twice: the fit's
-I_rel halves and row model_release fails, 53.7 us at ff_hot),
+I_rel halves and row model_release fails, 53.7-64.7 us at the four corners),
 `gaincell_replica_side` (a replica unit drawn on the wrong side: LVS) and
-`seq_boost_short` (the boost window a cycle short: the sequencer bench).
+`seq_boost_short` (the boost window a cycle short: the sequencer bench, 52 failed checks).
 
 ## Use
 

@@ -241,8 +241,8 @@ t_att = 5 us and t_rel = 40 us:
 
 | current | equation, V_S = 68 mV | equation, V_S = 51.6 mV | sized (tt fit) | why |
 |---|---|---|---|---|
-| I_rel | 90 nA | 69 nA | 141 nA (IR/7) | the release row at ss_cold with 32 draws (31 us of 40), C_INT +11.5 % at high passives, and 23 dB to within 2 dB of final |
-| I_att | 1.59 uA | 1.21 uA | 2.94 uA saturated, proportional below (a_c 24-32) | both half-cycles fire; the attack row at ss_cold (4.6 us of 5 with mismatch) |
+| I_rel | 90 nA | 69 nA | 141 nA (IR/7) | the release row at ss_cold with 32 draws (33.5 us of 40), C_INT +11.5 % at high passives, and 23 dB to within 2 dB of final |
+| I_att | 1.59 uA | 1.21 uA | 2.94 uA saturated, proportional below (a_c 24-32) | both half-cycles fire; the attack row at ss_cold (4.82 us of 5 with mismatch) |
 | I_att' (4) | 2.38 uA | 1.82 uA | see I_att | the reference's duty correction; here the attack is proportional to the excess |
 | I_boost | | | 0.99 uA (7 x I_rel), 6 us | the preset's spread at ss_hot over the draws |
 
