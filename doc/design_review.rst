@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it
 (findings R1 to R9), and a second review of the plan added cases S1 to S3.
 Each row gives the failing case, its severity, the fix taken in the circuit,
 logic or measurement, and the run that covers it. "tt" runs are
-``signoff sim signoff/trokel.toml BENCH --corner tt`` on the schematic;
-"every corner" is ``signoff run signoff/trokel.toml``. Rows whose covering
+``signoff sim signoff/trokel.toml BENCH --corner tt``, on the schematic
+until the gain cell and follower were drawn and on their extracted netlists
+since; "every corner" is ``signoff run signoff/trokel.toml``. Rows whose covering
 run is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::

@@ -5,7 +5,8 @@ for each block's shortest bench once, outside CI, at the crossings that the
 ranges allow: slow and cold, fast and hot at low supply, passives against
 transistors. Where a block stops working or misses a row there, it is mended
 and the case kept as a row, or listed. This page records those runs on the
-schematic netlists (no block is drawn yet). Nothing here changes a circuit.
+schematic netlists, made before the gain cell and follower were drawn; they
+were not run again on the extracted core. Nothing here changes a circuit.
 
 ## The crossings
 
