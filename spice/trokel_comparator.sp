@@ -156,7 +156,8 @@ XPXD PXD PXD LIMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 p
 XPLIMD LIMD IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=9.2 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ an eleventh of PLIM: the diode's source drops as PXO's, so the 1:11 holds until PLIM limits
 XPXO AT PXD LIM VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ x 11: attack current ~66 x the excess over the knee (design; the comparator bench measures A_c)
 XPLIM LIM IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ limit: at most I_att (copy of PA), the saturated end of the relation
-XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down
+XSWA VINT EN AT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ output switch, open in power-down; nfet half, for VINT low (the floor)
+XSWAP VINT ENB AT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ pfet half of the output switch: with VINT near 0.9 V at -30 dB the nfet alone was nearly off at ss -40 C, 1.62 V (the attack current fell to 0.15 uA there)
 * --- 5. DC reference: a pump from both excesses, C_D, transconductor ---
 * VD integrates the positive excess (up) against the negative one (down),
 * each copied 1:1 and capped at I_PC ~ 10 nA, so that a half-cycle's firing

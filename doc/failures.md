@@ -476,3 +476,19 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   keeps the least margin: its attack current falls already from -20 dB
   (0.64 uA at -25 dB, 0.15 uA at -30 dB), where the linear interpolation in
   dB is coarse.
+
+## Attack current collapsing at -30 dB at ss -40 C: the output switch
+- Run: the model's fit (`signoff sim signoff/trokel.toml model --corner
+  ss_cold`) measured the comparator's saturated attack current at 0, -20,
+  -25 and -30 dB of gain, with VINT where the gain law puts it: 2.16 uA at
+  unity, 0.64 uA at -25 dB, 0.15 uA at -30 dB (ss_hot 1.34 uA at -30 dB).
+  The comparator bench holds VINT at 0.6 V and showed 2.31 uA at -30 dB.
+- Cause: the output switch XSWA between the attack output AT and VINT was
+  one nfet with its gate at EN (VDD). At -30 dB VINT sits near 0.9 V; at
+  1.62 V and -40 C the nfet's gate-source voltage, about 0.7 V with body
+  effect on its threshold, left it nearly off, so the attack current fell
+  as the gain came down. The attack row held only because its step ends at
+  -30 dB: 4.06 us at ss_cold nominal, 4.82 us over the draws (limit 5).
+- Fix: a transmission gate, the pfet half XSWAP (gate ENB) beside the nfet.
+  `signoff sim signoff/trokel.toml attack --corner ss_cold --samples 0`:
+  2.89 us (from 4.06 us).
