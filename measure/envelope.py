@@ -20,6 +20,9 @@ MIN_SAMPLES = 8  # per half period; coarser records cannot place a peak to 0.2 d
 _EPS = 1e-6      # fraction of a half period taken as rounding when aligning to the grid
 
 
+SPACING_RATIO = 4.0  # largest ratio of the two sample spacings that _vertex refines
+
+
 def half_periods(t, f, t_from=None, t_to=None):
     """Indices k of the whole half periods [k/(2f), (k+1)/(2f)] inside the record and
     inside [t_from, t_to]."""
@@ -103,6 +106,11 @@ def _vertex(ts, ys, s):
     (s = +1 a maximum, -1 a minimum)."""
     a0, a1, a2 = s * ys
     x0, x2 = ts[0] - ts[1], ts[2] - ts[1]
+    # A parabola through samples spaced very unequally (the simulator's small steps beside
+    # a fast edge) extrapolates far beyond them: a 0.15 uA glitch read as 1.9 uA. Refine only
+    # where the two spacings are within SPACING_RATIO of each other; else take the sample.
+    if max(-x0, x2) > SPACING_RATIO * min(-x0, x2):
+        return ts[1], ys[1]
     d01 = (a1 - a0) / -x0
     d12 = (a2 - a1) / x2
     c = (d12 - d01) / (x2 - x0)

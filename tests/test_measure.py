@@ -443,3 +443,29 @@ def test_cli_attack_end_to_end(tmp_path):
     assert run.returncode == 0, run.stderr
     name, value = run.stdout.strip().split(" = ")
     assert name == "t_us" and float(value) == pytest.approx(T_ATT * 1e6, rel=0.02)
+
+
+def test_peak_of_a_glitch_on_unequal_steps_is_not_extrapolated():
+    # a 0.15 uA glitch sampled as the simulator does beside a fast edge: 10 ns before the top
+    # and 10 ps after it. The parabola through those three samples peaks near 1.9 uA; the
+    # amplitude must stay near the samples (0.148 and -0.268 uA: 0.208 uA; the minimum, on
+    # equal steps, is still refined a little, to about -0.272 uA)
+    from measure.envelope import amplitude
+    t = np.concatenate([np.arange(0, 3.69e-6, 10e-9), [3.69e-6, 3.70e-6, 3.70001e-6],
+                        np.arange(3.71e-6, 4.0e-6 + 1e-12, 10e-9)])
+    y = np.zeros_like(t)
+    y[np.searchsorted(t, 3.69e-6)] = -0.268e-6
+    y[np.searchsorted(t, 3.70e-6)] = 0.148e-6
+    y[np.searchsorted(t, 3.70001e-6)] = 0.147e-6
+    _, amp = amplitude(t, y, 500e3, t_from=2e-6)
+    assert 0.208e-6 <= amp[-1] < 0.215e-6
+
+
+def test_peak_refinement_kept_on_equal_steps():
+    # a 500 kHz sine of 1 uA sampled every 100 ns with a phase that puts no sample on the top:
+    # the parabola refines the peak to within 0.2 % of 1 uA, the samples alone give ~1.2 % low
+    from measure.envelope import amplitude
+    t = np.arange(0, 4e-6 + 1e-12, 100e-9)
+    y = 1e-6 * np.sin(2 * np.pi * 500e3 * t + 0.3)
+    _, amp = amplitude(t, y, 500e3)
+    assert np.all(np.abs(amp / 1e-6 - 1) < 0.002)

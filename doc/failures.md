@@ -492,3 +492,19 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
 - Fix: a transmission gate, the pfet half XSWAP (gate ENB) beside the nfet.
   `signoff sim signoff/trokel.toml attack --corner ss_cold --samples 0`:
   2.89 us (from 4.06 us).
+
+## Wake-up refused on one draw: a glitch read as 1.9 uA by the peak refinement
+- Run: the whole run of `.ci/run` after the comparator's output switch
+  became a transmission gate; `wakeup` at tt sample 5: "envelope just after
+  the event is +6.43 dB from final; -10 dB or beyond needed".
+- Seen: the output in the first period after WAKE holds only the glitch at
+  loop enable, +0.148 and -0.268 uA; the measure gave that period 1.9 uA.
+- Cause: measure/envelope.py refines each extreme by the parabola through
+  three samples. Beside the glitch's fast edge ngspice had stepped 10 ns
+  before the top and 10 ps after it, and the parabola through such unequal
+  spacings peaks far above its samples.
+- Fix: the refinement is taken only where the two spacings are within a
+  factor of 4; otherwise the sample stands. Tests: the glitch on those
+  steps (0.21 uA, where the old code gave 1.9 uA) and a sine on equal steps
+  (still refined to 0.2 %). The same record now reads -12.1 dB from final
+  in that period.
