@@ -12,9 +12,6 @@
 //                          threshold: Ix = min(I_ATT, A * (|i_out| - K)),
 //                          delayed by T_D; K, A and I_ATT measured at a
 //                          gain of 0, -20, -25, -30 dB, linear in dB between
-//                          (at ss -40 C the saturated attack current falls
-//                          from 2.16 uA to 0.15 uA at -30 dB, which sets
-//                          the attack's tail there; doc/failures.md)
 //   integrator             C * dVINT/dt = Ix - I_rel*(1 - FLOOR)
 //                                            - BOOST*I_boost*(1 - FLOOR)
 //   follower floor         FLOOR = (VINT <= VINT0): the release and the boost

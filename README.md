@@ -76,30 +76,30 @@ corner is in the datasheet's results table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 3.93 dB (1.30-3.93, 18 draws outside) | ss_hot, sample 5 | **unmet, pending** |
-| attack, 25 dB step up, 32 draws | at most 5 us | 4.82 us (2.32-4.82) | ss_cold, sample 6 | met |
-| release, 25 dB step down, 32 draws | at most 40 us | 33.5 us (22.1-33.5) | ss_cold, sample 5 | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 4.29 dB (1.32-4.29, 16 draws outside) | ss_cold, sample 5 | **unmet, pending** |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.88 us (2.47-2.88) | ss_cold, sample 6 | met |
+| release, 25 dB step down, 32 draws | at most 40 us | 36.6 us (22.8-36.6) | ss_cold, sample 5 | met |
 | gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 14.8 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met |
 | supply at unity gain | at most 190 uA | 59.7 uA | tt | met |
 | power-down | at most 1 uA | 0.17 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 7.99 us (6.64-7.99) | ss_hot, sample 2 | met |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 7.98 us (6.42-7.98) | tt, sample 5 | met |
 | dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.2 dB | ff_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -29.4 dBc (-30.7 to -29.4) | ff_hot | missed (printed, gates nothing) |
-| function, loop from start, knee +15 dB | at most 2 dB | 1.68 dB (tt 1.48) | ff_hot | met |
+| THD at the knee (stretch) | at most -30 dBc | -29.0 dBc (-31.5 to -29.0) | ff_hot | missed (printed, gates nothing) |
+| function, loop from start, knee +15 dB | at most 2 dB | 1.39 dB (0.81-1.39) | tt | met |
 | cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 62.4 deg | ss_cold | met |
 | comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 63.0 deg | ss_cold | met |
 | follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 77.7 deg | ss_cold | met |
 | start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.43 us | ss_hot, 1 us ramp | met |
-| model attack against the transistors' | at most 15 % | 13.1 % (2.2-13.1) | ss_cold | met |
+| model attack against the transistors' | at most 15 % | 7.7 % (6.4-7.7) | tt | met |
 | sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| model release (project row) | at most 40 us | 31.2 us (24.8-31.2) | ss_cold | met |
-| attack after a quiet period (project row) | at most 5 us | 4.65 us | ss_cold | met |
+| model release (project row) | at most 40 us | 33.9 us (24.8-33.9) | ss_cold | met |
+| attack after a quiet period (project row) | at most 5 us | 3.68 us | ss_cold | met |
 | attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.80 us | ff_hot | met |
-| net leakage on VINT at the floor (project row) | -3 to 3 nA | 0.28 nA | ff_hot | met |
-| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.45 dB (-1.45 to -0.24) | ss_cold, sample 1 | met |
-| final envelope after the release step (project row) | -2 to 2 dB | -0.36 dB | ff_hot | met |
-| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
+| net leakage on VINT at the floor (project row) | -3 to 3 nA | 0.27 nA | ff_hot | met |
+| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.40 dB (-1.40 to -0.28) | ss_cold, sample 2 | met |
+| final envelope after the release step (project row) | -2 to 2 dB | -0.26 dB | ss_hot | met |
+| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.77 V | ss_cold | met |
 | knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.014 dB | ss_cold | met |
 | comparator current gain (project row) | at least 20 | 20.3 | ff_hot | met |
 | gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 14.8 MHz at 0 dB (14.8-19.4); above 1 GHz at -30 dB; area 9374 um^2 | ss_hot | met; DRC, LVS clean; layout fault caught |
@@ -111,8 +111,8 @@ in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. The macro's spec check took 25 minutes of the whole run on 8 cores (the model bench fits at four corners, 6-9 minutes each,
-and the 2 ms leakage bench about 7), and `.ci/run` 40 minutes in all (faults 14). The envelope of the attack step at tt
+`doc/failures.md`. The macro's spec check took 21 minutes of the whole run on 8 cores (the model bench fits at four corners, 6-9 minutes each,
+and the 2 ms leakage bench about 7), and `.ci/run` 36 minutes in all (faults 14). The envelope of the attack step at tt
 (`make agc`):
 
 ![attack step at tt](doc/agc_attack.png)
@@ -132,7 +132,7 @@ whole run the macro is OPEN (compression, pending) and both drawn cells PASS.
 Planted faults (patches in `tests/faults/`, each caught in the last run):
 `release_sink_open` (the release sink left open: row release_final, -25.0 to -28.0 dB),
 `release_diode_doubled` (the release reference diode pasted twice: the fit's
-I_rel halves and row model_release fails, 53.7-64.7 us at the four corners),
+I_rel halves and row model_release fails, 53.7-67.6 us at the four corners),
 `gaincell_replica_side` (a replica unit drawn on the wrong side: LVS) and
 `seq_boost_short` (the boost window a cycle short: the sequencer bench, 52 failed checks).
 

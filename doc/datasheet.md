@@ -67,17 +67,17 @@ as schematics; 8 seeds at each corner where the row has mismatch):
 
 | row | limit | result | view |
 |---|---|---|---|
-| compression, knee to +30 dB, 32 draws | within 2 dB | 1.30-3.93 dB, 18 draws outside (nominal tt 1.75 dB) | transistors, extracted core: **not met** |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.32-4.82 us | transistors, extracted core |
-| release, 25 dB step down, 32 draws | at most 40 us | 22.1-33.5 us | transistors, extracted core |
+| compression, knee to +30 dB, 32 draws | within 2 dB | 1.32-4.29 dB, 16 draws outside (nominal tt 1.75 dB) | transistors, extracted core: **not met** |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.47-2.88 us | transistors, extracted core |
+| release, 25 dB step down, 32 draws | at most 40 us | 22.8-36.6 us | transistors, extracted core |
 | gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 14.8 MHz (ss_hot, unity); above 1 GHz at -30 dB | extracted |
 | supply at unity gain | at most 190 uA | 59.7 uA (tt) | transistors |
 | power-down | at most 1 uA | 0.17 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.64-7.99 us | transistors with the sequencer co-simulated |
+| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.42-7.98 us | transistors with the sequencer co-simulated |
 | dynamic range (stretch) | at least 35 dB | 49.2 dB (ff_hot) | .noise estimate |
-| THD at the knee (stretch) | at most -30 dBc | -30.7 to -29.4 dBc | transistors: missed, printed |
-| model's attack against the transistors' | at most 15 % | 2.2-13.1 % | model |
-| model's release (project row) | at most 40 us | 24.8-31.2 us | model |
+| THD at the knee (stretch) | at most -30 dBc | -31.5 to -29.0 dBc | transistors: missed, printed |
+| model's attack against the transistors' | at most 15 % | 6.4-7.7 % | model |
+| model's release (project row) | at most 40 us | 24.8-33.9 us | model |
 | phase margins: gain cell CM, comparator CM, follower | at least 45 deg | 62.4, 63.0, 77.7 deg (ss_cold) | transistors, extracted core |
 | start-up, both CM loops | at most 2 us | 1.43 us | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
@@ -85,45 +85,45 @@ as schematics; 8 seeds at each corner where the row has mismatch):
 Every row at every corner, as the sign-off runs printed it:
 
 <!-- results: begin -->
-Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision e8faee9 (2026-12-24), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
+Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 4de1c25 (2026-12-24), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
 
 | configuration | row | corner | value | unit | draws or points | view |
 |---|---|---|---|---|---|---|
-| trokel | compression | tt | 1.39 to 3.087 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_cold | 1.696 to 3.266 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ff_hot | 1.304 to 2.391 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_hot | 1.487 to 3.929 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | tt | 2.549 to 2.684 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_cold | 2.847 to 4.818 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ff_hot | 2.321 to 2.587 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_hot | 2.602 to 2.812 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | tt | 25.19 to 28.29 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_cold | 28.86 to 33.47 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ff_hot | 22.08 to 29.07 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_hot | 26.28 to 30.14 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | tt | 1.317 to 3.456 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_cold | 1.327 to 4.293 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ff_hot | 1.334 to 2.878 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_hot | 1.404 to 4.049 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | tt | 2.523 to 2.665 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_cold | 2.657 to 2.875 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ff_hot | 2.475 to 2.629 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_hot | 2.611 to 2.81 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | tt | 25.27 to 28.03 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_cold | 31.16 to 36.57 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ff_hot | 22.84 to 24.6 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_hot | 26.66 to 29.96 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | tt | 16.88 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ff_hot | 15.05 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_hot | 14.8 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | supply | tt | 59.74 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | supply | tt | 59.7 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | powerdown | ff_hot | 0.1722 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | tt | 7.676 to 7.848 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_cold | 6.85 to 7.738 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ff_hot | 7.698 to 7.927 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_hot | 6.639 to 7.987 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | tt | 7.506 to 7.982 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_cold | 6.415 to 7.9 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ff_hot | 7.697 to 7.881 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_hot | 6.548 to 7.656 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | tt | 49.2 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_cold | 49.28 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ff_hot | 49.18 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_hot | 49.83 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | tt | -30.71 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_cold | -29.79 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ff_hot | -29.39 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_hot | -29.85 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function_tt | tt | 1.482 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | tt | 1.482 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_cold | 1.088 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ff_hot | 1.679 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_hot | 1.355 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | tt | -30.87 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_cold | -30.88 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ff_hot | -28.96 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_hot | -31.46 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function_tt | tt | 1.393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | tt | 1.393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_cold | 1.282 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ff_hot | 0.8091 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_hot | 1.354 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | tt | 62.8 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ss_cold | 62.38 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ff_hot | 65.27 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
@@ -140,45 +140,45 @@ Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a cl
 | trokel | startup | ss_cold | 0 to 1.266 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | ff_hot | 0 to 1.095 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | ss_hot | 0 to 1.428 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | tt | 11.74 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_cold | 13.06 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ff_hot | 6.049 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_hot | 2.165 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | tt | 7.75 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_cold | 6.667 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ff_hot | 6.437 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_hot | 7.253 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | logic_bench | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
 | trokel | logic_reset | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
 | trokel | logic_setup | tt | 197.3 | ns | 1 | logic: Verilator, Icarus, ORFS |
 | trokel | logic_hold | tt | 0.1192 | ns | 1 | logic: Verilator, Icarus, ORFS |
 | trokel | logic_route | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | attack_from_quiet | tt | 3.284 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_cold | 4.65 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ff_hot | 2.802 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_hot | 3.39 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | tt | -0.9071 to -0.4862 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_cold | -1.448 to -0.9415 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ff_hot | -0.664 to -0.2375 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_hot | -1.341 to -0.9891 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | tt | -0.06274 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_cold | -0.2524 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ff_hot | -0.3625 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_hot | -0.2434 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | tt | 1.119 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_cold | 0.7764 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | tt | 3.296 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_cold | 3.682 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ff_hot | 2.809 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_hot | 3.467 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | tt | -0.9053 to -0.4918 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_cold | -1.401 to -0.9036 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ff_hot | -0.5966 to -0.2842 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_hot | -1.355 to -0.9692 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | tt | -0.06393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_cold | -0.232 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ff_hot | -0.1993 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_hot | -0.2591 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | tt | 1.12 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_cold | 0.7662 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | output_headroom | ff_hot | 1.457 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_hot | 0.9357 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | tt | 0.005076 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_cold | 0.01392 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ff_hot | 0.01131 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_hot | 0.005697 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_hot | 0.9325 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | tt | 0.005084 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_cold | 0.01391 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ff_hot | 0.01132 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_hot | 0.005696 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_gain | tt | 24.76 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_gain | ss_cold | 25.48 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_gain | ff_hot | 20.25 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_gain | ss_hot | 34.79 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | attack_after_leakage | ff_hot | 2.802 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | vint_leakage | ff_hot | 0.2768 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | vint_leakage | ff_hot | 0.273 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | tt | 27.26 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_cold | 31.17 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ff_hot | 24.78 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_hot | 27.9 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_cold | 33.94 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ff_hot | 24.79 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_hot | 27.69 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel_gaincell | bandwidth | tt | 16.88 to 1000 | MHz | 2 | extracted cell |
 | trokel_gaincell | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | extracted cell |
 | trokel_gaincell | bandwidth | ff_hot | 15.05 to 1000 | MHz | 2 | extracted cell |
@@ -241,8 +241,8 @@ t_att = 5 us and t_rel = 40 us:
 
 | current | equation, V_S = 68 mV | equation, V_S = 51.6 mV | sized (tt fit) | why |
 |---|---|---|---|---|
-| I_rel | 90 nA | 69 nA | 141 nA (IR/7) | the release row at ss_cold with 32 draws (33.5 us of 40), C_INT +11.5 % at high passives, and 23 dB to within 2 dB of final |
-| I_att | 1.59 uA | 1.21 uA | 2.94 uA saturated, proportional below (a_c 24-32) | both half-cycles fire; the attack row at ss_cold (4.82 us of 5 with mismatch) |
+| I_rel | 90 nA | 69 nA | 141 nA (IR/7) | the release row at ss_cold with 32 draws (36.6 us of 40), C_INT +11.5 % at high passives, and 23 dB to within 2 dB of final |
+| I_att | 1.59 uA | 1.21 uA | 2.94 uA saturated, proportional below (a_c 24-32) | both half-cycles fire; the attack row at ss_cold (2.88 us of 5 with mismatch) |
 | I_att' (4) | 2.38 uA | 1.82 uA | see I_att | the reference's duty correction; here the attack is proportional to the excess |
 | I_boost | | | 0.99 uA (7 x I_rel), 6 us | the preset's spread at ss_hot over the draws |
 
@@ -272,27 +272,23 @@ tt): the gain cell's output offset 61 nA (budget 50 nA), each polarity's knee
 threshold about 38 nA with the DC reference balancing the half-cycles (the
 raw comparator thresholds, reference held at zero correction: 53 and 63 nA
 over 8 draws), timing currents I_rel 2.3 %, I_att 2.7 %, I_boost 2.0 %.
-Over the 32 draws of the whole run: compression 1.30-3.93 dB, attack
-2.32-4.82 us, release 22.1-33.5 us, wake-up 6.64-7.99 us, floor gain -1.45
-to -0.24 dB.
+Over the 32 draws of the whole run: compression 1.32-4.29 dB, attack
+2.47-2.88 us, release 22.8-36.6 us, wake-up 6.42-7.98 us, floor gain -1.40
+to -0.28 dB.
 
 ## Not met
 
-- **Compression with mismatch** (limit 2 dB): 1.30-3.93 dB over the 32
-  draws, 18 outside, and 1.75 dB at nominal tt. The release droops the gain
+- **Compression with mismatch** (limit 2 dB): 1.32-4.29 dB over the 32
+  draws, 16 outside, and 1.75 dB at nominal tt. The release droops the gain
   by about 1.2 dB a half-cycle near the knee (I_rel is set by the release
   row at ss_cold, where the gain law is shallow), so the loop fires in
   bursts; the output offset (61 nA) and the thresholds add the spread.
   Attempts and causes: `doc/failures.md`. Listed in `signoff/pending`.
-- **THD at the knee** (stretch, -30 dBc): -29.4 dBc at ff_hot; the release
+- **THD at the knee** (stretch, -30 dBc): -29.0 dBc at ff_hot; the release
   droop again. Printed, gates nothing.
 - **Comparator current gain at the crossing ff, 27 C, 1.8 V, passives
   high**: 19.1 against 20 (met at the four sign-off corners, 20.3 at
   ff_hot); `doc/crossings.md`, listed.
-- **Comparator attack current at -30 dB of gain**: it falls to 0.15 uA at
-  ss_cold and 1.34 uA at ss_hot (from 2.2-3.6 uA at unity; model fit's
-  block runs); the attack row still holds there (4.8 us worst); the cause is
-  not traced yet. Listed.
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.

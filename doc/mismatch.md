@@ -160,15 +160,15 @@ From the whole run of `.ci/run` on a clean clone of the README's revision
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
 other blocks as schematics; 8 seeds at each of the four corners):
 
-- compression: 1.30 to 3.93 dB over the 32 draws, 18 outside 2 dB; nominal
+- compression: 1.32 to 4.29 dB over the 32 draws, 16 outside 2 dB; nominal
   tt 1.75 dB (`signoff sim ... compress --corner tt --samples 0`). The
   nominal error is the release's droop between firings near the knee (about
   1.2 dB of gain a half-cycle at -10 dB; doc/failures.md, "Compression at
   nominal tt"), and the budget's spread, sqrt(38^2 + 61^2) = 72 nA (0.65 dB,
   1 sigma), comes on top of it: the output offset (61 nA against its 50 nA
   budget) is the larger mismatch term.
-- attack 2.32-4.82 us, release 22.1-33.5 us, wake-up 6.64-7.99 us (boost
-  window 6 us), floor gain -1.45 to -0.24 dB.
+- attack 2.47-2.88 us, release 22.8-36.6 us, wake-up 6.42-7.98 us (boost
+  window 6 us), floor gain -1.40 to -0.28 dB.
 - The comparator's static thresholds over seeds, with its DC reference held
   at zero correction (the raw offsets that the reference nulls in the loop):
   `signoff sim signoff/trokel.toml comparator --corner tt --samples 8`

@@ -18,18 +18,21 @@ measure package's settle function on both.
 
 | corner  | model (us) | transistors (us) | error | floor gain | I_att at 0 / -25 / -30 dB (uA) | T_D (ns) |
 |---------|-----------:|-----------------:|------:|-----------:|-------------------------------:|---------:|
-| tt      | 2.370 | 2.608 |  9.1 % | -0.35 dB | 2.94 / 2.94 / 2.94 |  93 |
-| ss_cold | 4.590 | 4.056 | 13.2 % | -0.79 dB | 2.16 / 0.64 / 0.15 | 118 |
-| ff_hot  | 2.400 | 2.590 |  7.3 % | -0.09 dB | 3.55 / 3.55 / 3.55 |  83 |
-| ss_hot  | 2.613 | 2.669 |  2.1 % | -0.91 dB | 3.13 / 3.10 / 1.34 | 112 |
+| tt      | 2.370 | 2.569 | 7.7 % | -0.35 dB | 2.94 / 2.94 / 2.94 |  93 |
+| ss_cold | 2.699 | 2.891 | 6.7 % | -0.79 dB | 2.16 / 2.16 / 2.16 | 118 |
+| ff_hot  | 2.400 | 2.565 | 6.4 % | -0.09 dB | 3.55 / 3.55 / 3.55 |  83 |
+| ss_hot  | 2.556 | 2.756 | 7.3 % | -0.91 dB | 3.13 / 3.13 / 3.12 | 112 |
 
-Model release (release bench's stimulus): 27.3, 31.2, 24.8, 27.8 us.
-Fitted local V_S of the first segment: 51.6, 44.2, 59.3, 59.3 mV; the law
-steepens to 126-172 mV a segment at -30 to -35 dB. At ss -40 C the
-comparator's saturated attack current falls from -20 dB of gain on, and the
-transistors' attack there is the slowest of the four (doc/failures.md); the
-model follows it with the comparator measured at 0, -20, -25 and -30 dB and
-keeps the least margin there. The plot doc/model_attack.png is that corner.
+From the whole run of `.ci/run` on a clean clone (the model bench of
+`signoff run signoff/trokel.toml`). Model release (release bench's
+stimulus): 27.3, 33.9, 24.8, 27.7 us. Fitted local V_S of the first
+segment: 51.6, 44.2, 59.3, 59.3 mV; the law steepens to 126-172 mV a segment
+at -30 to -35 dB. Before the comparator's output switch became a
+transmission gate, the saturated attack current fell to 0.15 uA at -30 dB
+at ss -40 C (1.34 uA at ss 85 C) and the model missed by 13 % there; the
+comparator is still measured at 0, -20, -25 and -30 dB
+(doc/failures.md). The plot doc/model_attack.png is from that earlier run
+at ss_cold.
 
 ## Compression (knee +0 to +40 dB, 500 kHz)
 
