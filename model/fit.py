@@ -160,25 +160,19 @@ def comparator_fit(io, iatt):
     if not (io[0] < 0 < io[-1]):
         raise FitError("the sweep does not take the output current through zero")
     out = {}
-    ends = []
+    halves = []  # each polarity's half sweep: |io| rising, with its attack current
     for sign, tag in ((1.0, "p"), (-1.0, "n")):
         half = io * sign > 0
         x = np.abs(io[half])
-        y = ia[half]
         order = np.argsort(x)
-        x, y = x[order], y[order]
-        ends.append(y[-1])
+        halves.append((tag, x[order], ia[half][order]))
+    ends = [y[-1] for _, _, y in halves]
     i_att = float(np.mean(ends))
     if i_att <= 0:
         raise FitError(f"no attack current (saturated value {i_att:.3g} A)")
     if abs(ends[0] - ends[1]) > 0.2 * i_att:
         raise FitError(f"the two polarities saturate at {ends[0]:.3g} and {ends[1]:.3g} A")
-    for sign, tag in ((1.0, "p"), (-1.0, "n")):
-        half = io * sign > 0
-        x = np.abs(io[half])
-        y = ia[half]
-        order = np.argsort(x)
-        x, y = x[order], y[order]
+    for tag, x, y in halves:
         top = y[-1]
         # saturated: the last tenth of the half sweep holds within 5 % of its end
         tail = y[x >= 0.9 * x[-1]]
