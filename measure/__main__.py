@@ -4,7 +4,8 @@
 
 BENCH      figures              needs
 compress   err_db, headroom_v,  --segments t0:t1,...  [--t-start T, default: first segment's t0]
-           rheadroom_v
+           rheadroom_v,
+           spread_db, mixdc_na
 loop       err_db               [--segments t0:t1, default: the whole record]
 attack     t_us                 --t-event T
 release    final_db, t_us       --t-event T
@@ -21,6 +22,12 @@ stability  cell_cm_pm_deg, cell_cm_fc_mhz,    --raw FILE[,FILE...] (one for each
 err_db: worst |20*log10(peak/knee)| over the last 4 tone cycles of each segment, both lobes.
 headroom_v: least of v(outp) - v(s2) and v(outn) - v(s2) at or after --t-start.
 rheadroom_v: least of v(rp) - v(s2) and v(rn) - v(s2) (the replica drains) over the same samples.
+spread_db: over the last 4 tone cycles of each segment, 20*log10(max |peak| / min |peak|) of the
+  half-period peaks of one polarity, the larger polarity, the worst segment (a limit cycle; an
+  output offset, which parts the two polarities, does not count).
+mixdc_na: the mean of mixp and of mixn (the current of the mixer's 100 kOhm into INP and INN,
+  without its set DC icm) over the same windows, the one of largest magnitude over the segments,
+  signed, nA.
 t_us: microseconds from --t-event until the envelope last enters +-2 dB of its final value.
   The envelope is the tone's amplitude, half its peak-to-peak in each whole period [k/f, (k+1)/f]
   (so the output's DC does not count), interpolated in dB between periods; its final value is the
@@ -52,7 +59,7 @@ import argparse
 import sys
 
 from . import MeasureError
-from .compress import headroom, worst_error
+from .compress import headroom, worst_error, worst_mean, worst_spread
 from .loopgain import phase_margin, probe_runs, tian_loop_gain, worst_margin
 from .startup import latest_settling
 from .stepresp import overshoot, phase_margin_deg
@@ -128,8 +135,8 @@ def measure(args):
         t, (y,) = read_transient(args.raw, args.vector)
         t0, t1 = args.segments[0] if args.segments else (None, None)
         return [("thd_dbc", thd_dbc(t, y, args.f, t0=t0, t1=t1))]
-    names = ((args.vector, "outp", "outn", "s2", "rp", "rn") if args.bench == "compress"
-             else (args.vector,))
+    names = ((args.vector, "outp", "outn", "s2", "rp", "rn", "mixp", "mixn")
+             if args.bench == "compress" else (args.vector,))
     t, vecs = read_transient(args.raw, *names)
     segments = args.segments or [(t[0], t[-1])]
     worst, errors = worst_error(t, vecs[0], segments, args.f, args.knee)
@@ -139,12 +146,21 @@ def measure(args):
     figures = [("err_db", worst)]
     if args.bench == "compress":
         t_start = args.t_start if args.t_start is not None else min(s[0] for s in segments)
-        outp, outn, s2, rp, rn = vecs[1:]
+        outp, outn, s2, rp, rn, mixp, mixn = vecs[1:]
         h = headroom(t, outp, outn, s2, t_start)
         r = headroom(t, rp, rn, s2, t_start, names=("rp", "rn"))
         note(f"headroom {h.volts:.4f} V on {h.node} at {h.t * 1e6:.3f} us; "
              f"replica {r.volts:.4f} V on {r.node} at {r.t * 1e6:.3f} us")
         figures += [("headroom_v", h.volts), ("rheadroom_v", r.volts)]
+
+        # limit cycle and the mixer's DC on the settled windows
+        spread, spreads = worst_spread(t, vecs[0], segments, args.f)
+        for (t0, t1), sp in zip(segments, spreads):
+            note(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us: spread {sp.spread_db:.3f} dB "
+                 f"on the {'+' if sp.sign > 0 else '-'} peaks")
+        dc = worst_mean(t, {"mixp": mixp, "mixn": mixn}, segments, args.f)
+        note(f"mixer DC {dc.value * 1e9:+.3f} nA on {dc.name} in {dc.t0 * 1e6:g}:{dc.t1 * 1e6:g} us")
+        figures += [("spread_db", spread), ("mixdc_na", dc.value * 1e9)]
     return figures
 
 

@@ -403,12 +403,15 @@ def test_cli_release_short_record_prints_nothing(tmp_path, capsys):
     assert out == "" and "whole periods" in err
 
 
-def compress_raw(path, t, y, with_replica=True):
+def compress_raw(path, t, y, with_replica=True, with_mixer=True):
     names = ["time", "iout", "v(outp)", "v(outn)", "v(s2)"]
     cols = [t, y, 0.8 + 0 * t, 0.7 + 0 * t, 0.1 + 0 * t]
     if with_replica:  # RN low before --t-start (ignored), RP the lower after it
         names += ["rp", "rn"]
         cols += [0.45 + 0 * t, np.where(t < 10e-6, 0.2, 0.5)]
+    if with_mixer:  # the tone and a decay ahead of the windows, -3 nA DC on mixn
+        names += ["mixp", "mixn"]
+        cols += [2e-9 + tone(t, 0.5e-6), -3e-9 + 1e-6 * np.exp(-t / 1e-6) + tone(t, -0.5e-6)]
     write_raw(path, names, cols)
 
 
@@ -423,6 +426,17 @@ def test_cli_compress_figures(tmp_path, capsys):
     assert figs["err_db"] == pytest.approx(1.5, abs=0.02)
     assert figs["headroom_v"] == pytest.approx(0.6)
     assert figs["rheadroom_v"] == pytest.approx(0.35)
+    assert figs["spread_db"] == pytest.approx(0.0, abs=0.02)
+    assert figs["mixdc_na"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_cli_compress_without_mixer_prints_nothing(tmp_path, capsys):
+    t = grid(40e-6)
+    raw = tmp_path / "compress.raw"
+    compress_raw(raw, t, levels(t, [(0, 40.01e-6, 0.0)]), with_mixer=False)
+    assert main(["compress", "--raw", str(raw), "--segments", "0:40e-6"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "mixp" in err
 
 
 def test_cli_compress_without_replica_prints_nothing(tmp_path, capsys):

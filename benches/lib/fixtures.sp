@@ -2,8 +2,10 @@
 *
 * trokel_mixer: the mixer output, a differential sine current a(t)*sin(2 pi f t)
 *   taken out of INN and pushed into INP, with the mixer's own 100 kOhm || 0.3 pF
-*   per side to its output common mode VMIX. The amplitude a(t) is a PWL given
-*   as the voltage of node AMP (1 V = 1 A); the tone's phase is 0 at t = 0.
+*   per side to its AC ground VMIX. The amplitude a(t) is a PWL given as the
+*   voltage of node AMP (1 V = 1 A); the tone's phase is 0 at t = 0. The mixer's
+*   DC common mode is zero: each 100 kOhm is AC-coupled with a time constant
+*   tdc, and icm (default 0) pushes a DC current into each input.
 * trokel_filter: the channel filter input, a diode-connected pfet_01v8_lvt
 *   (20/0.5) per side on its own bench supply VDDF, with a 10 uA standing bias
 *   and 0.3 pF. VSP/VSN sense the current that enters the macro's OUTP/OUTN.
@@ -11,12 +13,21 @@
 *   opened pin carries only leakage: IBC 4 uA constant, IBT 1 uA PTAT
 *   (1 uA at 27 C), IKNEE 1 uA constant.
 *
-.subckt trokel_mixer INP INN AMP VMIX freq=500k
+.subckt trokel_mixer INP INN AMP VMIX freq=500k tdc=2u icm=0
 BMIX INN INP I={1}*v(AMP)*sin(6.283185307179586*freq*time)
-RMP INP VMIX 100k
+* Couple each 100 kOhm through tdc/100k: 16 kOhm at 500 kHz with tdc = 2 us,
+* and 11 time constants between a step and the last 4 cycles of a 30 us
+* segment. Small-signal decks set tdc long, so .ac and .noise see 100 kOhm.
+VMP INP MP 0
+RMP MP XP 100k
+CXP XP VMIX {tdc/100k}
 CMP INP VMIX 0.3p
-RMN INN VMIX 100k
+VMN INN MN 0
+RMN MN XN 100k
+CXN XN VMIX {tdc/100k}
 CMN INN VMIX 0.3p
+IMP VMIX INP {icm}
+IMN VMIX INN {icm}
 .ends trokel_mixer
 
 .subckt trokel_filter OUTP OUTN VDDF
