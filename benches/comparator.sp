@@ -13,6 +13,8 @@
 *   knee_shift_db  worse polarity's move between unity and -30 dB
 *   a_c  0.8 * I_att over the output-current change from 10 % to 90 % of the
 *     saturated attack current (the lower of the two polarities), unity gain
+*   rest_na  attack current into VINT at zero input, unity gain (the bleed
+*     of the attack diode less its copy taken back at AT), nA
 *   pulse_ns  width at half height of the attack-current pulse for a 500 kHz
 *     tone 3 dB above the positive threshold, unity gain (the positive peak
 *     at 4.5 us of a 6 us run)
@@ -35,7 +37,7 @@ IDC inn inp 0 ac 1
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 cms cms ib en vddm 0 trokel_gaincell
-xcmp rp rn ik ia vint 0 en vddm 0 trokel_comparator
+xcmp rp rn ik ia vint fire 0 en cmr cmr ga ga vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
 VFD xcmp.vd xcmp.vr 0
@@ -61,7 +63,7 @@ setplot const
 let s30 = (lo + hi)/2
 * --- unity gain ---
 alter VS2 dc = 0
-dc IDC -2u 2u 2n
+dc IDC -3u 3u 2n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
 let iatt = i(vint)
 meas dc iamax max iatt
@@ -82,6 +84,9 @@ let thr_neg_g0_ua = -n10*1e6
 echo "thr_pos_g0_ua = $&thr_pos_g0_ua"
 echo "thr_neg_g0_ua = $&thr_neg_g0_ua"
 echo "a_c = $&a_c"
+meas dc irest find iatt at=0
+let rest_na = irest*1e9
+echo "rest_na = $&rest_na"
 set p0v = "$&p10"
 set n0v = "$&n10"
 * --- -30 dB ---

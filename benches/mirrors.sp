@@ -5,8 +5,10 @@
 * source, whose current is the integrator's sink. Errors in per cent:
 *   ib, ia, ir, iv, ik: output pin current against its nominal ratio to the
 *     current that enters IBC, IBT or IKNEE (the macro's mirrors only);
-*   irel: I_rel = the sink on VINT with BOOST = 0, times 7, against IBT;
-*   iboost: the sink's increase with BOOST = 1, against IBT;
+*   irel: the slow release, the sink on VINT with FIRE = 1 and BOOST = 0,
+*     times 14, against IBT;
+*   ifast: the fast release (FIRE = 0), times 14/5, against IBT;
+*   iboost: the sink's increase with BOOST = 1 over the slow release, against IBT;
 *   refc, reft, refk: the pin current against the bench source behind the
 *     bench mirror (the bench mirrors only).
 * Run with mismatch draws (signoff sim ... --samples 8) for the spread.
@@ -24,6 +26,7 @@ VAMP amp 0 0
 VEN en 0 {vdd}
 VOFF off 0 0
 VBST bst 0 0
+VFIRE fire 0 {vdd}
 VVINT vint 0 0.75
 xr rbc rbt rbk vddb trokel_refs
 VPBC rbc ibc 0
@@ -31,10 +34,10 @@ VPBT rbt ibt 0
 VPBK rbk iknee 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
-xgc inp inn outp outn rp rn s2 ibg en vddm 0 trokel_gaincell
-xcmp rp rn ikc iac vint 0 en vddm 0 trokel_comparator
-xint vint irx bst off floor pref en vddm 0 trokel_integrator
-xfol vint s2 floor ivf en vddm 0 trokel_follower
+xgc inp inn outp outn rp rn s2 cms cms ibg en vddm 0 trokel_gaincell
+xcmp rp rn ikc iac vint firec 0 en cmr cmr ga ga vddm 0 trokel_comparator
+xint vint irx bst fire off floor pref en vddm 0 trokel_integrator
+xfol vint s2 yf yf floor ivf en vddm 0 trokel_follower
 xbias ibc ibt iknee en en off ib ia ir iv ik pref vddm 0 trokel_bias
 VMIB ibg ib 0
 VMIA iac ia 0
@@ -49,7 +52,7 @@ let ia_err_pct = 100*(i(vmia)/i(vpbt)/3 - 1)
 let ir_err_pct = 100*(i(vmir)/i(vpbt) - 1)
 let iv_err_pct = 100*(i(vmiv)/i(vpbt)/2 - 1)
 let ik_err_pct = 100*(i(vmik)/i(vpbk)/0.5 - 1)
-let irel_err_pct = 100*(-i(vvint)*7/i(vpbt) - 1)
+let irel_err_pct = 100*(-i(vvint)*14/i(vpbt) - 1)
 let refc_err_pct = 100*(i(vpbc)/4u - 1)
 let reft_err_pct = 100*(i(vpbt)/@b.xr.brt[i] - 1)
 let refk_err_pct = 100*(i(vpbk)/1u - 1)
@@ -68,5 +71,10 @@ alter VBST dc = $&vddc
 op
 let iboost_err_pct = 100*((-i(vvint) - op1.irel_na*1e-9)/i(vpbt) - 1)
 echo "iboost_err_pct = $&iboost_err_pct"
+alter VBST dc = 0
+alter VFIRE dc = 0
+op
+let ifast_err_pct = 100*(-i(vvint)*14/5/op1.i(vpbt) - 1)
+echo "ifast_err_pct = $&ifast_err_pct"
 .endc
 .end

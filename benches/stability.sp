@@ -25,12 +25,14 @@
 * at every frequency (the follower deep in its floor) prints 180 deg.
 *   comp_cm_pm_deg, comp_cm_fc_mhz  the comparator's common-mode loop of gain
 *     two (P3A/P3B, NS, NS2, CMX against PCM, N5, N6A/N6B, the input pair);
-*     probe VPCC in spice/trokel_comparator.sp between CMX (return side, the
-*     summing node) and CMR (forward side, N5 and the N6 gates);
+*     probe VPCC below, between the comparator's pins CMX (return side, the
+*     summing node) and CMR (forward side, N5 and the N6 gates), which the
+*     macro joins;
 *   comp_ls_pm_deg, comp_ls_fc_mhz  the local loop of the comparator's
 *     level-shifted input diode a (RP, the follower MSA, GA, PDA); probe VPLA
-*     between GAS (return side, the follower's source) and GA (forward side,
-*     the gates); printed, no row (side b is its mirror image).
+*     below, between the comparator's pins GAS (return side, the follower's
+*     source) and GA (forward side, the gates), which the macro joins;
+*     printed, no row (side b is its mirror image).
 * Cross-check, not the rows' figures: the old closed-loop step estimate
 * (measure/stepresp.py, second-order overshoot, worst of the three points),
 * printed as cell_cm_pm_step_deg (+10 % step of IB at 3 us, the output
@@ -63,7 +65,9 @@ xgc inp inn outp outn rp rn s2 cms cm3 ib en vddm 0 trokel_gaincell
 VPCM cms cm3 0
 xfol vint s2 yf yg floor iv en vddm 0 trokel_follower
 VPF yg yf 0
-xcmp rp rn ik ia vcmp 0 en vddm 0 trokel_comparator
+xcmp rp rn ik ia vcmp fire 0 en cmx cmr gas ga vddm 0 trokel_comparator
+VPCC cmr cmx 0
+VPLA ga gas 0
 CWRP rp 0 10f
 CWRN rn 0 10f
 * the gain's test signal (bisection for -30 dB only, 0 in every other run)
@@ -74,14 +78,14 @@ VCMI pcmi cm3 0
 IFOI 0 pfoi dc 0 ac 0
 VFOI pfoi yf 0
 ICCI 0 pcci dc 0 ac 0
-VCCI pcci xcmp.cmx 0
+VCCI pcci cmx 0
 ICLI 0 pcli dc 0 ac 0
-VCLI pcli xcmp.gas 0
+VCLI pcli gas 0
 .save i(v.xf.vsp) i(v.xf.vsn) v(s2) v(floor) v(vddm)
 .save v(cms) v(cm3) i(vpcm) i(vcmi)
 .save v(yg) v(yf) i(vpf) i(vfoi)
-.save v(xcmp.cmr) v(xcmp.cmx) i(v.xcmp.vpcc) i(vcci)
-.save v(xcmp.ga) v(xcmp.gas) i(v.xcmp.vpla) i(vcli)
+.save v(cmr) v(cmx) i(vpcc) i(vcci)
+.save v(ga) v(gas) i(vpla) i(vcli)
 .control
 set num_threads=1
 alter @iac[acmag] = 1
@@ -178,36 +182,36 @@ while j < 3
   write $rawf foi_fwd foi_ret foi_ip foi_ii
   alter @ifoi[acmag] = 0
 * comparator CM loop: voltage injection, then current injection
-  alter @v.xcmp.vpcc[acmag] = 1
+  alter @vpcc[acmag] = 1
   ac dec 40 10 10G
-  let ccv_fwd = v(xcmp.cmr)
-  let ccv_ret = v(xcmp.cmx)
-  let ccv_ip = i(v.xcmp.vpcc)
+  let ccv_fwd = v(cmr)
+  let ccv_ret = v(cmx)
+  let ccv_ip = i(vpcc)
   let ccv_ii = i(vcci)
   write $rawf ccv_fwd ccv_ret ccv_ip ccv_ii
-  alter @v.xcmp.vpcc[acmag] = 0
+  alter @vpcc[acmag] = 0
   alter @icci[acmag] = 1
   ac dec 40 10 10G
-  let cci_fwd = v(xcmp.cmr)
-  let cci_ret = v(xcmp.cmx)
-  let cci_ip = i(v.xcmp.vpcc)
+  let cci_fwd = v(cmr)
+  let cci_ret = v(cmx)
+  let cci_ip = i(vpcc)
   let cci_ii = i(vcci)
   write $rawf cci_fwd cci_ret cci_ip cci_ii
   alter @icci[acmag] = 0
 * comparator's level-shifted input diode a: voltage injection, then current injection
-  alter @v.xcmp.vpla[acmag] = 1
+  alter @vpla[acmag] = 1
   ac dec 40 10 10G
-  let clv_fwd = v(xcmp.ga)
-  let clv_ret = v(xcmp.gas)
-  let clv_ip = i(v.xcmp.vpla)
+  let clv_fwd = v(ga)
+  let clv_ret = v(gas)
+  let clv_ip = i(vpla)
   let clv_ii = i(vcli)
   write $rawf clv_fwd clv_ret clv_ip clv_ii
-  alter @v.xcmp.vpla[acmag] = 0
+  alter @vpla[acmag] = 0
   alter @icli[acmag] = 1
   ac dec 40 10 10G
-  let cli_fwd = v(xcmp.ga)
-  let cli_ret = v(xcmp.gas)
-  let cli_ip = i(v.xcmp.vpla)
+  let cli_fwd = v(ga)
+  let cli_ret = v(gas)
+  let cli_ip = i(vpla)
   let cli_ii = i(vcli)
   write $rawf cli_fwd cli_ret cli_ip cli_ii
   alter @icli[acmag] = 0

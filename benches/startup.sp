@@ -3,7 +3,7 @@
 * their bias within 5% of its final value (mean over the last 2 us) and stay
 * there, the later of the two (measure/dcsettle.py): the gain cell's loop by
 * the output pair's current icm, the comparator's by the gate voltage of its
-* error diode N5 (ccm = v(xcmp.cmr), which sets the input pair's added bias).
+* error diode N5 (ccm = v(xdut.cmr), which sets the input pair's added bias).
 * The measure takes several vectors (--vector icm,NAME) and reports the
 * latest of their times (measure/startup.py); the comparator's common-mode
 * loop, once built, adds its bias vector to the raw file and to --vector.
@@ -32,13 +32,13 @@ xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xdut vddm 0 inp inn outp outn ibc ibt iknee vddm vddm 0 0 trokel_agc
 .csparam ramp_cs = {ramp_us}
-.save i(v.xf.vsp) i(v.xf.vsn) v(xdut.xcmp.cmr)
+.save i(v.xf.vsp) i(v.xf.vsn) v(xdut.cmr)
 .control
 set num_threads=1
 let tend = (ramp_cs + 10)*1e-6
 tran 10n $&tend
 let icm = i(v.xf.vsp) + i(v.xf.vsn)
-let ccm = v(xdut.xcmp.cmr)
+let ccm = v(xdut.cmr)
 write startup.raw icm ccm
 .endc
 .end
