@@ -14,7 +14,7 @@
 #             pull-up switch, the inverters' pfets
 #   channel:  one metal3 track a net; each device pin drops to its track on a
 #             metal2 stub (pfets down, nfets up)
-#   nfet row: MF2 (8 fingers), MF1 (2 fingers), MFS, MEN, MFLN, inverters
+#   nfet row: MF2 (16 fingers), MF1 (2 fingers), MFS, MEN, MFLN, inverters
 #   VSS rail (metal1 on the p-tap rings' bottom sides)
 # and the MIM XCY to the right of the channel: top plate (metal4) to Y's
 # track by via3, bottom plate (metal3) down to the VSS rail.
@@ -28,7 +28,7 @@ set ports {VINT S2 Y YG FLOOR IV EN VDD VSS}
 
 # layout choices: fingers (W per finger = W/nf), row order left to right,
 # and the channel's tracks from the pfet side down to the nfet side
-set fingers [dict create XMF1 2 XMF2 8]
+set fingers [dict create XMF1 2 XMF2 16]
 set prow {XMES XMPD XMPV XMFLP XMEF XMFOP XMI1}
 set nrow {XMF2 XMF1 XMFS XMEN XMFLN XMFON XMI2}
 set tracks {IV FLB FLOOR EN ENB Y S2 YD VINT YG}
