@@ -62,8 +62,9 @@ run is not built yet say so and stand in ``signoff/pending``.
      - risks compression
      - Replica pair at half scale (knee/2 = 0.5 uA); the comparator compares
        currents on high-impedance nodes and swings rail to rail.
-     - ``compress``; ``comparator`` prints the current gain a_c, project
-       row ``comparator_gain`` (at least 20; 469 worst).
+     - ``compress``; ``comparator`` prints the current gain a_c. The
+       project row ``comparator_gain`` (at least 20) came from this static
+       argument and was replaced by ``peak_spread`` (R26).
    * - R6
      - The attack law assumed 50 % duty; read from 1 us peaks the attack is
        4.5-5.5 us.
@@ -259,3 +260,78 @@ table.
        peak-to-peak a period (``measure/envelope.py``).
      - ``tests/test_measure.py`` (steps with a DC offset of either sign);
        ``release`` with 32 draws.
+
+Review of the drawn build (compression)
+---------------------------------------
+
+The drawn build met every macro row but compression (1.32-4.29 dB over the
+32 draws, 1.72 dB at nominal tt). Its compress runs were read half-cycle by
+half-cycle, and findings R26 to R31 were added. No limit of the
+specification moved. The project row ``comparator_gain`` (at least 20) was
+replaced by ``peak_spread`` (at most 1 dB), because a static current gain
+says nothing of the limit cycle that R26 found, and a large gain makes it
+worse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - The kick of one firing grows about 5.7 dB per dB of overshoot, so the
+       half-cycle map P' = P + d - k(P), which has equal peaks only for
+       0 < k' < 2, fires in bursts and the peaks spread 2.9 dB.
+     - blocks compression
+     - A proportional attack whose small-signal gain sets the kick slope
+       near one at the settled overshoot, with a steep path above 0.6 I_att
+       for large steps; K 0.89 uA, set for a settled peak on the knee.
+     - ``compress`` with 32 draws, row ``peak_spread``; the model bench
+       prints the droop and the kick slope at each corner.
+   * - R27
+     - I_rel of 143 nA droops the gain 1.15 dB a half-cycle near unity,
+       and a lower I_rel breaks the release row at ss_cold (36.6 us of 40).
+     - risks compression, THD
+     - Two-rate release: I_rel/2 while the comparator has fired within
+       about 3 us (FIRE), a fast sink of 357 nA otherwise.
+     - ``release`` and ``compress`` with 32 draws; ``model_rel`` (the fit
+       measures both rates).
+   * - R28
+     - VPLA and VPCC, 0 V sources inside the comparator, are ideal elements
+       in a product block.
+     - minor
+     - Pin pairs CMX/CMR and GAS/GA, joined in ``trokel_agc``; the
+       stability bench breaks the loops between them.
+     - ``stability`` (row ``comparator_cm_stability``).
+   * - R29
+     - The mixer fixture pushed 1.8-3 uA of DC into each input, so near
+       unity the bench set the cell's bias.
+     - risks compression, stability, floor gain
+     - The fixture's 100 kOhm is AC-coupled (zero DC, printed as
+       ``mixdc_na``); a set DC current per side stands for the mixer's
+       common mode.
+     - ``compress`` (``mixdc_na``); row ``compression_cm`` at -1 and +1 uA,
+       ss_cold and ff_hot.
+   * - R30
+     - The threshold current I_TH held PXD at VDD between lobes, so each
+       firing slewed PXD and then delivered a saturated 0.4-0.5 pC.
+     - blocks compression
+     - No dead zone: a bleed keeps PXD conducting and a twin stack takes
+       it back out of AT (rest current within +-2 nA); the slow release
+       replaces the 8 % rise of I_rel.
+     - ``compress``, ``attack``, ``release`` with 32 draws;
+       ``comparator`` (``rest_na``); ``leakage`` at ff_hot.
+   * - R31
+     - At ss_cold the floor segment (knee +0) holds the floor loss, the
+       output pair's own offset and the floor's dither; no loop change
+       brings every draw under 2 dB.
+     - blocks compression
+     - The loop's part is mended (R26, R27, R30), and S2's residual at the
+       floor is reduced in the follower. The output pair's offset
+       (61 nA, 1 sigma) and the mixer's share of the input current remain.
+     - ``compress`` with 32 draws, ``floor_gain`` with 32 draws; the row
+       stands in ``signoff/pending`` while a draw misses.
+

@@ -18,8 +18,8 @@ II to IV, in weak-inversion CMOS, with no trim.
 |---|---|---|
 | gain cell | `spice/trokel_gaincell.sp`, drawn by `layout/trokel_gaincell.tcl` | symmetrical current mirror whose gain in dB is linear in its source voltage S2; common-mode loop on the output side holds I_O = 2.5-2.9 uA a side; class A; capped at unity by the follower's floor |
 | follower | `spice/trokel_follower.sp`, drawn by `layout/trokel_follower.tcl` | flipped voltage follower VINT to S2; floor flag at unity gain |
-| comparator | `spice/trokel_comparator.sp` | symmetrical mirror with a common-mode loop of gain two; compares both half-cycles of the replica's current with the knee; attack current proportional to the excess; DC reference balancing the half-cycles |
-| integrator | `spice/trokel_integrator.sp` | C_INT 20 pF MIM, release I_rel, boosted release I_boost, release stop and hold at the floor, preset |
+| comparator | `spice/trokel_comparator.sp` | symmetrical mirror with a common-mode loop of gain two; compares both half-cycles of the replica's current with the knee; attack current proportional to the excess with no dead zone; fire flag; DC reference balancing the half-cycles |
+| integrator | `spice/trokel_integrator.sp` | C_INT 20 pF MIM, two-rate release (slow while the loop fires), boosted release, release stop and hold at the floor, preset |
 | bias | `spice/trokel_bias.sp` | mirrors from the three reference pins, preset reference, power-down |
 | sequencer | `rtl/trokel_seq.sv` | wake-up order: bias and preset 4 cycles, loop and boost 24 cycles, run; two-flop WAKE synchroniser |
 | model | `model/trokel_agc.sv`, fitted by `model/fit.py` | real-number SystemVerilog of the loop, for system simulation |
@@ -29,7 +29,7 @@ II to IV, in weak-inversion CMOS, with no trim.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | analog supply and ground |
-| INP, INN | in | DC common mode ~0.6 V from the mixer | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
+| INP, INN | in | the mixer's DC current zero (within 1 uA a side); the pins sit at the input pair's VGS, 0.4-0.7 V | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
 | OUTP, OUTN | out | into the filter's diode inputs near VDD - 0.6 V | differential output current I_O +- i; the knee is i = 1 uA peak |
 | IBC | in | current sourced into the pin | 4 uA constant: the gain cell's I_O and common-mode reference |
 | IBT | in | current sourced into the pin | 1 uA PTAT at 27 C: attack, release, boost, follower, preset reference |
@@ -43,6 +43,191 @@ II to IV, in weak-inversion CMOS, with no trim.
 | bias | 1 | 0 | 1 | 0 | 4 cycles (1 us) |
 | boost | 1 | 1 | 0 | 1 | 24 cycles (6 us) |
 | run | 1 | 1 | 0 | 0 | while WAKE is high |
+
+## How it works
+
+The gain cell's replica output is compared with the knee on both
+half-cycles. Above the knee the comparator charges C_INT with an attack
+current, a release current discharges it, and the follower turns VINT into
+the gain cell's control voltage S2. This is the loop of the reference's
+sections II and IV (Figs. 2 and 7). The gain cell, integrator and bias block
+run from EN_BIAS. The follower and comparator run from EN_LOOP, so S2 stays
+at VDD (gain zero) while the cell's class-A bias starts, and the gain comes
+up from zero at wake-up.
+
+### Gain cell
+
+Each side is a weak-inversion mirror (the reference's section III-A, Figs. 3
+and 4). The input device M1 has its source at VSS (S1), while the output,
+replica and sense devices M2, M2' and M3 have their sources at S2. With the
+body at VSS the gain is
+
+    G = I(M2)/I(M1) = exp(-(V(S2) - V(S1))/U_T),  S1 = VSS,  S2 >= VSS
+
+so the gain in dB is linear in VC = S2 - S1. Gates draw no current, so the
+reference's base-current correction is not needed. M1, M2, M2' and M3 are
+built from one 15/0.5 unit, so G = 1 at S2 = S1 is set by unit matching
+rather than by a length-dependent threshold difference.
+
+The common-mode loop senses the output side. M3a and M3b copy the output
+pair's current at half scale into CMS, where it is compared with IREF = IB =
+2.5 uA. The error drives M4, the pfet mirror M5 and the input bias sources
+M6a and M6b, so the output pair is held at I_O a side at every gain and the
+input pair carries I_O/G. The replica pair M2' hands I_O/2 +- i/2 to the
+comparator at a common mode that does not move with gain. `benches/gaincell_dc.sp`
+at tt (cell alone, filter fixture, S2 for 0 and -30 dB at 100 kHz) gives
+I_O = 2.89 uA at unity and 2.68 uA at -30 dB. I_O sits above IREF because the
+sense devices M3 work with their drains at CMS (about 0.55 V) and the output
+pair at OUTP (about 1.3 V), so drain-induced barrier lowering on L = 0.5
+lifts the output. At -30 dB the input units run in moderate inversion, where
+the small-signal gain exceeds the current ratio, so the input pair carries
+156 uA a side for a small-signal gain of -30 dB (same run), five times the
+31.6 uA input peak there.
+
+The gain is capped at one because the follower cannot pull S2 below VSS.
+The input devices are diode-connected MOSFETs that cannot saturate as the
+reference's bipolar inputs can, and the class-A bias is five times the
+largest input peak, so the reference's input shunts Qda and Qdb have no
+counterpart here. The common-mode loop's dominant pole is at CMS (3.2 pF
+MIM), and M5 is a 1:2 diode because a 1:4 one put its pole under the loop's
+crossing. Its margin is the row cell_cm_stability.
+
+### Follower
+
+The follower (the reference's section III-C, Fig. 6) is a flipped voltage
+follower. MF1 (gate VINT, source S2) runs at the fixed current I_V = 2 uA,
+and the shunt device MF2, driven from MF1's drain Y, sinks what S2 must
+carry: the cell's output, replica and sense devices, 12 uA at every gain
+since the cell is class A. So S2 = VINT - VGS(MF1), VINT sees a gate only,
+and MF1's body at VSS gives dS2/dVINT = 1/n. Seen from VINT the gain law is
+G = exp(-(VINT - VINT0)/V_S) with V_S = n U_T, which `model/fit.py` measures
+at each corner.
+
+As VINT falls below VINT0, MF1 starves, Y rises towards VDD and MF2 goes
+into deep triode, so S2 cannot go below VSS and G cannot exceed one. A
+current comparison on Y (a 2 uA pull-up against the long nfet MFLN) flags
+FLOOR = 1 at Y of about VT + 0.5 V, which stops the release and holds VINT
+in the integrator. VINT then dithers where the flag trips, so MF2 (160/0.5)
+sees that gate voltage while it sinks the cell's 12 uA, and S2 rests 0.23-0.47
+mV above VSS at the four corners (compress runs, floor segment), about 0.1
+dB of gain. I_V is 2 uA rather than 1 uA because gm(MF1)
+sets the pole at S2, which carries the cell's source capacitance of about
+0.3 pF.
+
+### Bias
+
+The host's three references enter as currents sourced into IBC, IBT and
+IKNEE. Each pin passes a series switch that opens in power-down, so the
+host's source carries only leakage. Every output pin sinks its current out
+of a diode in the block that it biases.
+
+| pin | reference | output | use |
+|---|---|---|---|
+| IB | IBC, 4 uA constant | 2.5 uA | gain cell I_O and common-mode reference |
+| IA | IBT, 1 uA PTAT | 3 uA | attack, with EN_LOOP only |
+| IR | IBT | 1 uA | release and boosted release, from the bias stage on |
+| IV | IBT | 2 uA | follower |
+| PREF | IBT | 4 uA into the preset replica while PRESET | preset reference |
+| IK | IKNEE, 1 uA constant | 0.5 uA (knee/2) | comparator |
+
+Every ratio is made of repeated instances of one unit device, because the
+kit draws one threshold for each instance and a copy made with m= shares its
+draw. The units run in strong inversion on long channels (unit T, nfet 1.2/7
+at 1 uA, gm/Id 8.4 /V, 1.1 % a unit; unit C, 2/8 at 0.5 uA, 1.2 %; unit K,
+3/12 at 0.5 uA, 0.8 %), where area buys matching at the least gate
+capacitance per unit of current. PTAT currents over a PTAT V_S keep the
+attack and release times flat over temperature.
+
+PREF is a replica of the follower's device (two units of MF1 at twice I_V,
+the same density), diode-connected, with its source on VP, the drop of a
+PTAT 4 uA across a kit poly resistor, held low-impedance by a flipped
+follower. So PREF is the VINT at which the follower puts S2 at VP, chosen
+for about -30 dB, and the preset tracks the follower over the corners.
+
+### Comparator
+
+The comparator is the reference's second symmetrical mirror (section III-B,
+Fig. 5) with a common-mode loop of gain two. The replica sinks I_A = I_O/2 +
+i/2 and I_B = I_O/2 - i/2 out of the input diodes PDA (RP) and PDB (RN). The
+sense copies P3A and P3B feed NS, whose copy is compared at CMX with the
+reference 2 I_R (PCM), and the excess is sunk once more out of both inputs by
+N6A and N6B, so the inputs never cut off, even at the clip. The input diodes
+are level-shifted by the followers MSA and MSB, so RP and RN sit near the
+output pair's drains and the replica sees the output's drain voltage. The
+loop's margin is the row comparator_cm_stability, measured at the pin pairs
+CMX/CMR and GAS/GA, which are one net each in the macro.
+
+PCA copies I_A into the difference node Z, and PCB with the diode NDB and NCB
+takes I_B out of it, so Z carries the signal i plus the DC offsets of the
+replica and of these mirrors. A class-AB pair holds Z near 0.37 VDD: MZP
+passes the positive half-cycle into DP, MZN draws the negative one out of
+DN. DP is sunk by the knee current K and DN is sourced by K. Above the knee
+DP rises until the clamp NCL takes the excess, and DN falls until PCL
+supplies it (the reference's Qda and Qdb). Below the knee the keepers MKP and
+MKN hold DP and DN about 0.2 V short of their clamps.
+
+The attack is proportional to the excess over the knee, with no voltage dead
+zone. Both clamps' excess currents are copied into the attack diode PXD (2.6
+times the positive one and 2.5 times the negative one). A bleed I_B of about
+26 nA at tt (six 0.42/16 nfets in series off the knee diode) keeps PXD
+conducting, so a peak above the knee gets attack current at once. PXO copies
+PXD 1:1 into AT, and a twin stack about 14 % wider takes I_B and the clamps'
+idle share back out of AT, so no attack current flows at rest (-1.8 nA at
+tt, +1.9 nA at ff_hot, comparator bench `rest_na`). The 1:1 pfet units are
+equal 2/2 devices, because the pfet threshold depends on width. A second,
+steep path adds 7.2 and 7 times the excesses above a threshold of about 0.6
+I_att, subtracted in its own diode T2, and PLIM caps the sum at I_att. Near
+the knee T2 rests at VDD, so the first path alone sets the kick, while a
+large step still gets the whole attack current.
+
+At equilibrium one half-cycle's attack charge equals the slow release's
+charge, I_slow T/2 (about 71 fC at tt), at every gain. With a proportional
+gain A, a peak a fraction e above the threshold gives Q = (4 sqrt(2)/3) A
+I_pk e^1.5 / omega, so the kick slope (dB of gain per dB of peak) is
+k' = 1.5 d/x, with d the droop a half-cycle and x the settled overshoot, both
+in dB. The half-cycle map P' = P + d - k(P) gives equal peaks only while k' is
+between 0 and 2. The model bench prints d and k' at each corner from its
+fitted parameters (datasheet results), and the compress bench prints the
+spread of each polarity's settled peaks (row peak_spread).
+
+K is 0.89 uA at tt. The settled peak sits about 15 % above K, because the
+replica carries 0.9 of the output's signal and the clamp starts softly, so
+K is set for a settled peak on the knee. The static thresholds at 10 % of the
+saturated attack are 1.041 and 1.000 uA at tt (comparator bench).
+
+A DC reference balances the two half-cycles. VD integrates a fifth of the
+positive excess against a fifth of the negative one, each capped at I_PC of
+about 10 nA, and the lvt transconductor PTA/PTB injects a correction into Z.
+The loop settles where both half-cycles deliver the same attack charge, so
+the replica's and the mirrors' DC offsets give way and the output's own
+offset counts once. C_D is shorted in power-down, so the correction starts
+from zero at wake-up.
+
+Node FC takes a 1:1 copy of the PXD current, loses 2 I_B through a sink and
+has 100 fF on it, and two inverters make FIRE. At rest FC is low. A firing
+loop brings about I_slow on average, more than the net sink, so FIRE goes
+high, and after the last attack FC falls at I_B, so FIRE drops 6-7 us
+later (the model fit's block run). On the compress run at tt FIRE is high the whole time in the three
+regulated segments and low on the floor segment.
+
+### Integrator
+
+C_INT is five cap_mim_m3_1 units of 45 x 45 um (20.3 pF) on VINT. The
+attack current comes from the comparator, and this block sinks the release.
+
+| condition | sink | purpose |
+|---|---|---|
+| FIRE = 1 | I_slow = IR/14, 71 nA (two units R in series) | the loop fires at the knee: half the former droop |
+| FIRE = 0 | I_fast = I_slow + 2 units R, 357 nA | the output is below the knee: a 25 dB release in 15-18 us |
+| BOOST = 1 | slow plus 7 units R, 1.07 uA | the wake-up window |
+| FLOOR = 1 | none; a hold of 150-190 nA sources into VINT | VINT rests on the unity-gain floor |
+
+The droop near unity falls from 1.15 to about 0.58 dB a half-cycle. The
+release units R are 0.5/20 in strong inversion (a 0.42/20 unit fails the
+kit model at ss), and the timing ratios stay within 3 % (1 sigma) from the
+IBT pin to the sinks (`doc/mismatch.md`). PRESET connects VINT to PREF (the
+-30 dB reference of the bias block) through a transmission gate, and EN = 0
+pulls VINT to VDD through a pfet that carries no current once VINT is there.
 
 ## Operating conditions
 

@@ -10,8 +10,9 @@ Each entry: what failed, in which run, its cause, and the fix.
   the inverter read Y as high.
 - Fix: a current comparison. A 2 uA copy of I_V pulls FLB up against a
   narrow, long nfet on Y that reaches 2 uA only at Y ~ 1.1 V; MF2 made wide
-  (40/0.5) so that S2 is within 2 mV of VSS when the flag trips. FLOOR now
-  trips at S2 = 1-2 mV at tt, ss -40 C, ff 85 C and ss 85 C.
+  (40/0.5) so that S2 is within 2 mV of VSS when the flag trips. FLOOR then
+  tripped at S2 = 1-2 mV at tt, ss -40 C, ff 85 C and ss 85 C (since lowered,
+  "S2 left 1.4-2.4 mV above VSS at the unity-gain floor" below).
 
 ## Bias mirrors too slow to start in the 1 us bias stage
 - Run: bias, follower, integrator and gain cell, wake-up transient at tt.
@@ -429,10 +430,19 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   by more than a decibel each half-cycle, so the loop fires in bursts and
   the lowest peak sits about 1.7 dB under the highest. The mismatch terms
   (output offset 61 nA, thresholds ~38 nA) come on top of that.
-- Not mended: a release current that follows the local slope of the gain
-  law (smaller near unity, larger towards -30 dB) would keep the droop in
-  decibels even; it needs a new block in the integrator and the whole
-  sign-off again. The row stays in signoff/pending with this cause.
+- Measured once more (design review R26, R30): the recorded peaks span
+  0.82-1.14 uA (2.9 dB), and each firing's kick grows by about 5.7 dB per dB
+  of overshoot. Between lobes the threshold current I_TH held the attack
+  diode PXD at VDD, so a peak first had to slew PXD down, then the attack
+  saturated and delivered 0.4-0.5 pC, three half-cycles of release. The
+  ripple is that attack quantum more than the droop.
+- Mended (attempt 8 of the row): a proportional attack with no dead zone (a
+  bleed keeps PXD conducting, a twin stack takes it back out of AT), its
+  small-signal gain set for a kick slope near one, and a two-rate release
+  (the slow rate, half the former I_rel, while the comparator has fired in
+  the last ~3 us). Every regulated segment's same-polarity peaks now agree
+  within 0.01 dB at the four corners, and the nominal figure is 0.67 dB at
+  tt (`signoff sim signoff/trokel.toml compress --corner tt --samples 0`).
 
 ## Model attack 32 % short of the transistors' at ss -40 C
 - Run: `signoff sim signoff/trokel.toml model --corner ss_cold`, the first
@@ -508,3 +518,141 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   steps (0.21 uA, where the old code gave 1.9 uA) and a sine on equal steps
   (still refined to 0.2 %). The same record now reads -12.1 dB from final
   in that period.
+
+## Attack mirror 1:3 ran 1:1.3
+- Run: operating point of the comparator at rest, tt, first cut of the
+  proportional attack (PXD 1/1, PXO 3/1, bleed cancelled by a 3 x stack).
+- Seen: PXD 42.7 nA, PXO 55.8 nA against 128 nA intended, and the cancel
+  stack took 120 nA, so 64 nA left VINT at rest.
+- Cause: the pfet_01v8 threshold depends on width, so a 1 um and a 3 um pfet
+  at the same VSG in weak inversion do not carry 1:3.
+- Fix: the attack output is a 1:1 copy of the same 2/2 unit (PXD, PXO, FC),
+  and the gain is set in the nfet copies of the clamps.
+
+## Idle attack current from the clamps' handover
+- Run: operating point at rest, tt and ff 85 C, bleed I_B cancelled by its
+  exact twin.
+- Seen: 3.0 nA (tt) and 5.5 nA (ff 85 C) into VINT, against +-3 nA for the
+  row vint_leakage.
+- Cause: the clamps NCL and PCL conduct 0.26-1.2 nA at rest (the keepers'
+  handover), copied 2.6 x and 2.5 x into the attack diode.
+- Fix: the cancelling stack at AT is 0.51/16 against the bleed's 0.42/16,
+  about 14 % more: -1.2 nA at tt, +1.3 nA at ff 85 C.
+
+## Proportional attack slowed the tail of the attack rows
+- Run: attack at ss_hot (4.35 us) and attack_quiet at ss_cold (4.64 us),
+  nominal, with the first path alone (measured a_c about 4).
+- Seen: the envelope takes 1-2 us from +3 dB to +2 dB of final, where the
+  attack current is proportional and well below I_att.
+- Cause: the small-signal gain sized for a kick slope near one also sets the
+  attack current just above the knee.
+- Tried: the first path's gain 1.4 x gave attack_quiet 4.47 us only, and the
+  kick slope near unity would pass 1.5.
+- Fix: a second, steep path (7.2 x and 7 x the clamp excess, less a threshold
+  from IA in its own diode T2, into AT under the same PLIM). Near the knee T2
+  rests at VDD and the path is off, so the first path alone sets the kick
+  slope. Attack at ss_hot 2.96-3.18 us, attack_quiet at ss_cold 4.07-4.13 us.
+
+## Steep path's threshold too low: one-polarity bursts on a draw
+- Run: `signoff sim signoff/trokel.toml compress --corner ss_cold --samples 8`,
+  steep threshold 0.4 I_att.
+- Seen: sample 1, knee +10 dB, only the negative half-cycles fire (the
+  positive peaks sit 1.5 dB lower, output offset); every other period a kick
+  of ~8 mV, same-polarity spread 0.86 dB.
+- Cause: with one polarity firing, each firing must return a whole period's
+  release, so the settled clamp excess doubles and reaches the steep path's
+  threshold (I_att is PTAT, lowest at -40 C). Its onset then acts as a dead
+  zone and the kick saturates.
+- Fix: threshold 0.6 I_att (XP2T 1.8/6), spread 0.32 dB on that draw.
+
+## Mixer fixture set the cell's input bias
+- Run: compress and supply at tt on the former fixture.
+- Seen: the fixture's 100 kOhm per side to VMIX = 0.6 V pushed 0.8-3 uA of DC
+  into INP and INN, so near unity gain the input bias source M6 carried
+  little of I_O/G and the bench, not the cell, set its bias.
+- Cause: the mixer was modelled with a DC path to a fixed common mode, where
+  the mixer's DC common mode is zero.
+- Fix: each 100 kOhm is AC-coupled (time constant tdc, 2 us in transients,
+  1 s in .ac and .noise decks), and a set DC current per side stands in for
+  the mixer's common mode (`benches/compress_cm.sp` at -1 and +1 uA). The
+  residual DC over the compress windows is printed as `mixdc_na` (under 1 nA).
+
+## Model fit's comparator sweeps took 384 s a corner
+- Run: the model bench at ss_cold, 514 s in all.
+- Seen: every point of the comparator's DC sweeps needed about 480 Newton
+  iterations and fell back to gmin stepping; no solver option helped.
+- Cause: the comparator's high-impedance current nodes (Z, DP, DN, the
+  class-AB string) converge poorly from one DC point to the next.
+- Fix: each sweep is a transient of the input current, slow through the band
+  that holds the attack's rise and fast elsewhere, each polarity the mean of
+  its rising and falling passes (the attack current lags by up to 0.75 us
+  near the threshold). 5.5 s a gain, and the slope is no longer read on three
+  points of the rise (it had read 8 % low).
+
+## Power-down current 30.8 uA at ff 85 C after the fire flag
+- Run: `signoff sim signoff/trokel.toml powerdown --corner ff_hot --samples 0`,
+  each block's VDD through its own 0 V source.
+- Seen: 30.8 uA, all of it in the comparator's FC copy (XFC) and its
+  power-down pull-down (XFR).
+- Cause: in power-down nothing held the attack diode PXD, so it sank
+  towards VSS and turned the 2/2 copy XFC fully on against XFR.
+- Fix: a long pfet (XEPX, 0.42/1) pulls PXD to VDD while EN is low, so its
+  copies PXO and FC are off: 0.22 uA.
+
+## Planted fault release_diode_doubled no longer caught
+- Run: `model_rel` at the four corners on a copy of the tree with the patch.
+- Seen: the model's release 26-32 us, inside the 40 us of model_release.
+- Cause: with the two-rate release the 25 dB release runs mostly on the fast
+  rate (5 IR/14), which halved is still faster than the former single rate.
+- Fix: the fault is replaced by release_fast_stop_inverted (the fast units'
+  stop switch on FLOOR in place of FLOORB), which leaves only the slow rate
+  off the floor: model_release 54.6-66.1 us at the four corners.
+
+## FIRE's hold and the floor's hold current off their design values
+- Run: the model fit's integrator and comparator block runs, four corners.
+- Seen: FIRE falls 6.0-7.4 us after the attack current has dropped through
+  1 % of I_att (about 3 us intended), and the hold current on the floor is
+  147-191 nA (65 nA intended).
+- Cause: the hold source XMRP3 (0.5/10 pfet against the 6/8 reference) runs
+  about 2.4 times its W/L ratio (narrow-width effect), and the flag's node FC
+  discharges at I_B from a higher level than estimated.
+- Fix: none needed; the release and leakage rows hold with them. The
+  netlists' comments and the model take the measured values.
+
+## S2 left 1.4-2.4 mV above VSS at the unity-gain floor
+- Run: compress at the four corners (nominal, extracted core), S2 averaged
+  over the floor segment (30-40 us).
+- Seen: S2 1.71 mV at tt, 1.40 mV at ss_cold, 2.36 mV at ff_hot, 1.67 mV at
+  ss_hot, about 0.4 dB of gain lost on the knee +0 segment.
+- Cause: the integrator holds VINT where FLOOR trips, so Y rests at the
+  flag's trip point, VT + 0.37 V (1.0-1.1 V), not at VDD, and MF2 (40/0.5)
+  with that gate drive has 100-170 Ohm in triode while it carries 14 uA.
+- Fix (attempt 9 of the compression row): MFLN 0.42/8 trips at VT + 0.5 V
+  (Y 1.16-1.29 V, below VDD at ss) and MF2 is 160/0.5. S2 at the floor is
+  0.23-0.47 mV, and compress at ss_cold over 8 draws reads 0.91-1.85 dB
+  (2.35 dB on the worst draw before).
+
+## Short MF2 did not draw cleanly
+- Run: `make layout` with MF2 80/0.15 and 80/0.25 (16 fingers).
+- Seen: Magic DRC found 28 and 76 metal1 minimum-area and spacing errors at
+  MF2's gate contacts.
+- Cause: at L below 0.5 um the kit's generator places the fingers' poly
+  contacts in two staggered rows, which the script's single metal1 bar does
+  not cover.
+- Fix: MF2 160/0.5 in 16 fingers of 10 um, which draws clean and gives
+  about the same S2 at the floor as 80/0.25 on the schematic.
+
+## Model attack 10-14 % short: the output clip and the attack's end
+- Run: the model bench at the four corners after the proportional attack.
+- Seen: model_attack 9.9-14.2 % (the model fast). After the 25 dB step the
+  transistors' output peaks at 4.7-5.6 uA against the model's clip at I_O,
+  and in the next half-cycle it starts about 0.1 us late and small; the
+  attack current stops 47-88 ns after the output falls under K but starts
+  93-132 ns after it rises through it.
+- Cause: in overload the gain cell's common-mode loop sees a mean side
+  current above I_O and shuts the input bias off, so after the overload the
+  output pair stands near zero current for about 0.7 us; and the model used
+  one comparator delay for both edges.
+- Fix: the model's sides are max(0, S +- x) with the common-mode loop's
+  state S (rate W_CM, fitted from an overload step at each corner), and a
+  falling delay T_DF fitted from the delay runs: model_attack 1.6-9.6 %.

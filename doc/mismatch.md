@@ -48,8 +48,9 @@ Ratio errors, 1 sigma, tt:
 | quantity | devices (instances) | nominal | budget [S] | in current | measured [M8] | first build [S] |
 |---|---|---|---|---|---|---|
 | IR, bias part | XMIR against XMDT (T, 1:1) | 1 uA | 1.60 % | 16 nA | 1.48 % | 23.4 % |
-| I_rel, IBT pin's diode to the release sink | XMDT, XMIR (T); XMRP, XMRP2 (P, 1:1); XMRD1-7, XMREL (R, 7:1) | 141 nA | 2.34 % (T pair 1.60, P pair 1.10, XMREL 1.24, XMRD 0.47) | 3.3 nA | 2.49 % | 24.4 % |
-| I_boost, IBT pin's diode to the boost sink | as I_rel, XMBST1-7 (R, 7:7) for XMREL | 1.0 uA | 2.04 % | 20 nA | 1.06 % | 24.3 % |
+| I_slow, IBT pin's diode to the slow release sink | XMDT, XMIR (T); XMRP, XMRP2 (P, 1:1); XMRD1-7, XMREL and XMREL2 in series (R, 7:1/2) | 68 nA | 2.18 % (T pair 1.60, P pair 1.10, the series pair 0.88, XMRD 0.47) | 1.5 nA | not run on this netlist (2.49 % for the former single XMREL) | 24.4 % |
+| I_fast, the same to the fast sink | as I_slow, plus XMBST1-2 (R, 2:7) | 357 nA | 2.13 % | 7.6 nA | not run on this netlist | |
+| I_boost, IBT pin's diode to the boost sink | as I_slow, XMBST1-7 (R, 7:7) | 1.0 uA | 2.04 % | 20 nA | 1.06 % | 24.3 % |
 | IA, bias part | XMIA1-3 against XMDT (T, 3:1) | 3 uA | 1.31 % | 39 nA | 1.50 % | 23.0 % |
 | IV, bias part | XMIV1-2 against XMDT (T, 2:1) | 2 uA | 1.39 % | 28 nA | 1.66 % | 22.5 % |
 | IK (knee/2) | XMIK against XMDK1-2 (K, 1:2) | 0.5 uA | 1.00 % | 5 nA (10 nA of the knee) | 1.06 % | 3.2 % |
@@ -135,8 +136,8 @@ was not run on the comparator. Quantities are in nA of the output current i
 |---|---|---|---|---|---|---|---|
 | DC offsets ahead of Z (replica pair M2'a/b, PDA/PCA, PDB/PCB, NDB/NCB, N6A/N6B) | see the netlist | 7.5-55 um^2 | 0.3-1.8 uA | 20-25 | 0.75-1.36 mV | ~80 nA (1 sigma) | nulled by the DC reference (range +-0.25 uA) |
 | AC ratio of s (PCA:PDA, PCB:PDB, NCB:NDB) | pfet 11/5; nfet 5/4 | 55, 20 um^2 | ~1.8 uA | ~20 | 0.79, 0.75 mV | 2.2 %, 2.2 %, 2.1 % | 19 nA (gain of s: root sum square / 2) |
-| knee, positive (PK:PKP 4 x 1.82/8 on 2 x 2/8; NK:NKP 2/16) | pfet, nfet | 14.6, 32 um^2 | 0.23 uA a unit; 0.91 uA | ~8 | 1.54, 0.59 mV | 1.07 %, 0.67 % | 11 nA |
-| knee, negative (PK:PKN, 4 x 1.82/8 on 2 x 2/8) | pfet | 14.6 um^2 | 0.23 uA a unit | ~8 | 1.54 mV | 1.07 % | 10 nA |
+| knee, positive (PK:PKP 4 x 1.6/8 on 2 x 2/8; NK:NKP 2/16) | pfet, nfet | 12.8, 32 um^2 | 0.22 uA a unit; 0.89 uA | ~8 | 1.64, 0.59 mV | 1.05 %, 0.67 % | 11 nA |
+| knee, negative (PK:PKN, 4 x 1.6/8 on 2 x 2/8) | pfet | 12.8 um^2 | 0.22 uA a unit | ~8 | 1.64 mV | 1.05 % | 10 nA |
 | knee, mean of the two (the DC reference balances their difference) | | | | | | | 7 nA |
 | knee reference IK from the bias block | XMIK, XMDK1-2 | | 0.5 uA | | | 1.00 % | 9 nA |
 | replica AC ratio to the output (M2' one unit against M2 two) | 15/0.5 units | 7.5 um^2 | 1.45 uA | 23 | 1.36 mV | ~3 % | 30 nA |
@@ -146,6 +147,13 @@ was not run on the comparator. Quantities are in nA of the output current i
 With the output pair's offset (61 nA, above) the settled peaks spread by
 about sqrt(38^2 + 61^2) = 72 nA (1 sigma), 0.65 dB; 32 draws reach about
 2.5 sigma, 1.6 dB, on top of the nominal error.
+
+The attack's rest current: the bleed I_B (about 26 nA at tt) passes the
+attack diode PXD and is taken back out of AT by a twin stack, so the 2/2
+pfet pair PXD, PXO (4 um^2, sigma_VT 2.93 mV, weak inversion) puts about
+12 % of I_B, 3.3 nA (1 sigma), on the current into VINT at rest. The
+integrator's hold (150-190 nA) keeps VINT on the floor against it, and in
+the loop the rest current is a small part of the slow release (68 nA).
 
 The timing currents that pass the comparator: I_att (XPA to XPLIM, 1:1,
 3/6 pfet, 18 um^2 at 3 uA) 2.3 % (estimate), 2.7 % end to end with the bias
