@@ -63,7 +63,7 @@ setplot const
 let s30 = (lo + hi)/2
 * --- unity gain ---
 alter VS2 dc = 0
-dc IDC -3u 3u 2n
+dc IDC -3u 3u 5n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
 let iatt = i(vint)
 meas dc iamax max iatt
@@ -91,7 +91,7 @@ set p0v = "$&p10"
 set n0v = "$&n10"
 * --- -30 dB ---
 alter VS2 dc = const.s30
-dc IDC -90u 90u 40n
+dc IDC -90u 90u 100n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
 let iatt = i(vint)
 meas dc iamax30 max iatt

@@ -20,9 +20,10 @@ JSSC, 1994), sections II to IV, in weak-inversion CMOS.
       ┌─────────┴────────┐                       ┌────────▼─── trokel_comparator ┐
       │ trokel_follower  │◄── VINT ──┬───────────│ sym. mirror, CM loop gain 2;  │
       │ flipped follower │           │           │ |i| > knee on both half-cycles│
-      └───────┬──────────┘   ┌───────┴───────────┴───────────────────────────────┘
-              │ FLOOR        │ trokel_integrator: C_INT 20 pF MIM, I_rel, 7 x I_rel
-              └─────────────►│ boost, release stop and hold at the floor, preset
+      └───────┬──────────┘   ┌───────┴───────────┴──────────────┬────────────────┘
+              │ FLOOR        │ trokel_integrator: C_INT 20 pF   │ FIRE
+              └─────────────►│ MIM, slow release while FIRE, fast otherwise,
+                             │ boost, stop and hold at the floor, preset
                              └───────────────────────────────────────────────────
   IBC, IBT, IKNEE ──► trokel_bias (mirrors, PREF, power-down) ──► every block
   CLK, RST_N, WAKE ──► trokel_seq (rtl/, SystemVerilog) ──► EN_BIAS, EN_LOOP, PRESET, BOOST
@@ -34,8 +35,10 @@ Blocks: `spice/trokel_gaincell.sp`, `spice/trokel_comparator.sp`,
 `rtl/trokel_seq.sv`. The comparator compares both half-cycles of the
 replica's current through a symmetrical mirror with a common-mode loop of
 gain two, clamped knee comparisons, an attack current proportional to the
-excess over the knee and a DC reference that balances the two half-cycles
-(block notes in the netlist). Benches are plain ngspice decks in `benches/`; their
+excess over the knee with no dead zone, and a DC reference that balances the
+two half-cycles. Its fire flag selects the integrator's slow release while
+the loop fires at the knee, and a fast one otherwise. How each block works is
+in the datasheet. Benches are plain ngspice decks in `benches/`; their
 envelopes, times and THD come from `measure/` (Python, numpy and scipy).
 Design review: `doc/design_review.rst`; design failures met on the way:
 `doc/failures.md`. The datasheet is **[doc/datasheet.md](doc/datasheet.md)**.
