@@ -656,3 +656,13 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
 - Fix: the model's sides are max(0, S +- x) with the common-mode loop's
   state S (rate W_CM, fitted from an overload step at each corner), and a
   falling delay T_DF fitted from the delay runs: model_attack 1.6-9.6 %.
+
+## Comparator bench took 10 minutes a corner
+- Run: `signoff sim signoff/trokel.toml comparator --corner tt --samples 0`.
+- Seen: 10 minutes, 3283 points of its two DC sweeps each falling back to
+  dynamic gmin stepping.
+- Cause: the comparator's high-impedance current nodes converge poorly from
+  one DC point to the next (as in the model fit's sweeps), and the sweeps
+  ran on 2 nA and 40 nA steps over 7500 points.
+- Fix: 5 nA and 100 nA steps: the same figures at tt to four digits in
+  4.9 minutes.
