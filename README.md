@@ -56,15 +56,17 @@ blocks.
 
 The real-number model `model/trokel_agc.sv` (SystemVerilog, the loop's
 equations) takes every parameter from block runs that `model/fit.py` makes at
-each corner (bench `model`), and is compared with the transistors' attack time
-(row model_attack); `make model-records` runs the long records on it
+each corner (benches `model` and `model_rel`), and is compared with the
+transistors' attack time (row model_attack); the model bench also prints the
+loop's release droop and kick slope a half-cycle at each corner. `make
+model-records` runs the long records on it
 (`doc/model_records.md`). The sequencer's bench drives the model in the loop
 (`rtl/tb_seq_model.sv`).
 
 ## Results
 
 Every figure below is from the whole run of `.ci/run` on a clean clone of
-this revision (`signoff run signoff/trokel.toml`, configuration `trokel`,
+revision 3f9db31 (`signoff run signoff/trokel.toml`, configuration `trokel`,
 kind models): the gain cell and the follower as their **extracted** netlists
 (Magic, capacitance only, from `make layout`), the comparator, integrator,
 bias block and the sequencer's buffers as schematics; signoff prints "met on
@@ -74,39 +76,41 @@ from SPICE. "Worst" is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 seeds at each corner where the row has samples (32 draws), unless the row
 names fewer corners. The rows on the drawn cells alone come from their own
 configurations (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`)
-in the same run. Rows not met stand in `signoff/pending`. Every row at every
-corner is in the datasheet's results table.
+in the same run. All three configurations are SIGNOFF PASS, and
+`signoff/pending` lists nothing. Every row at every corner is in the
+datasheet's results table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 4.29 dB (1.32-4.29, 16 draws outside) | ss_cold, sample 5 | **unmet, pending** |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.88 us (2.47-2.88) | ss_cold, sample 6 | met |
-| release, 25 dB step down, 32 draws | at most 40 us | 36.6 us (22.8-36.6) | ss_cold, sample 5 | met |
-| gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 14.8 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met |
-| supply at unity gain | at most 190 uA | 59.7 uA | tt | met |
-| power-down | at most 1 uA | 0.17 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 7.98 us (6.42-7.98) | tt, sample 5 | met |
-| dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.2 dB | ff_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -29.0 dBc (-31.5 to -29.0) | ff_hot | missed (printed, gates nothing) |
-| function, loop from start, knee +15 dB | at most 2 dB | 1.39 dB (0.81-1.39) | tt | met |
-| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 62.4 deg | ss_cold | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 1.85 dB (0.34-1.85) | ss_cold, sample 1 | met |
+| attack, 25 dB step up, 32 draws | at most 5 us | 3.46 us (2.78-3.46) | ss_cold, sample 3 | met |
+| release, 25 dB step down, 32 draws | at most 40 us | 20.0 us (13.9-20.0) | ss_cold, sample 6 | met |
+| gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 14.7 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met |
+| supply at unity gain | at most 190 uA | 60.1 uA | tt | met |
+| power-down | at most 1 uA | 0.23 uA | ff_hot | met |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 9.56 us (6.47-9.56) | ss_cold, sample 4 | met |
+| dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.1 dB | ff_hot | met (printed) |
+| THD at the knee (stretch) | at most -30 dBc | -39.1 dBc (-41.3 to -39.1) | tt | met (printed) |
+| function, loop from start, knee +15 dB | at most 2 dB | 0.41 dB (0.05-0.41) | ss_hot | met |
+| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 58.3 deg | ff_hot | met |
 | comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 63.0 deg | ss_cold | met |
-| follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 77.7 deg | ss_cold | met |
-| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.43 us | ss_hot, 1 us ramp | met |
-| model attack against the transistors' | at most 15 % | 7.7 % (6.4-7.7) | tt | met |
+| follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 78.1 deg | ff_hot | met |
+| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.48 us | ss_cold, 1 us ramp | met |
+| model attack against the transistors' | at most 15 % | 9.6 % (1.6-9.6) | ss_hot | met |
 | sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| model release (project row) | at most 40 us | 33.9 us (24.8-33.9) | ss_cold | met |
-| attack after a quiet period (project row) | at most 5 us | 3.68 us | ss_cold | met |
-| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.80 us | ff_hot | met |
-| net leakage on VINT at the floor (project row) | -3 to 3 nA | 0.27 nA | ff_hot | met |
-| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.40 dB (-1.40 to -0.28) | ss_cold, sample 2 | met |
-| final envelope after the release step (project row) | -2 to 2 dB | -0.26 dB | ss_hot | met |
+| model release (project row) | at most 40 us | 18.4 us (15.1-18.4) | ss_cold | met |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.40 dB (0.003-0.40) | ss_cold, sample 4 | met |
+| compression with 1 uA of input DC either way (project row) | at most 2 dB | 0.81 dB | ss_cold | met |
+| attack after a quiet period (project row) | at most 5 us | 4.16 us | ss_cold | met |
+| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 3.57 us | ff_hot | met |
+| net leakage on VINT at the floor (project row) | -3 to 3 nA | -1.48 nA | ff_hot | met |
+| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.11 dB (-1.11 to +0.08) | ss_hot, sample 1 | met |
+| final envelope after the release step (project row) | -2 to 2 dB | 0.36 dB | ss_hot | met |
 | output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.77 V | ss_cold | met |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.014 dB | ss_cold | met |
-| comparator current gain (project row) | at least 20 | 20.3 | ff_hot | met |
-| gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 14.8 MHz at 0 dB (14.8-19.4); above 1 GHz at -30 dB; area 9374 um^2 | ss_hot | met; DRC, LVS clean; layout fault caught |
-| follower alone: phase margin, extracted (own configuration) | at least 45 deg | 75.7 deg (75.7-76.4); area 654 um^2 | ss_cold | met; DRC, LVS clean |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.015 dB | ss_cold | met |
+| gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 14.7 MHz at 0 dB (14.7-19.5); above 1 GHz at -30 dB | ss_hot | met; DRC, LVS clean; layout fault caught |
+| follower alone: phase margin, extracted (own configuration) | at least 45 deg | 81.6 deg (81.6-81.9) | ss_cold | met; DRC, LVS clean |
 
 Phase margins come from the loop gain (a Tian probe
 in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
@@ -114,9 +118,9 @@ in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. The macro's spec check took 21 minutes of the whole run on 8 cores (the model bench fits at four corners, 6-9 minutes each,
-and the 2 ms leakage bench about 7), and `.ci/run` 36 minutes in all (faults 14). The envelope of the attack step at tt
-(`make agc`):
+`doc/failures.md`. The macro's spec check took 22.4 minutes of the whole
+run on 8 cores and its faults 3.6 minutes; `.ci/run` took 27.2 minutes in
+all, with an empty HOME. The envelope of the attack step at tt (`make agc`):
 
 ![attack step at tt](doc/agc_attack.png)
 
@@ -130,12 +134,14 @@ only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. Configurations: `signoff/trokel.toml`
 (the macro, kind models), `signoff/trokel_gaincell.toml` and
 `signoff/trokel_follower.toml` (the drawn cells, kind analog). In the last
-whole run the macro is OPEN (compression, pending) and both drawn cells PASS.
+whole run all three are SIGNOFF PASS.
 
 Planted faults (patches in `tests/faults/`, each caught in the last run):
-`release_sink_open` (the release sink left open: row release_final, -25.0 to -28.0 dB),
-`release_diode_doubled` (the release reference diode pasted twice: the fit's
-I_rel halves and row model_release fails, 53.7-67.6 us at the four corners),
+`release_reference_open` (the copy that feeds the release reference diode
+drawn to a dead net, so no release flows: row release_final, -31.0 to -26.2
+dB), `release_fast_stop_inverted` (the fast release units' stop switch on
+FLOOR in place of FLOORB, so only the slow rate is left: the fit measures it
+and row model_release fails, 54.3-65.7 us at the four corners),
 `gaincell_replica_side` (a replica unit drawn on the wrong side: LVS) and
 `seq_boost_short` (the boost window a cycle short: the sequencer bench, 52 failed checks).
 

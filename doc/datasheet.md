@@ -246,132 +246,147 @@ passives high). Rows marked with mismatch draw 8 fixed seeds at each corner
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone (`signoff run
-signoff/trokel.toml`; the gain cell and follower extracted, the other blocks
-as schematics; 8 seeds at each corner where the row has mismatch):
+From the whole run of `.ci/run` on a clean clone of revision 3f9db31
+(`signoff run signoff/trokel.toml`; the gain cell and follower extracted,
+the other blocks as schematics; 8 seeds at each corner where the row has
+mismatch). Every configuration is SIGNOFF PASS.
 
 | row | limit | result | view |
 |---|---|---|---|
-| compression, knee to +30 dB, 32 draws | within 2 dB | 1.32-4.29 dB, 16 draws outside (nominal tt 1.75 dB) | transistors, extracted core: **not met** |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.47-2.88 us | transistors, extracted core |
-| release, 25 dB step down, 32 draws | at most 40 us | 22.8-36.6 us | transistors, extracted core |
-| gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 14.8 MHz (ss_hot, unity); above 1 GHz at -30 dB | extracted |
-| supply at unity gain | at most 190 uA | 59.7 uA (tt) | transistors |
-| power-down | at most 1 uA | 0.17 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.42-7.98 us | transistors with the sequencer co-simulated |
-| dynamic range (stretch) | at least 35 dB | 49.2 dB (ff_hot) | .noise estimate |
-| THD at the knee (stretch) | at most -30 dBc | -31.5 to -29.0 dBc | transistors: missed, printed |
-| model's attack against the transistors' | at most 15 % | 6.4-7.7 % | model |
-| model's release (project row) | at most 40 us | 24.8-33.9 us | model |
-| phase margins: gain cell CM, comparator CM, follower | at least 45 deg | 62.4, 63.0, 77.7 deg (ss_cold) | transistors, extracted core |
-| start-up, both CM loops | at most 2 us | 1.43 us | transistors |
+| compression, knee to +30 dB, 32 draws | within 2 dB | 0.34-1.85 dB (worst ss_cold, sample 1, on the knee +0 segment) | transistors, extracted core |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.78-3.46 us | transistors, extracted core |
+| release, 25 dB step down, 32 draws | at most 40 us | 13.9-20.0 us | transistors, extracted core |
+| gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 14.7 MHz (ss_hot, unity); above 1 GHz at -30 dB | extracted |
+| supply at unity gain | at most 190 uA | 60.1 uA (tt) | transistors |
+| power-down | at most 1 uA | 0.23 uA (ff_hot) | transistors |
+| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.47-9.56 us | transistors with the sequencer co-simulated |
+| dynamic range (stretch) | at least 35 dB | 49.1 dB (ff_hot) | .noise estimate |
+| THD at the knee (stretch) | at most -30 dBc | -41.3 to -39.1 dBc | transistors |
+| model's attack against the transistors' | at most 15 % | 1.6-9.6 % | model |
+| model's release (project row) | at most 40 us | 15.1-18.4 us | model |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.003-0.40 dB | transistors, extracted core |
+| compression with 1 uA of input DC either way (project row) | within 2 dB | 0.79-0.81 dB (ss_cold), 0.21 dB (ff_hot) | transistors, extracted core |
+| phase margins: gain cell CM, comparator CM, follower | at least 45 deg | 58.3, 63.0, 78.1 deg (worst corners) | transistors, extracted core |
+| start-up, both CM loops | at most 2 us | 1.48 us (ss_cold) | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
+
+The wake-up row's worst draw (ss_cold, sample 4, 9.56 us) is the one whose
+gain is still about 5 dB low when the 6 us boost window ends; the fast
+release then finishes the rise. The other 31 draws lie within 6.47-8.41 us.
+
+Half-cycle figures of the loop from the model bench's fit at each corner (no
+rows): the slow release's droop is 0.47-0.56 dB a half-cycle near unity and
+0.19-0.22 dB at -30 dB, and the kick slope at the settled overshoot is
+0.61-0.75 near unity and 0.24-0.31 at -30 dB (dB of gain per dB of peak),
+inside the 0 to 2 where the half-cycle map settles to equal peaks.
 
 Every row at every corner, as the sign-off runs printed it:
 
 <!-- results: begin -->
-Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 4de1c25 (2026-12-24), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
+Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 3f9db31 (2026-12-24), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
 
 | configuration | row | corner | value | unit | draws or points | view |
 |---|---|---|---|---|---|---|
-| trokel | compression | tt | 1.317 to 3.456 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_cold | 1.327 to 4.293 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ff_hot | 1.334 to 2.878 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_hot | 1.404 to 4.049 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | tt | 2.523 to 2.665 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_cold | 2.657 to 2.875 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ff_hot | 2.475 to 2.629 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_hot | 2.611 to 2.81 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | tt | 25.27 to 28.03 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_cold | 31.16 to 36.57 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ff_hot | 22.84 to 24.6 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_hot | 26.66 to 29.96 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | tt | 16.88 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | tt | 0.339 to 1.283 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_cold | 0.9065 to 1.854 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ff_hot | 0.4502 to 0.8922 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_hot | 0.83 to 1.623 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | tt | 2.798 to 2.916 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_cold | 2.875 to 3.456 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ff_hot | 2.781 to 2.928 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_hot | 2.919 to 3.375 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | tt | 14.52 to 16.89 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_cold | 16.81 to 20.03 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ff_hot | 13.86 to 17.43 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_hot | 14.92 to 16.74 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | tt | 16.84 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | ff_hot | 15.05 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | ss_hot | 14.8 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | supply | tt | 59.7 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | powerdown | ff_hot | 0.1722 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | tt | 7.506 to 7.982 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_cold | 6.415 to 7.9 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ff_hot | 7.697 to 7.881 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_hot | 6.548 to 7.656 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | tt | 49.2 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | ff_hot | 14.95 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | ss_hot | 14.74 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | supply | tt | 60.09 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | powerdown | ff_hot | 0.2251 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | tt | 7.789 to 8.123 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_cold | 6.485 to 9.555 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ff_hot | 8.086 to 8.408 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_hot | 6.468 to 7.854 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | tt | 49.14 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_cold | 49.28 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | ff_hot | 49.18 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | ss_hot | 49.83 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | tt | -30.87 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_cold | -30.88 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ff_hot | -28.96 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_hot | -31.46 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function_tt | tt | 1.393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | tt | 1.393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_cold | 1.282 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ff_hot | 0.8091 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_hot | 1.354 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | tt | 62.8 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ss_cold | 62.38 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ff_hot | 65.27 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ss_hot | 68.11 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | tt | 69.48 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ss_cold | 62.99 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ff_hot | 69.97 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ss_hot | 81.23 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | tt | 78 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ss_cold | 77.75 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ff_hot | 77.94 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ss_hot | 78.16 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | tt | 0 to 0.9956 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_cold | 0 to 1.266 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ff_hot | 0 to 1.095 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_hot | 0 to 1.428 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | tt | 7.75 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_cold | 6.667 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ff_hot | 6.437 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_hot | 7.253 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | logic_bench | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | logic_reset | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | logic_setup | tt | 197.3 | ns | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | logic_hold | tt | 0.1192 | ns | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | logic_route | tt | 0 |  | 1 | logic: Verilator, Icarus, ORFS |
-| trokel | attack_from_quiet | tt | 3.296 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_cold | 3.682 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ff_hot | 2.809 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_hot | 3.467 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | tt | -0.9053 to -0.4918 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_cold | -1.401 to -0.9036 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ff_hot | -0.5966 to -0.2842 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_hot | -1.355 to -0.9692 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | tt | -0.06393 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_cold | -0.232 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ff_hot | -0.1993 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_hot | -0.2591 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | tt | 1.12 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_cold | 0.7662 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ff_hot | 1.457 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_hot | 0.9325 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | tt | 0.005084 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_cold | 0.01391 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ff_hot | 0.01132 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_hot | 0.005696 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_gain | tt | 24.76 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_gain | ss_cold | 25.48 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_gain | ff_hot | 20.25 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_gain | ss_hot | 34.79 |  | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_after_leakage | ff_hot | 2.802 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | vint_leakage | ff_hot | 0.273 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | tt | 27.26 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_cold | 33.94 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ff_hot | 24.79 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_hot | 27.69 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel_gaincell | bandwidth | tt | 16.88 to 1000 | MHz | 2 | extracted cell |
-| trokel_gaincell | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | extracted cell |
-| trokel_gaincell | bandwidth | ff_hot | 15.05 to 1000 | MHz | 2 | extracted cell |
-| trokel_gaincell | bandwidth | ss_hot | 14.8 to 1000 | MHz | 2 | extracted cell |
-| trokel_follower | follower_phase_margin | tt | 75.69 | deg | 1 | extracted cell |
-| trokel_follower | follower_phase_margin | ss_cold | 75.68 | deg | 1 | extracted cell |
-| trokel_follower | follower_phase_margin | ff_hot | 75.69 | deg | 1 | extracted cell |
-| trokel_follower | follower_phase_margin | ss_hot | 76.37 | deg | 1 | extracted cell |
+| trokel | dynamic_range | ff_hot | 49.06 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | ss_hot | 49.73 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | tt | -39.11 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_cold | -41.33 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ff_hot | -39.65 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_hot | -40.49 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function_tt | tt | 0.3294 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | tt | 0.3294 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_cold | 0.05056 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ff_hot | 0.1939 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_hot | 0.4086 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | tt | 59.17 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ss_cold | 60.94 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ff_hot | 58.32 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ss_hot | 63.31 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | tt | 69.44 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ss_cold | 63 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ff_hot | 69.94 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ss_hot | 81.21 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | tt | 79.18 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ss_cold | 79.35 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ff_hot | 78.14 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ss_hot | 79.9 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | tt | 0 to 1.023 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_cold | 0 to 1.481 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ff_hot | 0 to 0.7217 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_hot | 0 to 1.125 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | tt | 1.568 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_cold | 3.039 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ff_hot | 3.988 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_hot | 9.628 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | logic_bench | tt | 0 |  | 1 | configured |
+| trokel | logic_reset | tt | 0 |  | 1 | configured |
+| trokel | logic_setup | tt | 197.3 | ns | 1 | configured |
+| trokel | logic_hold | tt | 0.1192 | ns | 1 | configured |
+| trokel | logic_route | tt | 0 |  | 1 | configured |
+| trokel | attack_from_quiet | tt | 4.043 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_cold | 4.161 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ff_hot | 3.431 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_hot | 4.099 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | tt | -0.6049 to -0.1606 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_cold | -1.104 to -0.5724 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ff_hot | -0.3021 to 0.07786 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_hot | -1.105 to -0.7199 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | tt | 0.2563 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_cold | -0.05846 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ff_hot | 0.1006 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_hot | 0.3625 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | tt | 0.005285 to 0.08247 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_cold | 0.03873 to 0.397 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ff_hot | 0.009822 to 0.06123 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_hot | 0.002523 to 0.05624 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ss_cold | 0.7915 to 0.8115 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ff_hot | 0.2083 to 0.2085 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | tt | 1.127 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_cold | 0.7704 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ff_hot | 1.463 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_hot | 0.9432 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | tt | 0.004714 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_cold | 0.01466 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ff_hot | 0.01143 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_hot | 0.003013 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_after_leakage | ff_hot | 3.57 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | vint_leakage | ff_hot | -1.48 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | tt | 15.74 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_cold | 18.35 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ff_hot | 15.11 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_hot | 15.84 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel_gaincell | bandwidth | tt | 16.84 to 1000 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ff_hot | 14.95 to 1000 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ss_hot | 14.74 to 1000 | MHz | 2 | layout |
+| trokel_follower | follower_phase_margin | tt | 81.71 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ss_cold | 81.59 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ff_hot | 81.91 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ss_hot | 81.79 | deg | 1 | layout |
 <!-- results: end -->
 
 ## Curves
@@ -418,62 +433,57 @@ release times, with the thermal voltage V_T as the gain law's slope:
     I_att' = 3/2 I_att                          (4)
 
 Here the slope is V_S, seen through the follower (VINT per neper of gain),
-which `model/fit.py` measures at each corner. At tt it is 51.6 mV at the
-unity-gain floor and grows to 127-172 mV a segment at -30 to -35 dB (the
-input units leave weak inversion); over the 25 dB steps (gain -30 to -5 dB,
-VINT 0.810 to 0.614 V at tt) its mean is 68 mV. With C = 20.5 pF (fit, tt),
-t_att = 5 us and t_rel = 40 us:
+which `model/fit.py` measures at each corner. At tt it is 51.5 mV at the
+unity-gain floor and grows towards -30 dB, where the input units leave weak
+inversion; over the 25 dB steps its mean is about 68 mV. With C = 20.5 pF
+(fit, tt), t_att = 5 us and t_rel = 40 us:
 
-| current | equation, V_S = 68 mV | equation, V_S = 51.6 mV | sized (tt fit) | why |
+| current | equation, V_S = 68 mV | equation, V_S = 51.5 mV | sized (tt fit) | why |
 |---|---|---|---|---|
-| I_rel | 90 nA | 69 nA | 141 nA (IR/7) | the release row at ss_cold with 32 draws (36.6 us of 40), C_INT +11.5 % at high passives, and 23 dB to within 2 dB of final |
-| I_att | 1.59 uA | 1.21 uA | 2.94 uA saturated, proportional below (a_c 24-32) | both half-cycles fire; the attack row at ss_cold (2.88 us of 5 with mismatch) |
+| I_rel | 90 nA | 69 nA | I_slow 68 nA while the loop fires; I_fast 350 nA otherwise | the slow rate sets the droop at the knee, the fast one the release row (20.0 us of 40 at ss_cold over the draws) |
+| I_att | 1.59 uA | 1.21 uA | 2.89 uA saturated; proportional below (fitted slopes 2.1 and 2.6 near the knee, a steep path above 0.6 I_att) | the kick slope near one at the knee; the attack row (3.46 us of 5 at ss_cold over the draws) |
 | I_att' (4) | 2.38 uA | 1.82 uA | see I_att | the reference's duty correction; here the attack is proportional to the excess |
-| I_boost | | | 0.99 uA (7 x I_rel), 6 us | the preset's spread at ss_hot over the draws |
+| I_boost | | | 1.06 uA, 6 us | the preset's spread over the draws |
 
-The release droop a half-cycle, I_rel T/2 / C = 6.9 mV of VINT, is about
-1.2 dB of gain near the knee (small V_S) and 0.5 dB at -30 dB; it sets the
-distortion and most of the compression error near the knee (doc/failures.md,
-"Compression at nominal tt").
+The slow release's droop a half-cycle, I_slow T/2 / C = 3.3 mV of VINT, is
+about 0.56 dB of gain near the knee and 0.21 dB at -30 dB at tt; with the
+proportional attack each half-cycle returns it, so the settled peaks of one
+polarity agree within 0.4 dB on every draw (row peak_spread).
 
 ## Supply and power-down
 
 | condition | current | run |
 |---|---|---|
-| unity gain, knee -10 dB input, tt | 59.7 uA | supply bench, tt |
-| full attenuation, knee +30 dB input, tt | 433 uA | supply bench, tt (idd_full_ua; 287-492 uA over the corners and draws) |
-| power-down, ff 85 C | 0.17 uA | powerdown bench |
+| unity gain, knee -10 dB input, tt | 60.1 uA | supply bench, tt |
+| full attenuation, knee +30 dB input, tt | 414 uA | supply bench, tt (idd_full_ua; 353-484 uA over the corners and draws) |
+| power-down, ff 85 C | 0.23 uA | powerdown bench |
 
-At full attenuation the class-A input pair carries I_O/G, about 90 uA a
-side at -30 dB, and the common-mode loop's error device M4 a quarter of that
-sum (M5:M6 is 2:8 units), about 230 uA together against 7 uA at unity; the
-remaining ~140 uA above the unity-gain figure was not traced to its blocks.
-VDD pin plus the three reference pins in every figure.
+At full attenuation the class-A input pair carries 156 uA a side for a
+small-signal gain of -30 dB (`benches/gaincell_dc.sp`, tt), and the
+common-mode loop's error device M4 a quarter of that sum (M5:M6 is 2:8
+units), about 390 uA together against 7 uA at unity, which accounts for the
+full-attenuation figure. VDD pin plus the three reference pins in every
+figure.
 
 ## Mismatch
 
 Budget and measured spread are in `doc/mismatch.md`. In short (1 sigma,
 tt): the gain cell's output offset 61 nA (budget 50 nA), each polarity's knee
-threshold about 38 nA with the DC reference balancing the half-cycles (the
-raw comparator thresholds, reference held at zero correction: 53 and 63 nA
-over 8 draws), timing currents I_rel 2.3 %, I_att 2.7 %, I_boost 2.0 %.
-Over the 32 draws of the whole run: compression 1.32-4.29 dB, attack
-2.47-2.88 us, release 22.8-36.6 us, wake-up 6.42-7.98 us, floor gain -1.40
-to -0.28 dB.
+threshold about 38 nA with the DC reference balancing the half-cycles,
+timing currents I_slow 2.2 %, I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and
+the attack's rest current 3.3 nA. Over the 32 draws of the whole run:
+compression 0.34-1.85 dB, peak spread 0.003-0.40 dB, attack 2.78-3.46 us,
+release 13.9-20.0 us, wake-up 6.47-9.56 us, floor gain -1.11 to +0.08 dB.
 
 ## Not met
 
-- **Compression with mismatch** (limit 2 dB): 1.32-4.29 dB over the 32
-  draws, 16 outside, and 1.75 dB at nominal tt. The release droops the gain
-  by about 1.2 dB a half-cycle near the knee (I_rel is set by the release
-  row at ss_cold, where the gain law is shallow), so the loop fires in
-  bursts; the output offset (61 nA) and the thresholds add the spread.
-  Attempts and causes: `doc/failures.md`. Listed in `signoff/pending`.
-- **THD at the knee** (stretch, -30 dBc): -29.0 dBc at ff_hot; the release
-  droop again. Printed, gates nothing.
-- **Comparator current gain at the crossing ff, 27 C, 1.8 V, passives
-  high**: 19.1 against 20 (met at the four sign-off corners, 20.3 at
-  ff_hot); `doc/crossings.md`, listed.
+Every row of the specification and of the project is met in the whole run.
+What stays open:
+
+- The gain cell's output offset (61 nA, 1 sigma) is above its 50 nA budget;
+  it sets most of the compression spread on the knee +0 segment, where the
+  loop does not fire (worst draw 1.85 dB of 2).
+- The wake-up row's worst draw is 9.56 us of 10 (ss_cold, sample 4).
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.

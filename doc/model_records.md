@@ -5,7 +5,7 @@ parameters, the tt fit of model/fit.py, outside CI. Made by
 
     make model-records          # python3 model/records.py all --out build/model_records
 
-(Verilator 5.046, 2 ns step; 19 s in all). The CSVs are in
+(Verilator 5.046, 2 ns step; 22 s in all). The CSVs are in
 build/model_records/ and are not committed. Every run is listed; a run that
 the measure refuses is kept with its reason.
 
@@ -16,23 +16,24 @@ from block runs (the drawn gain cell and follower extracted, the other blocks'
 schematics) and runs it and the transistors' attack bench; the time is the
 measure package's settle function on both.
 
-| corner  | model (us) | transistors (us) | error | floor gain | I_att at 0 / -25 / -30 dB (uA) | T_D (ns) |
-|---------|-----------:|-----------------:|------:|-----------:|-------------------------------:|---------:|
-| tt      | 2.370 | 2.569 | 7.7 % | -0.35 dB | 2.94 / 2.94 / 2.94 |  93 |
-| ss_cold | 2.699 | 2.891 | 6.7 % | -0.79 dB | 2.16 / 2.16 / 2.16 | 118 |
-| ff_hot  | 2.400 | 2.565 | 6.4 % | -0.09 dB | 3.55 / 3.55 / 3.55 |  83 |
-| ss_hot  | 2.556 | 2.756 | 7.3 % | -0.91 dB | 3.13 / 3.13 / 3.12 | 112 |
+| corner  | model (us) | transistors (us) | error | floor gain | I_att (uA) | T_D rising / falling (ns) | W_CM (/us) |
+|---------|-----------:|-----------------:|------:|-----------:|-----------:|--------------------------:|-----------:|
+| tt      | 2.798 | 2.842 | 1.6 % | -0.27 dB | 2.89 | 103 / 65 | 3.2 |
+| ss_cold | 3.207 | 3.307 | 3.0 % | -0.71 dB | 2.08 | 122 / 85 | 5.7 |
+| ff_hot  | 2.723 | 2.836 | 4.0 % | -0.02 dB | 3.51 |  98 / 55 | 1.7 |
+| ss_hot  | 2.934 | 3.246 | 9.6 % | -0.82 dB | 2.97 | 125 / 70 | 3.5 |
 
-From the whole run of `.ci/run` on a clean clone (the model bench of
-`signoff run signoff/trokel.toml`). Model release (release bench's
-stimulus): 27.3, 33.9, 24.8, 27.7 us. Fitted local V_S of the first
-segment: 51.6, 44.2, 59.3, 59.3 mV; the law steepens to 126-172 mV a segment
-at -30 to -35 dB. Before the comparator's output switch became a
-transmission gate, the saturated attack current fell to 0.15 uA at -30 dB
-at ss -40 C (1.34 uA at ss 85 C) and the model missed by 13 % there; the
-comparator is still measured at 0, -20, -25 and -30 dB
-(doc/failures.md). The plot doc/model_attack.png is from that earlier run
-at ss_cold.
+From the whole run of `.ci/run` on a clean clone of revision 3f9db31 (the
+model and model_rel benches of `signoff run signoff/trokel.toml`). Model
+release (release bench's stimulus): 15.7, 18.4, 15.1, 15.8 us. Fitted local
+V_S of the first segment: 51.5, 44.1, 59.3, 59.3 mV. Release rates I_slow /
+I_fast: 68 / 350, 55 / 268, 66 / 406, 81 / 414 nA; FIRE's hold 6.2, 6.2,
+7.4, 6.0 us. The model carries the gain cell's class-A sides with their
+common-mode loop (rate W_CM, fitted from an overload step), because after a
+25 dB step the transistors' output overshoots I_O and then stands near zero
+for about 0.7 us; the ss_hot gap is the shape of that recovery, which the
+model's single rate draws shorter and slower. The plot doc/model_attack.png
+is from an earlier revision's run at ss_cold.
 
 ## Compression (knee +0 to +40 dB, 500 kHz)
 
@@ -41,12 +42,13 @@ last 4 cycles of 100 us, measure/compress.py) against the 1 uA knee.
 
 | input re knee | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| peak error (dB) | -0.35 | -1.00 | -0.97 | -0.88 | -0.56 | -0.43 | -0.25 | -0.11 | -0.11 |
+| peak error (dB) | -0.28 | +0.47 | +0.47 | +0.47 | +0.46 | +0.44 | +0.41 | +0.39 | +0.39 |
 
-Every level from +0 to +40 dB in 1 dB steps lies between -1.00 and -0.11 dB
-(the row compression allows 2 dB). The model holds no DC offset and no
-mismatch, so this is the loop's own error: the proportional attack settles
-where the attack charge a cycle meets the release, a little below the knee.
+Every level from +1 to +40 dB in 1 dB steps lies between +0.39 and +0.47 dB,
+and +0 dB (on the floor) at -0.28 dB (the row compression allows 2 dB). The
+model holds no DC offset and no mismatch, so this is the loop's own error:
+the proportional attack settles where a half-cycle's attack charge meets the
+slow release, about 133 nA over K at tt.
 
 ## THD and settled peak against frequency (knee +20 dB)
 
@@ -55,14 +57,15 @@ where the attack charge a cycle meets the release, a little below the knee.
 
 | f (kHz) | 100 | 200 | 300 | 500 | 700 | 1000 | 1500 | 2000 |
 |---|---|---|---|---|---|---|---|---|
-| THD (dBc) | -19.0 | -22.3 | -26.4 | -25.6 | -29.5 | -32.7 | -39.9 | -46.0 |
-| peak error (dB) | +0.34 | +0.42 | +0.17 | -0.57 | -0.68 | -0.43 | -0.19 | -0.14 |
+| THD (dBc) | -24.7 | -30.1 | -33.4 | -37.9 | -41.0 | -44.6 | -49.4 | -53.7 |
+| peak error (dB) | +0.35 | +0.35 | +0.40 | +0.46 | +0.50 | +0.57 | +0.74 | +0.97 |
 
-The distortion is the loop's own: the attack acts within each half-cycle
-(T_D = 93 ns), so at low tone frequencies the gain moves inside the lobe
-that set it off, and the lobe's top is flattened. It falls with frequency as
-a lobe grows short against the integrator's step per lobe. The transistors'
-own figure is the thd bench's (500 kHz); this record is the model's alone.
+The distortion is the loop's own: the attack acts within each half-cycle, so
+at low tone frequencies the gain moves inside the lobe that set it off and
+the lobe's top is flattened. It falls with frequency as a lobe grows short
+against the release's droop per lobe. The transistors' own figure is the thd
+bench's (500 kHz, -39.1 to -41.3 dBc at the four corners); this record is
+the model's alone.
 
 ## Wake-up time against input level
 
@@ -72,15 +75,13 @@ envelope last enters +-2 dB of final (bench wakeup's measure).
 
 | input re knee | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 dB |
 |---|---|---|---|---|---|---|---|---|---|
-| wake-up (us) | 6.15 | 7.24 | 7.30 | 7.25 | 7.15 | refused | refused | refused | refused |
+| wake-up (us) | 6.44 | 7.63 | 7.83 | 7.84 | 7.83 | refused | refused | refused | refused |
 
 From knee +25 dB up the measure refuses: the preset (V_P, about -30 dB)
-puts the output within 10 dB of its final value at once (-6.1, -1.1, +3.2,
-+7.9 dB), so the bench's measure has no rise from below to time (a record
+puts the output within 10 dB of its final value at once (-6.5, -1.5, +3.1,
++7.6 dB), so the bench's measure has no rise from below to time (a record
 of the measure's scope, not a failure of the loop). Below, the times of
-7.2-7.3 us sit just after the boost's end (7 us after WAKE): the boosted
-release takes the gain up from -30 dB, and the envelope enters its band once
-the boost stops.
+7.6-7.8 us sit just after the boost's end (7 us after WAKE).
 
 ## Attack and release against step size
 
@@ -90,12 +91,13 @@ the bench's (6 dB up, 20 dB down) or half the step when that is smaller.
 
 | step (dB) | 10 | 15 | 20 | 25 | 30 | 35 |
 |---|---|---|---|---|---|---|
-| attack (us) | refused | 2.23 | 2.24 | 2.37 | 2.87 | 4.10 |
-| release (us) | 8.3 | 13.0 | 19.0 | 27.3 | 41.1 | 55.5 |
+| attack (us) | refused | 2.31 | 2.49 | 2.80 | 4.03 | 6.00 |
+| release (us) | 7.9 | 9.9 | 12.3 | 15.7 | 20.8 | 26.5 |
 
-The 10 dB step up is refused: the first period after it is only 3.0 dB above
-final (the attack is done within that period). The release grows with the
-step as the VINT span over I_rel, and steeper than linear in dB because the
-law steepens (V_S from 52 to 172 mV a segment): 35 dB takes 55 us. Beyond 25 dB the
-attack grows: the larger step leaves more VINT to cover through the steep
-end of the law, with the attack current saturated.
+The 10 dB step up is refused: the first period after it is only 4.0 dB above
+final (the attack is done within that period). The release runs on the fast
+rate until the output reaches the knee, and grows with the step as the VINT
+span over I_fast; it is steeper than linear in dB because the law steepens
+towards -30 dB. Beyond 25 dB the attack grows: the larger step leaves more
+VINT to cover through the steep end of the law, with the attack current
+saturated.
