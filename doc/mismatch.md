@@ -164,26 +164,22 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From the whole run of `.ci/run` on a clean clone of the README's revision
+From the whole run of `.ci/run` on a clean clone of revision 3f9db31
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
 other blocks as schematics; 8 seeds at each of the four corners):
 
-- compression: 1.32 to 4.29 dB over the 32 draws, 16 outside 2 dB; nominal
-  tt 1.75 dB (`signoff sim ... compress --corner tt --samples 0`). The
-  nominal error is the release's droop between firings near the knee (about
-  1.2 dB of gain a half-cycle at -10 dB; doc/failures.md, "Compression at
-  nominal tt"), and the budget's spread, sqrt(38^2 + 61^2) = 72 nA (0.65 dB,
-  1 sigma), comes on top of it: the output offset (61 nA against its 50 nA
-  budget) is the larger mismatch term.
-- attack 2.47-2.88 us, release 22.8-36.6 us, wake-up 6.42-7.98 us (boost
-  window 6 us), floor gain -1.40 to -0.28 dB.
+- compression: 0.34 to 1.85 dB over the 32 draws, all inside 2 dB. The
+  worst draws sit on the knee +0 segment, where the gain rests on the floor
+  and the loop does not fire: the floor loss (the mixer's 100 kOhm against
+  the input pair's 1/gm, -0.7 dB nominal at ss_cold) and the output pair's
+  offset (61 nA against its 50 nA budget) add there. In the regulated
+  segments the output offset leaves the two polarities about 2 o apart
+  (ss_cold sample 1: -1.35 to -1.53 dB on the positive peaks).
+- peak spread of one polarity: 0.003 to 0.40 dB, so the limit cycle of the
+  former design (2.9 dB) is gone on every draw.
+- attack 2.78-3.46 us, release 13.9-20.0 us, wake-up 6.47-9.56 us (boost
+  window 6 us), floor gain -1.11 to +0.08 dB.
 - The comparator's static thresholds over seeds, with its DC reference held
-  at zero correction (the raw offsets that the reference nulls in the loop):
-  `signoff sim signoff/trokel.toml comparator --corner tt --samples 8`
-  (schematic): positive 0.850-0.984 uA (sigma 53 nA), negative 0.922-1.080
-  uA (sigma 63 nA) at unity gain, and the same within 2 nA at -30 dB. The
-  budget's ~80 nA for these DC offsets stands against 53-63 nA measured on 8
-  draws, inside the DC reference's +-0.25 uA range. The same run gives the
-  current gain a_c 18.6-26.3 over the 8 draws (sigma 2.7): the row
-  comparator_gain is judged on the nominal draw only (no samples), and two
-  of the 8 draws are under its 20.
+  at zero correction, were measured on the former comparator (sigma 53 and
+  63 nA); the knee path and the sensing devices ahead of Z are unchanged, and
+  the run was not repeated on this netlist.
