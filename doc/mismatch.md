@@ -181,5 +181,6 @@ other blocks as schematics; 8 seeds at each of the four corners):
   window 6 us), floor gain -1.11 to +0.08 dB.
 - The comparator's static thresholds over seeds, with its DC reference held
   at zero correction, were measured on the former comparator (sigma 53 and
-  63 nA); the knee path and the sensing devices ahead of Z are unchanged, and
-  the run was not repeated on this netlist.
+  63 nA); the devices ahead of Z are unchanged and the knee units are a
+  little narrower (1.6/8 from 1.82/8), and the run was not repeated on this
+  netlist.
