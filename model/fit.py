@@ -371,43 +371,39 @@ def hold_time(t, iatt, fire, i_att, v_high, t_from=0.0, share=0.01):
     return t_f - t_a
 
 
-def threshold_delay(t, io, iatt, k, i_att, sign=1.0, t_from=0.0):
-    """Delay of the attack current: from the output current (times SIGN) first rising through
-    the threshold K after T_FROM to the attack current first rising through I_ATT/2 after
-    that. FitError when either crossing is missing."""
+def _edge_delay(t, io, iatt, k, i_att, sign, t_from, rising):
+    """From the output current (times SIGN) first passing K after T_FROM, rising or falling,
+    to the attack current first passing I_ATT/2 the same way after that."""
     t, io, ia = _checked(t, io, iatt)
     m = t >= t_from
     t, io, ia = t[m], io[m], ia[m]
     if t.size < 3:
         raise FitError("no samples after the step")
-    t_c = _first_crossing(t, sign * io, k, rising=True)
+    t_c = _first_crossing(t, sign * io, k, rising=rising)
     if t_c is None:
-        raise FitError(f"the output never crosses the threshold {k:.3g} A after {t_from:.3g} s")
+        raise FitError(f"the output never {'crosses' if rising else 'falls through'} the "
+                       f"threshold {k:.3g} A after {t_from:.3g} s")
     m = t >= t_c
-    t_h = _first_crossing(t[m], ia[m], 0.5 * i_att, rising=True)
+    t_h = _first_crossing(t[m], ia[m], 0.5 * i_att, rising=rising)
     if t_h is None:
-        raise FitError("the attack current never reaches half its saturated value")
+        raise FitError("the attack current never " +
+                       ("reaches half its saturated value" if rising
+                        else "falls through half its saturated value"))
     return t_h - t_c
+
+
+def threshold_delay(t, io, iatt, k, i_att, sign=1.0, t_from=0.0):
+    """Delay of the attack current: from the output current (times SIGN) first rising through
+    the threshold K after T_FROM to the attack current first rising through I_ATT/2 after
+    that. FitError when either crossing is missing."""
+    return _edge_delay(t, io, iatt, k, i_att, sign, t_from, rising=True)
 
 
 def release_delay(t, io, iatt, k, i_att, sign=1.0, t_from=0.0):
     """Delay of the attack current's end: from the output current (times SIGN) first falling
     through the threshold K after T_FROM to the attack current first falling through I_ATT/2
     after that. FitError when either crossing is missing."""
-    t, io, ia = _checked(t, io, iatt)
-    m = t >= t_from
-    t, io, ia = t[m], io[m], ia[m]
-    if t.size < 3:
-        raise FitError("no samples after the step")
-    t_c = _first_crossing(t, sign * io, k, rising=False)
-    if t_c is None:
-        raise FitError(f"the output never falls through the threshold {k:.3g} A after "
-                       f"{t_from:.3g} s")
-    m = t >= t_c
-    t_h = _first_crossing(t[m], ia[m], 0.5 * i_att, rising=False)
-    if t_h is None:
-        raise FitError("the attack current never falls through half its saturated value")
-    return t_h - t_c
+    return _edge_delay(t, io, iatt, k, i_att, sign, t_from, rising=False)
 
 
 def cm_loop(t, x, i_o, w_cm):

@@ -1,5 +1,5 @@
-"""Raw files for the stability and start-up tests: plots written as ngspice writes them, and the
-two .ac runs of a Tian probe on a loop whose gain is known."""
+"""Test inputs made here: raw files written as ngspice writes them, the two .ac runs of a Tian
+probe on a loop whose gain is known, and a transient's variable time grid."""
 
 from pathlib import Path
 
@@ -69,3 +69,11 @@ def two_pole_margin(a0, p1, p2):
     x = (-b + np.sqrt(b * b - 4 * a * c)) / (2 * a)
     fc = float(np.sqrt(x))
     return fc, float(180 - np.degrees(np.arctan(fc / p1) + np.arctan(fc / p2)))
+
+
+def grid(t_end, step=10e-9, seed=1):
+    """A variable time step as ngspice gives: steps drawn in [0.4, 1.6] * step, fixed seed."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.4, 1.6, int(1.2 * t_end / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end - 0.1 * step], t_end)

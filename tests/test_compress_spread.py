@@ -8,16 +8,15 @@ import pytest
 from measure import MeasureError
 from measure.compress import segment_spread, settled_mean, worst_mean, worst_spread
 
+import rawcases
+
 F = 500e3
 KNEE = 1e-6
 
 
-def grid(t_end, step=10e-9, seed=2):
-    """A variable time step as ngspice gives: steps drawn in [0.4, 1.6] * step, fixed seed."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.4, 1.6, int(1.2 * t_end / step))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < t_end - 0.1 * step], t_end)
+def grid(t_end, step=10e-9):
+    """The shared variable time grid, with this file's own seed."""
+    return rawcases.grid(t_end, step, seed=2)
 
 
 def cycling(t, pos_db, neg_db, dc=0.0):

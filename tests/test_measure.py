@@ -15,20 +15,13 @@ from measure.rawfile import RawError, read_raw, read_transient
 from measure.envelope import amplitude
 from measure.settle import MIN_STEP_DB, envelope_after, settling_time
 from measure.thd import thd_dbc
+from rawcases import grid
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 F = 500e3
 KNEE = 1e-6
 T_EVENT = 40e-6
-
-
-def grid(t_end, step=10e-9, seed=1):
-    """A variable time step as ngspice gives: steps drawn in [0.4, 1.6] * step, fixed seed."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.4, 1.6, int(1.2 * t_end / step))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < t_end - 0.1 * step], t_end)
 
 
 def tone(t, amp, dc=0.0):
