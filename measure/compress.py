@@ -43,16 +43,23 @@ class Headroom(NamedTuple):
     node: str      # the name of the lower side ("outp" or "outn" by default)
 
 
+def _settled_peaks(t, y, t0, t1, f, n_half):
+    """Half-period indices, peak times and signed peaks of the last n_half whole half periods
+    of [t0, t1]."""
+    ks = half_periods(t, f, t0, t1)
+    t_peak, peak = signed_peaks(t, y, f, t0, t1)
+    if len(peak) < n_half:
+        raise MeasureError(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us holds {len(peak)} whole half "
+                           f"periods in the record; {n_half} needed")
+    return ks[-n_half:], t_peak[-n_half:], peak[-n_half:]
+
+
 def segment_error(t, y, t0, t1, f=500e3, knee=1e-6, n_half=N_HALF):
     """Worst peak error in dB over the last n_half whole half periods of [t0, t1], sign kept.
 
     Each half period's error is 20*log10(|peak| / knee); the worst is the largest in magnitude.
     """
-    t_peak, peak = signed_peaks(t, y, f, t0, t1)
-    if len(peak) < n_half:
-        raise MeasureError(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us holds {len(peak)} whole half "
-                           f"periods in the record; {n_half} needed")
-    t_peak, peak = t_peak[-n_half:], peak[-n_half:]
+    _, t_peak, peak = _settled_peaks(t, y, t0, t1, f, n_half)
     with np.errstate(divide="ignore"):
         err = np.maximum(20 * np.log10(np.abs(peak) / knee), -180.0)
     w = int(np.argmax(np.abs(err)))
@@ -82,14 +89,6 @@ def headroom(t, a, b, s2, t_start, names=("outp", "outn")):
     return Headroom(float(db[ib]), float(t[sel[ib]]), names[1])
 
 
-def _settled_peaks(t, y, t0, t1, f, n_half):
-    """Half-period indices and signed peaks of the last n_half whole half periods of [t0, t1]."""
-    ks = half_periods(t, f, t0, t1)
-    _, peak = signed_peaks(t, y, f, t0, t1)
-    if len(peak) < n_half:
-        raise MeasureError(f"segment {t0 * 1e6:g}:{t1 * 1e6:g} us holds {len(peak)} whole half "
-                           f"periods in the record; {n_half} needed")
-    return ks[-n_half:], peak[-n_half:]
 
 
 def segment_spread(t, y, t0, t1, f=500e3, n_half=N_HALF):
@@ -100,7 +99,7 @@ def segment_spread(t, y, t0, t1, f=500e3, n_half=N_HALF):
     """
     if n_half < 4 or n_half % 2:
         raise MeasureError(f"spread needs an even number of half periods, at least 4; {n_half} given")
-    ks, peak = _settled_peaks(t, y, t0, t1, f, n_half)
+    ks, _, peak = _settled_peaks(t, y, t0, t1, f, n_half)
     best = None
     for parity in (0, 1):
         group = peak[ks % 2 == parity]

@@ -423,22 +423,14 @@ def test_cli_compress_figures(tmp_path, capsys):
     assert figs["mixdc_na"] == pytest.approx(-3.0, abs=0.05)
 
 
-def test_cli_compress_without_mixer_prints_nothing(tmp_path, capsys):
+@pytest.mark.parametrize("missing, name", [("with_mixer", "mixp"), ("with_replica", "rp")])
+def test_cli_compress_without_a_vector_prints_nothing(tmp_path, capsys, missing, name):
     t = grid(40e-6)
     raw = tmp_path / "compress.raw"
-    compress_raw(raw, t, levels(t, [(0, 40.01e-6, 0.0)]), with_mixer=False)
+    compress_raw(raw, t, levels(t, [(0, 40.01e-6, 0.0)]), **{missing: False})
     assert main(["compress", "--raw", str(raw), "--segments", "0:40e-6"]) == 1
     out, err = capsys.readouterr()
-    assert out == "" and "mixp" in err
-
-
-def test_cli_compress_without_replica_prints_nothing(tmp_path, capsys):
-    t = grid(40e-6)
-    raw = tmp_path / "compress.raw"
-    compress_raw(raw, t, levels(t, [(0, 40.01e-6, 0.0)]), with_replica=False)
-    assert main(["compress", "--raw", str(raw), "--segments", "0:40e-6"]) == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "rp" in err
+    assert out == "" and name in err
 
 
 def test_cli_attack_end_to_end(tmp_path):
