@@ -25,15 +25,15 @@
 *
 * Fixture on S2, the gain cell as S2 sees it (spice/trokel_gaincell.sp): the
 * sources of its output pairs, replicas and sense devices (M2a1/a2, M2b1/b2,
-* M2ra/rb, M3a/b: eight nfet_01v8 units of 15/0.5) all sit on S2 and together
-* feed 2*I_O + I_O + I_O = 12 uA into it at every gain (class A), which MF2
+* M2ra/rb, M3a/b: eight nfet_01v8 units of 30/0.75) all sit on S2 and together
+* feed 2*I_O + I_O + I_O = 10 uA into it at every gain (class A), which MF2
 * sinks (spice/trokel_follower.sp). XFC is those eight units (m=8, the cell's
 * W, L and source areas); a servo (BSV through LSV) sets their gates so that
-* they carry 12 uA at DC, as the cell's common-mode loop does, while CSV holds
-* the gates at AC ground, as the cell's input nodes (~0.5 pF) do at the
+* they carry 10 uA at DC, as the cell's common-mode loop does, while CSV holds
+* the gates at AC ground, as the cell's gate nodes (~0.5 pF) do at the
 * follower's crossover. So S2 sees the cell's current and its source
-* conductance, 12 uA/(n U_T), about 0.35 mS, seven times gm of MF1. An ideal
-* 12 uA source in their place leaves that conductance out and puts S2's pole
+* conductance, 10 uA/(n U_T), about 0.3 mS, six times gm of MF1. An ideal
+* 10 uA source in their place leaves that conductance out and puts S2's pole
 * at gm1/C: 25 deg at tt (doc/failures.md). CCELL, 0.3 pF, is the cell's
 * source capacitance as the follower's header estimates it; kept on top of
 * the units' own junctions and gates, it counts them twice, on the safe side
@@ -50,9 +50,9 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VVI vint 0 0.8
 IIV iv 0 2u
-XFC fd gfc s2 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 m=8 as=4.35 ad=4.35 ps=30.6 pd=30.6
+XFC fd gfc s2 0 sky130_fd_pr__nfet_01v8 w=30 l=0.75 m=8 as=8.7 ad=8.7 ps=60.6 pd=60.6
 VMC vdd fd 0
-BSV gsv 0 V = 0.6 + 1.2*tanh(1e8*(12u - i(vmc))/1.2)
+BSV gsv 0 V = 0.6 + 1.2*tanh(1e8*(10u - i(vmc))/1.2)
 LSV gsv gfc 1e6
 CSV gfc 0 1
 CCELL s2 0 0.3p

@@ -34,7 +34,7 @@ VPBT rbt ibt 0
 VPBK rbk iknee 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
-xgc inp inn outp outn rp rn s2 cms cms ibg en vddm 0 trokel_gaincell
+xgc inp inn outp outn rp rn s2 cms cms xa xa xb xb ibg en vddm 0 trokel_gaincell
 xcmp rp rn ikc iac vint firec 0 en cmr cmr ga ga vddm 0 trokel_comparator
 xint vint irx bst fire off floor pref en vddm 0 trokel_integrator
 xfol vint s2 yf yf floor ivf en vddm 0 trokel_follower

@@ -32,7 +32,14 @@
 *     level-shifted input diode a (RP, the follower MSA, GA, PDA); probe VPLA
 *     below, between the comparator's pins GAS (return side, the follower's
 *     source) and GA (forward side, the gates), which the macro joins;
-*     printed, no row (side b is its mirror image).
+*     printed, no row (side b is its mirror image);
+*   input_loop_pm_deg, input_loop_fc_mhz  the gain cell's input loop (M1a,
+*     INP, the common gate MCa, XA), in differential mode: probe VPIL below,
+*     between the cell's pins XAC (return side, MCa's drain) and XA (forward
+*     side, the quad's gates), which the macro joins, and its twin VPILB on
+*     side b, driven in antiphase (so are the current injections), so that
+*     the common-mode loop, which senses the sum of the sides, stays quiet;
+*     side a's vectors give the loop gain.
 * Cross-check, not the rows' figures: the old closed-loop step estimate
 * (measure/stepresp.py, second-order overshoot, worst of the three points),
 * printed as cell_cm_pm_step_deg (+10 % step of IB at 3 us, the output
@@ -61,8 +68,10 @@ VMIX vmix 0 0.6
 VAMP amp 0 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
-xgc inp inn outp outn rp rn s2 cms cm3 ib en vddm 0 trokel_gaincell
+xgc inp inn outp outn rp rn s2 cms cm3 xa xac xb xbc ib en vddm 0 trokel_gaincell
 VPCM cms cm3 0
+VPIL xa xac 0
+VPILB xb xbc 0
 xfol vint s2 yf yg floor iv en vddm 0 trokel_follower
 VPF yg yf 0
 xcmp rp rn ik ia vcmp fire 0 en cmx cmr gas ga vddm 0 trokel_comparator
@@ -81,11 +90,16 @@ ICCI 0 pcci dc 0 ac 0
 VCCI pcci cmx 0
 ICLI 0 pcli dc 0 ac 0
 VCLI pcli gas 0
+IILI 0 pili dc 0 ac 0
+VILI pili xac 0
+IILIB 0 pilib dc 0 ac 0
+VILIB pilib xbc 0
 .save i(v.xf.vsp) i(v.xf.vsn) v(s2) v(floor) v(vddm)
 .save v(cms) v(cm3) i(vpcm) i(vcmi)
 .save v(yg) v(yf) i(vpf) i(vfoi)
 .save v(cmr) v(cmx) i(vpcc) i(vcci)
 .save v(ga) v(gas) i(vpla) i(vcli)
+.save v(xa) v(xac) i(vpil) i(vili)
 .control
 set num_threads=1
 alter @iac[acmag] = 1
@@ -215,6 +229,29 @@ while j < 3
   let cli_ii = i(vcli)
   write $rawf cli_fwd cli_ret cli_ip cli_ii
   alter @icli[acmag] = 0
+* gain cell's input loop, differential: voltage injection, then current injection
+  alter @vpil[acmag] = 1
+  alter @vpilb[acmag] = 1
+  alter @vpilb[acphase] = 180
+  ac dec 40 10 10G
+  let ilv_fwd = v(xa)
+  let ilv_ret = v(xac)
+  let ilv_ip = i(vpil)
+  let ilv_ii = i(vili)
+  write $rawf ilv_fwd ilv_ret ilv_ip ilv_ii
+  alter @vpil[acmag] = 0
+  alter @vpilb[acmag] = 0
+  alter @iili[acmag] = 1
+  alter @iilib[acmag] = 1
+  alter @iilib[acphase] = 180
+  ac dec 40 10 10G
+  let ili_fwd = v(xa)
+  let ili_ret = v(xac)
+  let ili_ip = i(vpil)
+  let ili_ii = i(vili)
+  write $rawf ili_fwd ili_ret ili_ip ili_ii
+  alter @iili[acmag] = 0
+  alter @iilib[acmag] = 0
 * closed-loop steps for the cross-check
   tran 2n 9u
   let icm = i(v.xf.vsp) + i(v.xf.vsn)

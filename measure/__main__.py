@@ -15,7 +15,8 @@ startup    t_us                 --t-event T --vector V[,V...] (bias currents or 
 stability  cell_cm_pm_deg, cell_cm_fc_mhz,    --raw FILE[,FILE...] (one for each gain, each with
            follower_pm_deg, follower_fc_mhz   the .ac runs of the loops' Tian probes)
            comp_cm_pm_deg, comp_cm_fc_mhz,
-           comp_ls_pm_deg, comp_ls_fc_mhz
+           comp_ls_pm_deg, comp_ls_fc_mhz,
+           input_loop_pm_deg, input_loop_fc_mhz
            cell_cm_pm_step_deg,               [--segments tcm:tend,tf:tend: the icm and s2 steps
            follower_pm_step_deg               of the cross-check, their times and judging ends]
 
@@ -165,7 +166,8 @@ def measure(args):
 
 
 # loops judged by the stability bench: figure prefix -> the probe's vector prefix in the raw file
-STABILITY_LOOPS = (("cell_cm", "cm"), ("follower", "fo"), ("comp_cm", "cc"), ("comp_ls", "cl"))
+STABILITY_LOOPS = (("cell_cm", "cm"), ("follower", "fo"), ("comp_cm", "cc"), ("comp_ls", "cl"),
+                   ("input_loop", "il"))
 
 
 def _stability(args, note):

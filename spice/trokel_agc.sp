@@ -1,8 +1,8 @@
 * Trokel AGC macro
 .subckt trokel_agc VDD VSS INP INN OUTP OUTN IBC IBT IKNEE EN_BIAS EN_LOOP PRESET BOOST
-* gain cell: CMS, CM3 and the follower's YF, YG are probe pin pairs, joined here
-xgc INP INN OUTP OUTN RP RN S2 CMS CMS IB EN_BIAS VDD VSS trokel_gaincell
-* comparator: its probe pin pairs CMX, CMR and GAS, GA joined here
+* gain cell: its probe pin pairs CMS, CM3 and XA, XAC and XB, XBC joined here
+xgc INP INN OUTP OUTN RP RN S2 CMS CMS XA XA XB XB IB EN_BIAS VDD VSS trokel_gaincell
+* comparator and follower: their probe pin pairs CMX, CMR, GAS, GA and YF, YG joined here
 xcmp RP RN IK IA VINT FIRE PRESET EN_LOOP CMR CMR GA GA VDD VSS trokel_comparator
 xint VINT IR BOOST FIRE PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
 xfol VINT S2 YF YF FLOOR IV EN_LOOP VDD VSS trokel_follower

@@ -10,7 +10,8 @@ XC5 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF unit of C_INT
 * W = 0.42 at L = 20 fails the kit model at ss (Pclm < 0).
 XMRP IR IR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ I_IR reference diode, 1 uA; 48 um^2 (gm/Id 9.3 /V, sigma_VT 0.85 mV); VSG 1.32 V at ss -40 C leaves the bias sink 0.3 V
 XMRP2 RD IR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 1:1 copy into the nfet diode RD
-XMRP3 HS IR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ hold source, 1/15 of MRP's W/L but 150-190 nA (narrow pfet), far above the net leakage on VINT (1.5 nA at ff 85 C); no matching needed
+XMRP3 HS1 IR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ hold source, two long devices in series: about 36 nA at tt, half the slow release, so a loop that fires at the floor is not pushed off it; far above the net leakage on VINT (1.5 nA at ff 85 C)
+XMRP4 HS IR HS1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 2
 XMRD1 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet reference diode, unit R 1 of 7 (143 nA each)
 XMRD2 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit R 2 of 7
 XMRD3 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit R 3 of 7

@@ -175,10 +175,11 @@ def test_runs_that_are_not_the_probe_are_refused():
 # --- command line ---------------------------------------------------------------------
 
 def _gain_file(path, t_cm, t_fo):
-    """A stability raw file: the comparator's common-mode loop (cc) takes the cell loop's gain,
-    its input diode's loop (cl) the follower's, so every loop is judged on known gains."""
+    """A stability raw file: the comparator's common-mode loop (cc) and the cell's input loop (il)
+    take the cell loop's gain, the comparator's input diode's loop (cl) the follower's, so every
+    loop is judged on known gains."""
     write_plots(path, probe_plots("cm", F, t_cm) + probe_plots("fo", F, t_fo)
-                + probe_plots("cc", F, t_cm) + probe_plots("cl", F, t_fo))
+                + probe_plots("cc", F, t_cm) + probe_plots("cl", F, t_fo) + probe_plots("il", F, t_cm))
 
 
 def _run(*args):
@@ -200,10 +201,11 @@ def test_cli_worst_of_two_gains_in_both_orders(tmp_path):
         out.append(figs)
     assert out[0] == out[1]
     fc, pm = two_pole_margin(*poor)
-    for loop in ("cell_cm", "follower", "comp_cm", "comp_ls"):
+    for loop in ("cell_cm", "follower", "comp_cm", "comp_ls", "input_loop"):
         assert out[0][f"{loop}_pm_deg"] == pytest.approx(pm, abs=0.2)
         assert out[0][f"{loop}_fc_mhz"] == pytest.approx(fc / 1e6, rel=0.005)
-    assert set(out[0]) == {f"{loop}_{fig}" for loop in ("cell_cm", "follower", "comp_cm", "comp_ls")
+    assert set(out[0]) == {f"{loop}_{fig}" for loop in ("cell_cm", "follower", "comp_cm", "comp_ls",
+                                                        "input_loop")
                            for fig in ("pm_deg", "fc_mhz", "dc_db")}
     assert out[0]["cell_cm_dc_db"] == pytest.approx(20 * np.log10(poor[0]), abs=0.1)
 
@@ -254,7 +256,7 @@ def test_cli_prints_the_step_cross_check_beside(tmp_path):
     raw = tmp_path / "g.raw"
     tran = ("Transient Analysis", ["time", "icm", "v(s2)"],
             [t, step(3e-6, 0.5, 6e-6, 0.6e-6), step(6e-6, 0.7, 0.1, 0.01)])
-    write_plots(raw, [p for tag in ("cm", "fo", "cc", "cl")
+    write_plots(raw, [p for tag in ("cm", "fo", "cc", "cl", "il")
                       for p in probe_plots(tag, F, two_pole(F, 300.0, 50e3, 20e6))] + [tran])
     r, figs = _run("--raw", str(raw), "--segments", "3e-6:5.9e-6,6e-6:9e-6")
     assert r.returncode == 0, r.stderr

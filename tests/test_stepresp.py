@@ -54,7 +54,8 @@ def _write_raw(path, t, icm, s2):
     from rawcases import probe_plots, sweep, write_plots
     f = sweep()
     t_loop = 1e3 / (1 + 1j * f / 1e4)
-    write_plots(path, [p for tag in ("cm", "fo", "cc", "cl") for p in probe_plots(tag, f, t_loop)]
+    write_plots(path, [p for tag in ("cm", "fo", "cc", "cl", "il")
+                      for p in probe_plots(tag, f, t_loop)]
                 + [("Transient Analysis", ["time", "icm", "v(s2)"], [t, icm, s2])])
 
 
