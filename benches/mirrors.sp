@@ -38,7 +38,7 @@ xgc inp inn outp outn rp rn s2 cms cms xa xa xb xb ibg en vddm 0 trokel_gaincell
 xcmp rp rn ikc iac vint firec 0 en cmr cmr ga ga vddm 0 trokel_comparator
 xint vint irx bst fire off floor pref en vddm 0 trokel_integrator
 xfol vint s2 yf yf floor ivf en vddm 0 trokel_follower
-xbias ibc ibt iknee en en off ib ia ir iv ik pref vddm 0 trokel_bias
+xbias ibc ibt iknee en en off ib ia ir iv ik pref pref vddm 0 trokel_bias
 VMIB ibg ib 0
 VMIA iac ia 0
 VMIR irx ir 0

@@ -335,3 +335,10 @@ worse.
      - ``compress`` with 32 draws, ``floor_gain`` with 32 draws; the row
        stands in ``signoff/pending`` while a draw misses.
 
+   * - R42
+     - Outside the locked draws, knee +0 missed 2 dB at ss_cold (2.71 dB):
+       0.8 dB floor loss, 75 nA output offset.
+     - blocks compression
+     - Regulated input with cascodes recovers the floor; larger quad units;
+       weaker hold at the floor.
+     - rows ``compression_3sigma``, ``input_loop_stability``

@@ -8,7 +8,8 @@ A layout aid, not a sign-off check: it is run by hand after
 
 A differential cell drawn as two mirror images couples every other net X
 equally to both nets of a pair: C(X,P) = C(X,N) for (OUTP,OUTN), (RP,RN),
-(INP,INN). Between two pairs the mirror maps P to N on both, so the direct
+(INP,INN), (XA,XB), (XAC,XBC) and the cascodes' sources (NOA,NOB),
+(NRA,NRB). Between two pairs the mirror maps P to N on both, so the direct
 terms C(Pa,Pb) = C(Na,Nb) and the cross terms C(Pa,Nb) = C(Na,Pb) must
 agree. A row is flagged when the difference exceeds both tol-ff and tol-rel
 of the larger value. The exit status is 1 when a row is flagged.
@@ -19,7 +20,7 @@ import re
 import sys
 from collections import defaultdict
 
-PAIRS = [("OUTP", "OUTN"), ("RP", "RN"), ("INP", "INN")]
+PAIRS = [("OUTP", "OUTN"), ("RP", "RN"), ("INP", "INN"), ("XA", "XB"), ("XAC", "XBC"), ("NOA", "NOB"), ("NRA", "NRB")]
 
 
 def read_caps(path):
@@ -73,7 +74,7 @@ def main():
         bad += flag
         print(f"{lp:<12}{cp:8.2f}   {ln:<12}{cn:8.2f}{d:8.2f}{'  <--' if flag else ''}")
     c = lambda a, b: caps.get(frozenset((a, b)), 0.0)
-    print(f"INP-INN {c('INP', 'INN'):.2f} fF, OUTP-OUTN {c('OUTP', 'OUTN'):.2f} fF, RP-RN {c('RP', 'RN'):.2f} fF")
+    print(", ".join(f"{p}-{n} {c(p, n):.2f} fF" for p, n in PAIRS))
     print(f"{bad} row(s) over {args.tol_ff} fF and {args.tol_rel:.0%}")
     return 1 if bad else 0
 

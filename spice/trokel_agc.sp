@@ -6,7 +6,7 @@ xgc INP INN OUTP OUTN RP RN S2 CMS CMS XA XA XB XB IB EN_BIAS VDD VSS trokel_gai
 xcmp RP RN IK IA VINT FIRE PRESET EN_LOOP CMR CMR GA GA VDD VSS trokel_comparator
 xint VINT IR BOOST FIRE PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
 xfol VINT S2 YF YF FLOOR IV EN_LOOP VDD VSS trokel_follower
-xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VDD VSS trokel_bias
+xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VINT VDD VSS trokel_bias
 * estimated wire loads until drawn
 CWRP RP VSS 10f
 CWRN RN VSS 10f

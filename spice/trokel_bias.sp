@@ -1,6 +1,6 @@
 * Trokel bias
 
-.subckt trokel_bias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VDD VSS
+.subckt trokel_bias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VINT VDD VSS
 * enable inverters
 XMI1 ENB EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ EN_BIAS inverter
 XMI2 ENB EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ EN_BIAS inverter
@@ -42,10 +42,12 @@ XMPD NP2 NP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8
 XMPO PREF NP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ 4 uA into the replica
 XMPO2 VR NP2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ 4 uA into the resistor branch
 XMPO3 G2 NP2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ 1 uA into the VP follower
-XMR1a PREF PREF VP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower replica, unit 1 of 2: 2 x MF1 at 2 x I_V, same density; body at VSS as MF1
-XMR1b PREF PREF VP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower replica, unit 2 of 2
+XMR1a PREF VINT VP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower replica, unit 1 of 2: 2 x MF1 at 2 x I_V, same density; body at VSS as MF1; gate on VINT itself, so the preset switch's drop is inside the loop
+XMR1b PREF VINT VP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=18.6 pd=18.6 $ follower replica, unit 2 of 2
 * VP is held low-impedance by a flipped follower (MSF, MSH), so that the
-* preset transient (VINT from VDD, 20 pF) sinks through MR1 at once.
+* preset transient (VINT from VDD, 20 pF) sinks through MR1 at once. While
+* VINT is above its preset level MR1 pulls PREF towards VP, which turns the
+* preset switch fully on; outside PRESET MR1 has no drain current.
 XMSD VR VR VRS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ level-shift diode, 4 uA
 XRP VRS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=53 $ ~50 kOhm: V(VRS) = 4 uA x RP ~ 0.2 V, S2 at about -30 dB
 XMSF G2 VR VP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ 1 uA: a quarter of MSD at a quarter of its current, so VP = V(VRS)

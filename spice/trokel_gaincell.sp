@@ -22,6 +22,10 @@ XM3b NS XB S2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.75 as=8.7 ad=8.7 ps=60.6 pd=6
 * almost none of the signal
 XMCa XAC VB INP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ common gate, carries M1's current into INP; at M1's W/L x 2, INP stays at 0.20-0.27 V from unity to -30 dB
 XMCb XBC VB INN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ common gate, side b
+* input shunts: source an overload's excess into INP, INN from VDD, so the
+* inputs and X stay above VSS (no junction conducts into the substrate)
+XMDa VDD XR INP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ MC's unit with its gate 0.25 V below VB: at most 0.4 % of M1's current (ff_hot), on once INP falls 0.25 V
+XMDb VDD XR INN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ input shunt, side b
 * cascodes: output, replica and sense drains at INP's level, so the quad's
 * drain voltages match and G = 1 at S2 = VSS holds
 XMOa OUTP VB NOA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ output cascode, MC's unit: its drain tracks INP at unity

@@ -10,8 +10,9 @@ XC5 VINT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF unit of C_INT
 * W = 0.42 at L = 20 fails the kit model at ss (Pclm < 0).
 XMRP IR IR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ I_IR reference diode, 1 uA; 48 um^2 (gm/Id 9.3 /V, sigma_VT 0.85 mV); VSG 1.32 V at ss -40 C leaves the bias sink 0.3 V
 XMRP2 RD IR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 1:1 copy into the nfet diode RD
-XMRP3 HS1 IR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ hold source, two long devices in series: about 36 nA at tt, half the slow release, so a loop that fires at the floor is not pushed off it; far above the net leakage on VINT (1.5 nA at ff 85 C)
-XMRP4 HS IR HS1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 2
+XMRP3 HS1 IR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ hold source, three long devices in series: 22-29 nA, a third of the slow release, so a loop that fires at the floor is not pushed off it; far above the net leakage on VINT (1.5 nA at ff 85 C); 0.5 wide, since a 0.42/20 pfet fails the kit model at ss (Pclm < 0)
+XMRP4 HS2 IR HS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 2 of 3
+XMRP5 HS IR HS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 3 of 3
 XMRD1 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ nfet reference diode, unit R 1 of 7 (143 nA each)
 XMRD2 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit R 2 of 7
 XMRD3 RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit R 3 of 7
@@ -41,7 +42,7 @@ XMBS2 VINT BOOST N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 * hold at the floor
 XMHS VINT FLOORB HS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ hold switch, on at the floor
 * preset switch
-XMPN VINT PRESET PREF VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ preset switch, low VT: conducts at VINT ~ 0.9 V with VDD = 1.62 V, ss, -40 C; 16 wide (from 4): it alone carries the preset transient there, with little overdrive
+XMPN VINT PRESET PREF VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ preset switch, low VT: at VINT ~ 0.9 V with VDD = 1.62 V, ss, -40 C it conducts only because the bias block pulls PREF towards VP while VINT is above its preset level; 16 wide (from 4)
 XMPP VINT PRESETB PREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.6 pd=8.6 $ preset switch, pfet half for VINT near VDD; standard VT: an lvt pfet leaked 0.73 uA in power-down at ff 85 C
 * power-down pull-up
 XMPU VINT EN MPU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ EN low: VINT to VDD (maximum attenuation), no current once there; two long devices in series: a 1/0.15 pfet leaked 20 nA into VINT at ff 85 C

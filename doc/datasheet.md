@@ -16,7 +16,7 @@ II to IV, in weak-inversion CMOS, with no trim.
 
 | block | file | what it does |
 |---|---|---|
-| gain cell | `spice/trokel_gaincell.sp`, drawn by `layout/trokel_gaincell.tcl` | symmetrical current mirror whose gain in dB is linear in its source voltage S2; common-mode loop on the output side holds I_O = 2.5-2.9 uA a side; class A; capped at unity by the follower's floor |
+| gain cell | `spice/trokel_gaincell.sp`, drawn by `layout/trokel_gaincell.tcl` | symmetrical current mirror whose gain in dB is linear in its source voltage S2; regulated low-impedance input and cascoded drains; common-mode loop on the output side holds I_O = 2.5 uA a side; class A; capped at unity by the follower's floor |
 | follower | `spice/trokel_follower.sp`, drawn by `layout/trokel_follower.tcl` | flipped voltage follower VINT to S2; floor flag at unity gain |
 | comparator | `spice/trokel_comparator.sp` | symmetrical mirror with a common-mode loop of gain two; compares both half-cycles of the replica's current with the knee; attack current proportional to the excess with no dead zone; fire flag; DC reference balancing the half-cycles |
 | integrator | `spice/trokel_integrator.sp` | C_INT 20 pF MIM, two-rate release (slow while the loop fires), boosted release, release stop and hold at the floor, preset |
@@ -29,7 +29,7 @@ II to IV, in weak-inversion CMOS, with no trim.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | analog supply and ground |
-| INP, INN | in | the mixer's DC current zero (within 1 uA a side); the pins sit at the input pair's VGS, 0.4-0.7 V | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
+| INP, INN | in | the mixer's DC current zero (within 1 uA a side); the input loop holds the pins at 0.20-0.27 V | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
 | OUTP, OUTN | out | into the filter's diode inputs near VDD - 0.6 V | differential output current I_O +- i; the knee is i = 1 uA peak |
 | IBC | in | current sourced into the pin | 4 uA constant: the gain cell's I_O and common-mode reference |
 | IBT | in | current sourced into the pin | 1 uA PTAT at 27 C: attack, release, boost, follower, preset reference |
@@ -59,45 +59,69 @@ up from zero at wake-up.
 
 Each side is a weak-inversion mirror (the reference's section III-A, Figs. 3
 and 4). The input device M1 has its source at VSS (S1), while the output,
-replica and sense devices M2, M2' and M3 have their sources at S2. With the
-body at VSS the gain is
+replica and sense devices M2, M2' and M3 have their sources at S2, and all
+four share the gate node X (XA, XB). With the body at VSS the gain is
 
     G = I(M2)/I(M1) = exp(-(V(S2) - V(S1))/U_T),  S1 = VSS,  S2 >= VSS
 
 so the gain in dB is linear in VC = S2 - S1. Gates draw no current, so the
 reference's base-current correction is not needed. M1, M2, M2' and M3 are
-built from one 15/0.5 unit, so G = 1 at S2 = S1 is set by unit matching
+built from one 30/0.75 unit, so G = 1 at S2 = S1 is set by unit matching
 rather than by a length-dependent threshold difference.
+
+The input is regulated. A diode-connected M1, as in the reference, would
+present its 1/gm (about 10 kOhm at unity gain) against the mixer's own
+100 kOhm and lose 0.8 dB of the signal at ss_cold. Here M1's drain is the
+input node, and the common-gate device MC passes M1's current from X into
+INP. A rise of INP lowers MC's current, X rises and M1 sinks more, so the
+loop holds INP with 52-57 dB of gain at low frequency and the mixer's
+resistor takes almost none of the signal: the gain at the floor is -0.09 to
+-0.14 dB at the four corners (bandwidth bench, schematic). The loop crosses
+over at 9-13 MHz at unity and 310-430 MHz at -30 dB with 58-67 deg of margin
+(row input_loop_stability; the stability bench breaks it at the pin pairs
+XA/XAC and XB/XBC, which are one net each in the macro).
+
+MC's gate VB comes from a replica of X: the diode M1R, one quad unit fed by
+two M6 units, has M1's current density at every gain, and 1 uA of IB through
+the 250 kOhm poly resistor RS raises VB 0.25 V above it. INP then sits at
+0.20-0.27 V from unity to -30 dB, enough to keep M1 saturated. Cascodes on
+the same VB (MO on the output pair, MR on the replica, MS on the sense pair),
+at MC's density, hold the drains of M2, M2' and M3 at INP's level. The four
+devices of a side then see the same drain voltage, so G = 1 at S2 = VSS holds
+without drain-induced barrier lowering, and the output current does not
+depend on the voltage of the filter's input.
 
 The common-mode loop senses the output side. M3a and M3b copy the output
 pair's current at half scale into CMS, where it is compared with IREF = IB =
 2.5 uA. The error drives M4, the pfet mirror M5 and the input bias sources
-M6a and M6b, so the output pair is held at I_O a side at every gain and the
-input pair carries I_O/G. The replica pair M2' hands I_O/2 +- i/2 to the
-comparator at a common mode that does not move with gain. `benches/gaincell_dc.sp`
-at tt (cell alone, filter fixture, S2 for 0 and -30 dB at 100 kHz) gives
-I_O = 2.89 uA at unity and 2.68 uA at -30 dB. I_O sits above IREF because the
-sense devices M3 work with their drains at CMS (about 0.55 V) and the output
-pair at OUTP (about 1.3 V), so drain-induced barrier lowering on L = 0.5
-lifts the output. At -30 dB the input units run in moderate inversion, where
-the small-signal gain exceeds the current ratio, so the input pair carries
-156 uA a side for a small-signal gain of -30 dB (same run), five times the
-31.6 uA input peak there.
+M6a and M6b into X, so the output pair is held at I_O a side at every gain
+and the input pair carries I_O/G. The replica pair M2' hands I_O/2 +- i/2 to
+the comparator at a common mode that does not move with gain.
+`benches/gaincell_dc.sp` (cell alone, filter fixture, S2 for 0 and -30 dB at
+100 kHz) gives I_O = 2.50 uA at both gains and every corner. At -30 dB the
+input units run in moderate inversion, where the small-signal gain exceeds
+the current ratio, so the input pair carries 129 uA a side for a
+small-signal gain of -30 dB at tt (121-137 uA over the corners), four times
+the 31.6 uA input peak there.
 
 The gain is capped at one because the follower cannot pull S2 below VSS.
-The input devices are diode-connected MOSFETs that cannot saturate as the
-reference's bipolar inputs can, and the class-A bias is five times the
-largest input peak, so the reference's input shunts Qda and Qdb have no
-counterpart here. The common-mode loop's dominant pole is at CMS (3.2 pF
-MIM), and M5 is a 1:2 diode because a 1:4 one put its pole under the loop's
-crossing. Its margin is the row cell_cm_stability.
+The input shunts MDa and MDb play the part of the reference's Qda and Qdb.
+They are nfets from VDD with their gates on XR, 0.25 V below VB, so in
+normal operation they carry at most 0.4 % of M1's current (ff_hot). An
+overload that pulls more than the class-A bias out of an input turns them
+on before the input or X falls below VSS, so no junction conducts into the
+substrate (the model fit's 24 uA overload step at ss_hot: -0.10 V, against
+-0.50 V without them). The common-mode loop's
+dominant pole is at CMS (3.2 pF MIM), and M5 is a 1:2 diode because a 1:4
+one put its pole under the loop's crossing. Its margin is the row
+cell_cm_stability.
 
 ### Follower
 
 The follower (the reference's section III-C, Fig. 6) is a flipped voltage
 follower. MF1 (gate VINT, source S2) runs at the fixed current I_V = 2 uA,
 and the shunt device MF2, driven from MF1's drain Y, sinks what S2 must
-carry: the cell's output, replica and sense devices, 12 uA at every gain
+carry: the cell's output, replica and sense devices, 10 uA at every gain
 since the cell is class A. So S2 = VINT - VGS(MF1), VINT sees a gate only,
 and MF1's body at VSS gives dS2/dVINT = 1/n. Seen from VINT the gain law is
 G = exp(-(VINT - VINT0)/V_S) with V_S = n U_T, which `model/fit.py` measures
@@ -108,7 +132,7 @@ into deep triode, so S2 cannot go below VSS and G cannot exceed one. A
 current comparison on Y (a 2 uA pull-up against the long nfet MFLN) flags
 FLOOR = 1 at Y of about VT + 0.5 V, which stops the release and holds VINT
 in the integrator. VINT then dithers where the flag trips, so MF2 (160/0.5)
-sees that gate voltage while it sinks the cell's 12 uA, and S2 rests 0.23-0.47
+sees that gate voltage while it sinks 12 uA (the cell's 10 uA and I_V), and S2 rests 0.23-0.47
 mV above VSS at the four corners (compress runs, floor segment), about 0.1
 dB of gain. I_V is 2 uA rather than 1 uA because gm(MF1)
 sets the pole at S2, which carries the cell's source capacitance of about
@@ -138,11 +162,16 @@ at 1 uA, gm/Id 8.4 /V, 1.1 % a unit; unit C, 2/8 at 0.5 uA, 1.2 %; unit K,
 capacitance per unit of current. PTAT currents over a PTAT V_S keep the
 attack and release times flat over temperature.
 
-PREF is a replica of the follower's device (two units of MF1 at twice I_V,
-the same density), diode-connected, with its source on VP, the drop of a
-PTAT 4 uA across a kit poly resistor, held low-impedance by a flipped
-follower. So PREF is the VINT at which the follower puts S2 at VP, chosen
-for about -30 dB, and the preset tracks the follower over the corners.
+The preset reference is a replica of the follower's device MR1 (two units
+of MF1 at twice I_V, the same density), with its source on VP, the drop of
+a PTAT 4 uA across a kit poly resistor, held low-impedance by a flipped
+follower. Its gate is VINT itself and its drain PREF, which the preset
+switch joins to VINT, so the preset settles where MR1 carries the 4 uA:
+VINT is the level at which the follower puts S2 at VP, chosen for about
+-30 dB, and the preset tracks the follower over the corners. While VINT is
+above that level MR1 pulls PREF down towards VP, so the switch, whose
+nfet has little overdrive at VINT near 0.9 V at ss, 1.62 V, -40 C, is
+driven fully on and the switch's drop is inside the loop.
 
 ### Comparator
 
@@ -220,7 +249,7 @@ attack current comes from the comparator, and this block sinks the release.
 | FIRE = 1 | I_slow = IR/14, 71 nA (two units R in series) | the loop fires at the knee: half the former droop |
 | FIRE = 0 | I_fast = I_slow + 2 units R, 357 nA | the output is below the knee: a 25 dB release in 15-18 us |
 | BOOST = 1 | slow plus 7 units R, 1.07 uA | the wake-up window |
-| FLOOR = 1 | none; a hold of 150-190 nA sources into VINT | VINT rests on the unity-gain floor |
+| FLOOR = 1 | none; a hold of 22-29 nA sources into VINT | VINT rests on the unity-gain floor |
 
 The droop near unity falls from 1.15 to about 0.58 dB a half-cycle. The
 release units R are 0.5/20 in strong inversion (a 0.42/20 unit fails the

@@ -666,3 +666,91 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   ran on 2 nA and 40 nA steps over 7500 points.
 - Fix: 5 nA and 100 nA steps: the same figures at tt to four digits in
   4.9 minutes.
+
+## Knee +0 segment over 2 dB on draws outside the locked eight
+- Run: `signoff sim signoff/trokel.toml compress --corner ss_cold --samples 40`
+  (seeds 1 to 40, extracted core).
+- Seen: 9 of 40 draws over 2 dB, all on the knee +0 segment (worst 2.71 dB,
+  seed 37); mean + 3 sigma 3.08 dB over the 40, 2.43 dB over seeds 1 to 16
+  (row compression_3sigma). The locked eight reach 1.85 dB.
+- Cause: at the knee +0 input the loop rests on the unity-gain floor, where
+  the peak is the input times the floor gain less the output pair's
+  differential offset. The floor gain was -0.8 dB at ss_cold (the mixer's
+  100 kOhm against the input diode's 1/gm), and the offset was 75 nA rms at
+  ss_cold (140-157 nA on the failing draws).
+- Tried: larger quad units alone, on a gain-cell bench of floor gain and
+  offset over 40 seeds: 30/0.5 and 15/1 gave 41-46 nA but left the floor at
+  -0.8 dB, so mean + 3 sigma stayed near 2 dB; 30/1 and 15/2 took the
+  bandwidth at ss_hot to 8.3-8.7 MHz.
+- Tried: a common-gate input loop without cascodes: the floor gain rose to
+  +0.4 to +1.1 dB at ss_hot, since M1's drain sat at 0.2 V and M2's at
+  0.8 V (drain-induced barrier lowering), past the +0.5 dB of floor_gain.
+- Tried: the input loop with cascodes and 30/0.5 units: 1.85 dB at ss_cold,
+  and the hold fault of the next note.
+- Fix: the input loop (common gate MC, VB from a replica of X raised 0.25 V),
+  cascodes on the output, replica and sense drains, and units of 30/0.75:
+  floor gain -0.1 dB, offset 50 nA at ss_cold (41 nA at tt), compression_3sigma
+  1.72 dB at ss_cold on the extracted cell; 40 draws at ss_cold read
+  0.13-1.71 dB, none over 2 dB, mean + 3 sigma 1.81 dB.
+
+## Hold at the floor pushed a firing loop off it
+- Run: compress at ss_cold, seeds 1 to 16, after the input loop.
+- Seen: seed 4, knee +0 segment: peaks of 1.01 uA dipping to 0.87-0.92 uA
+  every few half-cycles, spread 1.13 dB (row peak_spread).
+- Cause: the floor now sits at the loop's regulated level, so the loop fires
+  there. FIRE then selects the slow release (68 nA), and the hold's 150-190
+  nA pushed VINT through the floor's dead band before FLOOR cleared.
+- Fix: a hold of 22-29 nA (three 0.5/20 pfets in series), about a third of
+  the slow release. On the extracted cell compression_3sigma at ss_cold went
+  from 1.98 dB (a hold of 36 nA) to 1.72 dB; peak spread stays under 1 dB.
+
+## Input loop's probe read the common-mode loop
+- Run: `benches/stability.sp` with a Tian probe on side a's input loop only.
+- Seen: loop gain 0 dB from 10 Hz to 100 kHz, a crossover below 1 MHz and a
+  "margin" of 190-212 deg.
+- Cause: the common-mode loop also closes through side a's X node, and the
+  AC-coupled mixer leaves INP no DC path but the input loop, so the probe of
+  one side measured the two loops together.
+- Fix: both sides probed in antiphase (VPIL, VPILB and their current
+  injections), so the common-mode loop, which senses the sum, stays quiet:
+  +52 to +57 dB at DC, 58.5-67 deg.
+
+## Longer input bias sources cut the common-mode loop's margin
+- Run: `signoff sim signoff/trokel.toml stability --schematic`, M5, M6 20/2.
+- Seen: cell_cm_stability 38.5-44.9 deg (at least 45).
+- Cause: the larger gates on D4 put the M5 diode's pole near the loop's
+  crossing.
+- Fix: M5, M6 stay 20/1 (51.4-58.5 deg); their share of the offset is in
+  `doc/mismatch.md`.
+
+## Model fit hung at ss_hot after the input loop
+- Run: `signoff sim signoff/trokel.toml model_rel --corner ss_hot`.
+- Seen: the bench timed out after 10 minutes in the fit's block runs (the
+  comparator step on the schematic, the common-mode overload step on the
+  extracted cell); the other corners took about 90 s. With method=gear the
+  overload step ran in 7 s and showed INN and XB at -0.50 V.
+- Cause: an overload that pulls more than the class-A bias out of an input
+  took that input down to the substrate junctions, and through MC, in
+  triode, the gate node X with it. The junctions' exponential clamp stalled
+  the trapezoidal steps. Without the input loop only the input fell.
+- Fix: the input shunts MDa, MDb (nfets from VDD, gates on XR): INN stays
+  above -0.10 V on the same step, and the fit at ss_hot runs in the usual
+  time.
+
+## Wake-up 10.1 us on a draw: the preset stopped 0.1 V short
+- Run: `signoff sim signoff/trokel.toml wakeup -j 8` (extracted gain cell,
+  8 draws a corner), after the input loop.
+- Seen: ss_cold sample 5 10.12 us (the other draws 6.46-8.2 us). VINT left
+  the 1 us bias stage at 1.03 V, 0.1 V above its preset level, and the
+  boosted release needed until about 12 us to bring the gain up.
+- Cause: the preset switch joins VINT to PREF, the diode of the follower
+  replica MR1. Near 0.9 V at ss, 1.62 V, -40 C its nfet (lvt, source near
+  0.9 V) and pfet (VSG about 1 V) are both close to threshold, so the last
+  0.1 V took more than the stage, by an amount that moved with the draws of
+  the switch and the bias block. The draws of the earlier netlists hid it
+  (9.56 us was the worst of the locked eight). With an ideal switch in its
+  place every draw at ss_cold took 6.4-8.1 us.
+- Fix: MR1's gate is VINT itself and its drain PREF. While VINT is above
+  the preset level MR1 pulls PREF towards VP, which drives the switch fully
+  on, and the preset settles where MR1 carries its 4 uA: the same level as
+  the former diode. Wake-up at ss_cold 7.51-8.07 us over the 8 draws.

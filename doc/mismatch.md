@@ -20,14 +20,15 @@ reference mirrors, and the comparator (its own section, below).
   1 mV in a DC operating point, and the change of each quantity is recorded.
   A device's share is |d x / d VT| * sigma_VT; the budget is their root sum
   square. Circuits: those of `benches/mirrors.sp` and
-  `benches/gaincell_dc.sp` (unity gain, and S2 = 0.179 V for -30 dB). This
-  is a design script, not kept; gm/Id and currents come from the same
-  operating points (device gm over Id).
+  `benches/gaincell_dc.sp` (unity gain, and S2 for -30 dB: 0.158 V for the
+  present gain cell, 0.179 V for the former one). This is a design script,
+  not kept; gm/Id comes from the same operating points (device gm over Id,
+  or the sensitivity over sigma_VT and the unit's current).
 - **[M8]** `signoff sim CONFIG mirrors --corner tt --samples 8` and the same
   for `gaincell_dc` (seeds 1 to 8), with a configuration that lists the two
   decks beside the project's cells and corners. The two decks are in
   `benches/`; they are not yet listed in `signoff/trokel.toml`.
-- **[M40]** `gaincell_dc` as [M8] with `--samples 40`.
+- **[M40]** `gaincell_dc` as [M8] with `--samples 40`, at tt and ss_cold.
 - **[B8]** whole-loop benches of `signoff/trokel.toml` with `--samples 8`,
   named where used.
 
@@ -89,41 +90,50 @@ the lower one carries most of the sensitivity.
 
 | contributor | devices | W/L, area | current a unit | gm/Id | sigma_VT | budget [S], unity | at -30 dB |
 |---|---|---|---|---|---|---|---|
-| input pair | XM1a1, XM1a2, XM1b1, XM1b2 | 15/0.5, 7.5 um^2 | 1.24 uA | 23.2 | 1.36 mV | 38 nA | 42 nA |
-| output pair | XM2a1, XM2a2, XM2b1, XM2b2 | 15/0.5, 7.5 um^2 | 1.45 uA | 23.0 | 1.36 mV | 46 nA | 43 nA |
-| input bias sources | XM6a1-4, XM6b1-4 | 20/1, 20 um^2 | 0.45 uA | 17.5 | 1.31 mV | 14 nA | 18 nA |
-| **output offset, all** | | | | | | **61 nA** | **63 nA** |
+| input pair | XM1a1, XM1a2, XM1b1, XM1b2 | 30/0.75, 22.5 um^2 | 1.25 uA | 23.7 | 0.71 mV | 21 nA | 21 nA |
+| output pair | XM2a1, XM2a2, XM2b1, XM2b2 | 30/0.75, 22.5 um^2 | 1.25 uA | 23.9 | 0.71 mV | 21 nA | 22 nA |
+| input bias sources | XM6a1-4, XM6b1-4 | 20/1, 20 um^2 | 0.63 uA | 17.3 | 1.31 mV | 20 nA | 17 nA |
+| input loop and cascodes | XMCa/b, XMOa/b, XMRa/b, XMS | 40/0.5, 20/0.5 | | | | under 0.5 nA | under 0.5 nA |
+| **output offset, all** | | | | | | **36 nA** | **35 nA** |
 
-Measured: [M8] 80 nA at unity and 81 nA at -30 dB; [M40] 65 nA and 67 nA.
-Target 50 nA: **not met**. M1 and M2 alone give 59 nA at the actual I_O
-(2.89 uA at unity, tt); at 2.5 uA they would give about 52 nA. The unit is
-kept at 15/0.5 for the unity-gain bandwidth. First build ([S], IB = 3 uA):
-79 nA, of which M6 (10/0.5, four a side) 36 nA.
+Measured: [M40] 41 nA at unity and 40 nA at -30 dB at tt, 50 nA and 48 nA
+at ss_cold (gm/Id is higher at -40 C). Target 50 nA: met at tt. The common
+gate MC carries M1's current whatever its threshold, and a cascode's
+threshold moves only its source, so neither shifts the output. The input
+bias sources M6 are now a third of the total; a longer M6 (20/2) took
+4 nA off the total but put the M5 diode's pole under the common-mode loop's
+crossing (38.5 deg at ff_hot), so M6 stays at 20/1. The former cell (units
+of 15/0.5, IB = 2.5 uA, I_O 2.9 uA from drain-voltage effects): 61 nA [S],
+65 nA [M40].
 
 Standing current I_O (a common-mode quantity): MB, MREF (16/4, 64 um^2,
-2.5 uA, gm/Id 12.3, sigma_VT 0.73 mV) 25 nA each, M3a and M3b 44 nA each:
-85 nA at unity, 80 nA at -30 dB [S]; measured 88 and 79 nA [M8], 91 and
-82 nA [M40]; plus IB from the bias block, 18 nA.
+2.5 uA, gm/Id 12.3, sigma_VT 0.73 mV) 23 nA each, M3a and M3b 21 nA each,
+the four M2 units 11 nA each: 48 nA at unity [S]; measured 45 nA [M40];
+plus IB from the bias block, 18 nA.
 
-I_O itself, `gaincell_dc` without mismatch: 2.89 uA at unity and 2.68 uA at
--30 dB at tt (2.66/2.47 at ss_cold, 3.07/2.83 at ff_hot, 2.79/2.58 at
-ss_hot). The input pair carries 156 uA a side at -30 dB at tt (139-156 uA at
-the four corners), against the 31.6 uA input peak: class A.
+I_O itself, `gaincell_dc` without mismatch: 2.50 uA at unity and at -30 dB
+at every corner (2.497-2.505 uA), since the cascodes give the output, replica
+and sense devices the same drain voltage. The input pair carries 129 uA a
+side at -30 dB at tt (121-137 uA at the four corners), against the 31.6 uA
+input peak: class A.
 
 Layout (layout/trokel_gaincell.tcl, doc/layout.png): the twelve
-15/0.5 units of M1, M2, M2' and M3 stand in one 2 x 6 common-centroid array
+30/0.75 units of M1, M2, M2' and M3 stand in one 2 x 6 common-centroid array
 inside a ring of dummy units (4 x 8 in all): M1a, M1b, M2a and M2b each have
 their two units on opposite corners of a cross about the centre, so a linear
 gradient cancels in the input-output ratio that sets G = 1; the single units
 M2'a/M2'b and M3a/M3b stand one above the other at the row ends (M3 left,
 M2' right), the upper row being the lower one's other side, column by
 column, so that the wiring of the two sides is drawn as mirror images
-(doc/failures.md, "wake-up refused on the drawn gain cell"). M5 and
-M6 are a 2 x 5 common-centroid array of 20/1 units with dummy columns; MB and
-MREF are drawn ABBA in 8/4 halves. Each unit is drawn as two fingers of half
-its width (7.5/0.5, 10/1); the kit draws one threshold per finger, and two
-draws of W/2 give the sigma of one of W (the geometry factor is 1 at 7.5 um),
-so the budget above holds for the extracted netlist.
+(doc/failures.md, "wake-up refused on the drawn gain cell"). The VB replica
+M1R takes a place in the top dummy row; its match to M1 sets only INP's DC
+level. M5, M6 and M6R are a 2 x 6 common-centroid array of 20/1 units with
+dummy columns; MB and MREF are drawn ABBA in 8/4 halves. The cascodes and MC
+(units of 20/0.5) stand in their own array below the quad, each row its own
+mirror image. Each quad unit is drawn as two fingers of half its width
+(15/0.75, 10/1 for M5 and M6); the kit draws one threshold per finger, and
+two draws of W/2 give the sigma of one of W (the geometry factor is 1 at
+15 um), so the budget above holds for the extracted netlist.
 
 ## Comparator (spice/trokel_comparator.sp)
 
