@@ -19,6 +19,7 @@ brackets). A missing file, an empty table or a line that does not parse fails.
 import argparse
 import csv
 import json
+import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
@@ -47,12 +48,16 @@ def read_run(folder):
                 v = float(line["value"])
             except ValueError:
                 sys.exit(f"datasheet_table: {values}: value {line['value']!r} of {line['row']} does not parse")
-            corner = line["where"].split()[0]
+            corner = line["where"].split()[0].rstrip(",")
             key = (line["row"], corner)
             e = rows.setdefault(key, {"vals": [], "unit": line["unit"], "views": set(), "n": 0})
             e["vals"].append(v)
             e["views"].add(line["netlist"])
             e["n"] += 1
+            # a row judged on a statistic gives mean - 3 sigma and mean + 3 sigma
+            stat = re.search(r"3sigma of (\d+) samples", line["where"])
+            if stat:
+                e["draws"] = f"mean -+ 3 sigma of {stat.group(1)}"
     if not rows:
         sys.exit(f"datasheet_table: {values} holds no value")
     return name, rows
@@ -77,7 +82,7 @@ def table(runs, what, renames=None, model_rows=()):
         for (row, corner), e in rows.items():
             lo, hi = min(e["vals"]), max(e["vals"])
             val = fmt(lo) if lo == hi else f"{fmt(lo)} to {fmt(hi)}"
-            out.append(f"| {name} | {row} | {corner} | {val} | {e['unit']} | {e['n']} | "
+            out.append(f"| {name} | {row} | {corner} | {val} | {e['unit']} | {e.get('draws', e['n'])} | "
                        f"{view_of(name, row, e['views'], renames, model_rows)} |")
     return out
 

@@ -16,7 +16,7 @@ supplies, host references, filter fixture and mixer fixture, its 100 kOhm DC-cou
                gain i_out/i_in at 100 kHz (.ac, differential) against VINT; VG[k] is the
                VINT where the gain is 5k dB below its unity-gain floor (k = 0..7), so the
                law between knots is the measured, steepening one; G_F is the gain on the
-               floor (the mixer's loss). I_O: the output pair's standing current on the floor.
+               floor (the share of the input that the mixer's 100 kOhm takes). I_O: the output pair's standing current on the floor.
   CM loop      VINT at VG[2]: an input step to 3 I_O of output (class-A overload) for 2 us;
                W_CM, the rate of the gain cell's common-mode loop, is the least-squares
                match of the model's class-A sides and loop (cm_loop) to the output and the

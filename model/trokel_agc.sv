@@ -6,8 +6,8 @@
 //
 //   gain cell + follower   G = exp(-(VINT - VINT0)/V_S),  G <= 1
 //                          x = G_F * G * i_in; G_F the gain on the floor,
-//                          the mixer's 100 kOhm against the input pair's
-//                          1/gm
+//                          the share of the input current that the mixer's
+//                          100 kOhm takes
 //   class-A sides          S = max(0, u), the output pair's standing
 //                          current; sides P, N = max(0, S +- x);
 //                          i_out = (P - N)/2
@@ -68,36 +68,36 @@ module trokel_agc #(
     // follower, schematics of the rest), made by model/fit.py in
     // `signoff sim signoff/trokel.toml model --corner tt`.
     // gain law: VINT (V) at 0, -5, -10, ..., -35 dB of gain (VG[0] = VINT0)
-    parameter real VG [0:7] = '{0.584113, 0.613785, 0.643457, 0.674404,
-                                0.708862, 0.750851, 0.809254, 0.907505},
-    parameter real G_F     = 0.9689,    // gain on the unity-gain floor (-0.27 dB): the mixer's 100 kOhm against the input pair's 1/gm
-    parameter real I_O     = 2.870e-6,  // the class-A output pair's standing current
-    parameter real W_CM    = 3.216e6,   // rate of the gain cell's CM loop, 1/s
+    parameter real VG [0:7] = '{0.582997, 0.609668, 0.636338, 0.664378,
+                                0.695230, 0.731696, 0.780685, 0.872094},
+    parameter real G_F     = 0.9851,    // gain on the unity-gain floor (-0.13 dB)
+    parameter real I_O     = 2.493e-6,  // the class-A output pair's standing current
+    parameter real W_CM    = 3.825e6,   // rate of the gain cell's CM loop, 1/s
     // comparator, each half-cycle: threshold and gain dIx/d|i| of the
     // proportional part, zero crossing and gain of the steep part,
     // saturated current, each at 0, -20, -25 and -30 dB of the law (GC_DB),
     // linear in dB between and held beyond; delay; FIRE's hold
-    parameter real K_P   [0:3] = '{0.8968e-6, 0.8972e-6, 0.8973e-6, 0.8975e-6},
-    parameter real K_N   [0:3] = '{0.8818e-6, 0.8821e-6, 0.8821e-6, 0.8822e-6},
-    parameter real A_P   [0:3] = '{2.097, 2.094, 2.093, 2.092},
-    parameter real A_N   [0:3] = '{2.570, 2.568, 2.567, 2.566},
-    parameter real KS_P  [0:3] = '{1.0955e-6, 1.0961e-6, 1.0962e-6, 1.0963e-6},
-    parameter real KS_N  [0:3] = '{1.0301e-6, 1.0305e-6, 1.0306e-6, 1.0306e-6},
-    parameter real AS_P  [0:3] = '{8.096, 8.093, 8.093, 8.089},
-    parameter real AS_N  [0:3] = '{10.190, 10.189, 10.187, 10.183},
-    parameter real I_ATT [0:3] = '{2.8930e-6, 2.8931e-6, 2.8928e-6, 2.8925e-6},
+    parameter real K_P   [0:3] = '{0.8800e-6, 0.8801e-6, 0.8801e-6, 0.8801e-6},
+    parameter real K_N   [0:3] = '{0.8648e-6, 0.8649e-6, 0.8649e-6, 0.8649e-6},
+    parameter real A_P   [0:3] = '{2.137, 2.135, 2.134, 2.134},
+    parameter real A_N   [0:3] = '{2.619, 2.617, 2.616, 2.616},
+    parameter real KS_P  [0:3] = '{1.0750e-6, 1.0751e-6, 1.0752e-6, 1.0752e-6},
+    parameter real KS_N  [0:3] = '{1.0103e-6, 1.0105e-6, 1.0105e-6, 1.0105e-6},
+    parameter real AS_P  [0:3] = '{8.247, 8.247, 8.247, 8.246},
+    parameter real AS_N  [0:3] = '{10.380, 10.380, 10.382, 10.379},
+    parameter real I_ATT [0:3] = '{2.8933e-6, 2.8932e-6, 2.8930e-6, 2.8926e-6},
     parameter real T_D     = 103.4e-9,
-    parameter real T_DF    = 65.3e-9,   // delay of the attack's end
-    parameter real T_HOLD  = 6.15e-6,
+    parameter real T_DF    = 68.0e-9,   // delay of the attack's end
+    parameter real T_HOLD  = 6.14e-6,
     // integrator: release while firing, after T_HOLD without an attack,
     // with BOOST; current sourced into VINT at the floor
-    parameter real C_INT   = 20.48e-12,
+    parameter real C_INT   = 20.59e-12,
     parameter real I_SLOW  = 68.5e-9,
     parameter real I_FAST  = 350.4e-9,
     parameter real I_BOOST = 1.055e-6,
-    parameter real I_HOLD  = 160.4e-9,
-    parameter real V_P     = 0.8391,    // preset level (PREF, about -30 dB)
-    parameter real T_PRE   = 33.3e-9,   // preset: EN_BIAS to 63 % of the way to V_P
+    parameter real I_HOLD  = 24.1e-9,
+    parameter real V_P     = 0.8339,    // preset level (PREF, about -30 dB)
+    parameter real T_PRE   = 12.9e-9,   // preset: EN_BIAS to 63 % of the way to V_P
     parameter real V_RAIL  = 1.8,       // VINT in power-down (pulled to VDD)
     parameter real DT      = 2e-9      // time step
 ) (

@@ -20,7 +20,7 @@ XM2rb NRB XB S2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.75 as=8.7 ad=8.7 ps=60.6 pd
 XM3b NS XB S2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.75 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ CM sense, one unit
 * input loop: MC holds INP at a low impedance, so the mixer's 100 kOhm takes
 * almost none of the signal
-XMCa XAC VB INP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ common gate, carries M1's current into INP; at M1's W/L x 2, INP stays at 0.20-0.27 V from unity to -30 dB
+XMCa XAC VB INP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ common gate, carries M1's current into INP; M1's W/L (two units), so INP stays at 0.20-0.27 V from unity to -30 dB
 XMCb XBC VB INN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6 $ common gate, side b
 * input shunts: source an overload's excess into INP, INN from VDD, so the
 * inputs and X stay above VSS (no junction conducts into the substrate)

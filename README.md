@@ -32,7 +32,10 @@ JSSC, 1994), sections II to IV, in weak-inversion CMOS.
 Blocks: `spice/trokel_gaincell.sp`, `spice/trokel_comparator.sp`,
 `spice/trokel_integrator.sp`, `spice/trokel_follower.sp`,
 `spice/trokel_bias.sp`, top `spice/trokel_agc.sp`; sequencer
-`rtl/trokel_seq.sv`. The comparator compares both half-cycles of the
+`rtl/trokel_seq.sv`. The gain cell's input is held at a low impedance by a
+common-gate loop and its output, replica and sense drains are cascoded, so
+the mixer's 100 kOhm takes almost none of the signal at the unity-gain floor
+and the quad's drain voltages match. The comparator compares both half-cycles of the
 replica's current through a symmetrical mirror with a common-mode loop of
 gain two, clamped knee comparisons, an attack current proportional to the
 excess over the knee with no dead zone, and a DC reference that balances the
@@ -44,7 +47,9 @@ Design review: `doc/design_review.rst`; design failures met on the way:
 `doc/failures.md`. The datasheet is **[doc/datasheet.md](doc/datasheet.md)**.
 
 The core is drawn: the gain cell (its quad as one common-centroid array with
-dummies, the common-mode loop and its MIM beside it) and the follower, each by
+dummies, the input loop's common-gate devices, the cascodes and the input
+shunts in an array below it, the common-mode loop, its MIM and the VB
+resistor beside them) and the follower, each by
 one Magic Tcl script (`layout/trokel_gaincell.tcl`,
 `layout/trokel_follower.tcl`) that places the kit's device generators with the
 sizes read from `spice/` (`make layout`, GDS into `build/gds/`). Each has its
@@ -66,7 +71,7 @@ model-records` runs the long records on it
 ## Results
 
 Every figure below is from the whole run of `.ci/run` on a clean clone of
-revision 3f9db31 (`signoff run signoff/trokel.toml`, configuration `trokel`,
+revision 53849b4 (`signoff run signoff/trokel.toml`, configuration `trokel`,
 kind models): the gain cell and the follower as their **extracted** netlists
 (Magic, capacitance only, from `make layout`), the comparator, integrator,
 bias block and the sequencer's buffers as schematics; signoff prints "met on
@@ -74,43 +79,50 @@ the schematic" for such a mixed run, and its notes name the blocks simulated
 from SPICE. "Worst" is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C), ff_hot (1.98 V, 85 C) and ss_hot (1.62 V, 85 C), and over 8 mismatch
 seeds at each corner where the row has samples (32 draws), unless the row
-names fewer corners. The rows on the drawn cells alone come from their own
-configurations (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`)
-in the same run. All three configurations are SIGNOFF PASS, and
-`signoff/pending` lists nothing. Every row at every corner is in the
-datasheet's results table.
+names fewer corners or more draws. The rows on the drawn cells alone come
+from their own configurations (`signoff/trokel_gaincell.toml`,
+`signoff/trokel_follower.toml`) in the same run. All three configurations are
+SIGNOFF PASS; `signoff/pending` lists one open finding (the wake-up bench's
+final value, below). Every row at every corner is in the datasheet's results
+table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 1.85 dB (0.34-1.85) | ss_cold, sample 1 | met |
-| attack, 25 dB step up, 32 draws | at most 5 us | 3.46 us (2.78-3.46) | ss_cold, sample 3 | met |
-| release, 25 dB step down, 32 draws | at most 40 us | 20.0 us (13.9-20.0) | ss_cold, sample 6 | met |
-| gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 14.7 MHz at 0 dB; above 1 GHz at -30 dB | ss_hot | met |
-| supply at unity gain | at most 190 uA | 60.1 uA | tt | met |
-| power-down | at most 1 uA | 0.23 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 9.56 us (6.47-9.56) | ss_cold, sample 4 | met |
-| dynamic range, estimate from .noise (stretch) | at least 35 dB | 49.1 dB | ff_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -39.1 dBc (-41.3 to -39.1) | tt | met (printed) |
-| function, loop from start, knee +15 dB | at most 2 dB | 0.41 dB (0.05-0.41) | ss_hot | met |
-| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 58.3 deg | ff_hot | met |
-| comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 63.0 deg | ss_cold | met |
-| follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 78.1 deg | ff_hot | met |
-| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.48 us | ss_cold, 1 us ramp | met |
-| model attack against the transistors' | at most 15 % | 9.6 % (1.6-9.6) | ss_hot | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 0.80 dB (0.13-0.80) | ff_hot, sample 6 | met |
+| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.72 dB (1.12-1.72) | ss_cold | met |
+| attack, 25 dB step up, 32 draws | at most 5 us | 3.28 us (2.70-3.28) | ss_hot, sample 8 | met |
+| release, 25 dB step down, 32 draws | at most 40 us | 21.1 us (12.4-21.1) | ss_cold, sample 6 | met |
+| gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 12.9 MHz at 0 dB; 54 MHz at -30 dB | ff_hot; ss_hot | met |
+| supply at unity gain | at most 190 uA | 62.0 uA | tt | met |
+| power-down | at most 1 uA | 0.34 uA | ff_hot | met |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws | at most 10 us | 8.32 us (6.54-8.32) | ff_hot, sample 8 | met |
+| dynamic range, estimate from .noise (stretch) | at least 35 dB | 50.6 dB | ss_hot | met (printed) |
+| THD at the knee (stretch) | at most -30 dBc | -38.3 dBc (-41.0 to -38.3) | ff_hot | met (printed) |
+| function, loop from start, knee +15 dB | at most 2 dB | 0.31 dB (0.02-0.31) | ss_hot | met |
+| cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 47.7 deg | ff_hot | met |
+| input loop phase margin, differential (project row) | at least 45 deg | 56.6 deg | ss_hot | met |
+| comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 61.9 deg | ss_cold | met |
+| follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 72.5 deg | ff_hot | met |
+| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.67 us | ss_cold, 1 us ramp | met |
+| model attack against the transistors' | at most 15 % | 2.6 % (0.3-2.6) | ss_hot | met |
 | sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| model release (project row) | at most 40 us | 18.4 us (15.1-18.4) | ss_cold | met |
-| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.40 dB (0.003-0.40) | ss_cold, sample 4 | met |
-| compression with 1 uA of input DC either way (project row) | at most 2 dB | 0.81 dB | ss_cold | met |
-| attack after a quiet period (project row) | at most 5 us | 4.16 us | ss_cold | met |
-| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 3.57 us | ff_hot | met |
-| net leakage on VINT at the floor (project row) | -3 to 3 nA | -1.48 nA | ff_hot | met |
-| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | -1.11 dB (-1.11 to +0.08) | ss_hot, sample 1 | met |
-| final envelope after the release step (project row) | -2 to 2 dB | 0.36 dB | ss_hot | met |
-| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.77 V | ss_cold | met |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.015 dB | ss_cold | met |
-| gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 14.7 MHz at 0 dB (14.7-19.5); above 1 GHz at -30 dB | ss_hot | met; DRC, LVS clean; layout fault caught |
-| follower alone: phase margin, extracted (own configuration) | at least 45 deg | 81.6 deg (81.6-81.9) | ss_cold | met; DRC, LVS clean |
+| model release (project row) | at most 40 us | 16.8 us (14.1-16.8) | ss_cold | met |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.75 dB (0.004-0.75) | ss_cold, sample 5 | met |
+| compression with 1 uA of input DC either way (project row) | at most 2 dB | 0.22 dB | ss_cold | met |
+| attack after a quiet period (project row) | at most 5 us | 4.27 us | ss_cold | met |
+| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.99 us | ff_hot | met |
+| net leakage on VINT at the floor (project row) | -3 to 3 nA | +1.46 nA | ff_hot | met |
+| gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | +0.07 dB (-0.23 to +0.07) | ss_cold, sample 4 | met |
+| final envelope after the release step (project row) | -2 to 2 dB | 0.26 dB | ss_hot | met |
+| output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.0008 dB | ff_hot | met |
+| gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 12.9 MHz at 0 dB (12.9-18.5); 54 MHz at -30 dB | ff_hot | met; DRC, LVS clean; layout fault caught |
+| follower alone: phase margin, extracted (own configuration) | at least 45 deg | 77.7 deg (77.7-78.1) | ss_cold | met; DRC, LVS clean |
+
+Open: the wake-up bench takes its final value 17-25 us after WAKE, and on a
+60 us record of the former gain cell some draws outside the locked eight were
+still rising there; no row judges a settled final yet (`signoff/pending`).
 
 Phase margins come from the loop gain (a Tian probe
 in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
@@ -118,9 +130,12 @@ in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. The macro's spec check took 22.4 minutes of the whole
-run on 8 cores and its faults 3.6 minutes; `.ci/run` took 27.2 minutes in
-all, with an empty HOME. The envelope of the attack step at tt (`make agc`):
+`doc/failures.md`. The macro's spec check took 44.6 minutes of the whole
+run on 8 cores and its faults 4.7 minutes; `.ci/run` took 50.6 minutes in
+all, with an empty HOME, over the 30 minutes that CI aims at. The comparator
+bench, whose DC sweeps fall back to gmin stepping at every point, took 19
+minutes a corner with the present gain cell. The envelope of the attack step
+at tt (`make agc`):
 
 ![attack step at tt](doc/agc_attack.png)
 
@@ -138,10 +153,10 @@ whole run all three are SIGNOFF PASS.
 
 Planted faults (patches in `tests/faults/`, each caught in the last run):
 `release_reference_open` (the copy that feeds the release reference diode
-drawn to a dead net, so no release flows: row release_final, -31.0 to -26.2
+drawn to a dead net, so no release flows: row release_final, -31.6 to -25.4
 dB), `release_fast_stop_inverted` (the fast release units' stop switch on
 FLOOR in place of FLOORB, so only the slow rate is left: the fit measures it
-and row model_release fails, 54.3-65.7 us at the four corners),
+and row model_release fails, 44.2-59.2 us at the four corners),
 `gaincell_replica_side` (a replica unit drawn on the wrong side: LVS) and
 `seq_boost_short` (the boost window a cycle short: the sequencer bench, 52 failed checks).
 

@@ -74,12 +74,13 @@ present its 1/gm (about 10 kOhm at unity gain) against the mixer's own
 100 kOhm and lose 0.8 dB of the signal at ss_cold. Here M1's drain is the
 input node, and the common-gate device MC passes M1's current from X into
 INP. A rise of INP lowers MC's current, X rises and M1 sinks more, so the
-loop holds INP with 52-57 dB of gain at low frequency and the mixer's
-resistor takes almost none of the signal: the gain at the floor is -0.09 to
--0.14 dB at the four corners (bandwidth bench, schematic). The loop crosses
-over at 9-13 MHz at unity and 310-430 MHz at -30 dB with 58-67 deg of margin
-(row input_loop_stability; the stability bench breaks it at the pin pairs
-XA/XAC and XB/XBC, which are one net each in the macro).
+loop holds INP with 51-57 dB of gain at low frequency and the mixer's
+resistor takes almost none of the signal: the gain at the floor is -0.13 to
+-0.15 dB at the four corners (the model fit's gain law, extracted cell). The
+loop crosses over at 8-12 MHz at unity and 270-375 MHz at -30 dB with 57-66
+deg of margin (row input_loop_stability, extracted cell; the stability bench
+breaks it at the pin pairs XA/XAC and XB/XBC, which are one net each in the
+macro).
 
 MC's gate VB comes from a replica of X: the diode M1R, one quad unit fed by
 two M6 units, has M1's current density at every gain, and 1 uA of IB through
@@ -132,9 +133,9 @@ into deep triode, so S2 cannot go below VSS and G cannot exceed one. A
 current comparison on Y (a 2 uA pull-up against the long nfet MFLN) flags
 FLOOR = 1 at Y of about VT + 0.5 V, which stops the release and holds VINT
 in the integrator. VINT then dithers where the flag trips, so MF2 (160/0.5)
-sees that gate voltage while it sinks 12 uA (the cell's 10 uA and I_V), and S2 rests 0.23-0.47
-mV above VSS at the four corners (compress runs, floor segment), about 0.1
-dB of gain. I_V is 2 uA rather than 1 uA because gm(MF1)
+sees that gate voltage while it sinks 12 uA (the cell's 10 uA and I_V), and S2 rests 0.28-0.33
+mV above VSS at the four corners (compress runs, floor segment, no
+mismatch), about 0.1 dB of gain. I_V is 2 uA rather than 1 uA because gm(MF1)
 sets the pole at S2, which carries the cell's source capacitance of about
 0.3 pF.
 
@@ -201,8 +202,8 @@ times the positive one and 2.5 times the negative one). A bleed I_B of about
 26 nA at tt (six 0.42/16 nfets in series off the knee diode) keeps PXD
 conducting, so a peak above the knee gets attack current at once. PXO copies
 PXD 1:1 into AT, and a twin stack about 14 % wider takes I_B and the clamps'
-idle share back out of AT, so no attack current flows at rest (-1.8 nA at
-tt, +1.9 nA at ff_hot, comparator bench `rest_na`). The 1:1 pfet units are
+idle share back out of AT, so no attack current flows at rest (-3.3 to
++1.9 nA over the corners, comparator bench `rest_na`). The 1:1 pfet units are
 equal 2/2 devices, because the pfet threshold depends on width. A second,
 steep path adds 7.2 and 7 times the excesses above a threshold of about 0.6
 I_att, subtracted in its own diode T2, and PLIM caps the sum at I_att. Near
@@ -222,7 +223,7 @@ spread of each polarity's settled peaks (row peak_spread).
 K is 0.89 uA at tt. The settled peak sits about 15 % above K, because the
 replica carries 0.9 of the output's signal and the clamp starts softly, so
 K is set for a settled peak on the knee. The static thresholds at 10 % of the
-saturated attack are 1.041 and 1.000 uA at tt (comparator bench).
+saturated attack are 1.021 and 0.981 uA at tt (comparator bench).
 
 A DC reference balances the two half-cycles. VD integrates a fifth of the
 positive excess against a fifth of the negative one, each capped at I_PC of
@@ -236,8 +237,7 @@ Node FC takes a 1:1 copy of the PXD current, loses 2 I_B through a sink and
 has 100 fF on it, and two inverters make FIRE. At rest FC is low. A firing
 loop brings about I_slow on average, more than the net sink, so FIRE goes
 high, and after the last attack FC falls at I_B, so FIRE drops 6-7 us
-later (the model fit's block run). On the compress run at tt FIRE is high the whole time in the three
-regulated segments and low on the floor segment.
+later (the model fit's block run).
 
 ### Integrator
 
@@ -275,147 +275,158 @@ passives high). Rows marked with mismatch draw 8 fixed seeds at each corner
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of revision 3f9db31
+From the whole run of `.ci/run` on a clean clone of revision 53849b4
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted,
 the other blocks as schematics; 8 seeds at each corner where the row has
-mismatch). Every configuration is SIGNOFF PASS.
+mismatch, 16 for compression_3sigma). Every configuration is SIGNOFF PASS.
 
 | row | limit | result | view |
 |---|---|---|---|
-| compression, knee to +30 dB, 32 draws | within 2 dB | 0.34-1.85 dB (worst ss_cold, sample 1, on the knee +0 segment) | transistors, extracted core |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.78-3.46 us | transistors, extracted core |
-| release, 25 dB step down, 32 draws | at most 40 us | 13.9-20.0 us | transistors, extracted core |
-| gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 14.7 MHz (ss_hot, unity); above 1 GHz at -30 dB | extracted |
-| supply at unity gain | at most 190 uA | 60.1 uA (tt) | transistors |
-| power-down | at most 1 uA | 0.23 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.47-9.56 us | transistors with the sequencer co-simulated |
-| dynamic range (stretch) | at least 35 dB | 49.1 dB (ff_hot) | .noise estimate |
-| THD at the knee (stretch) | at most -30 dBc | -41.3 to -39.1 dBc | transistors |
-| model's attack against the transistors' | at most 15 % | 1.6-9.6 % | model |
-| model's release (project row) | at most 40 us | 15.1-18.4 us | model |
-| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.003-0.40 dB | transistors, extracted core |
-| compression with 1 uA of input DC either way (project row) | within 2 dB | 0.79-0.81 dB (ss_cold), 0.21 dB (ff_hot) | transistors, extracted core |
-| phase margins: gain cell CM, comparator CM, follower | at least 45 deg | 58.3, 63.0, 78.1 deg (worst corners) | transistors, extracted core |
-| start-up, both CM loops | at most 2 us | 1.48 us (ss_cold) | transistors |
+| compression, knee to +30 dB, 32 draws | within 2 dB | 0.13-0.80 dB (worst ff_hot, sample 6) | transistors, extracted core |
+| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.12-1.72 dB (worst ss_cold) | transistors, extracted core |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.70-3.28 us | transistors, extracted core |
+| release, 25 dB step down, 32 draws | at most 40 us | 12.4-21.1 us | transistors, extracted core |
+| gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 12.9 MHz (ff_hot, unity); 54 MHz at -30 dB (ss_hot) | extracted |
+| supply at unity gain | at most 190 uA | 62.0 uA (tt) | transistors |
+| power-down | at most 1 uA | 0.34 uA (ff_hot) | transistors |
+| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.54-8.32 us | transistors with the sequencer co-simulated |
+| dynamic range (stretch) | at least 35 dB | 50.6 dB (ss_hot) | .noise estimate |
+| THD at the knee (stretch) | at most -30 dBc | -41.0 to -38.3 dBc | transistors |
+| model's attack against the transistors' | at most 15 % | 0.3-2.6 % | model |
+| model's release (project row) | at most 40 us | 14.1-16.8 us | model |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.004-0.75 dB | transistors, extracted core |
+| compression with 1 uA of input DC either way (project row) | within 2 dB | 0.18-0.22 dB | transistors, extracted core |
+| phase margins: gain cell CM, input loop, comparator CM, follower | at least 45 deg | 47.7, 56.6, 61.9, 72.5 deg (worst corners) | transistors, extracted core |
+| start-up, both CM loops | at most 2 us | 1.67 us (ss_cold) | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
 
-The wake-up row's worst draw (ss_cold, sample 4, 9.56 us) is the one whose
-gain is still about 5 dB low when the 6 us boost window ends; the fast
-release then finishes the rise. The other 31 draws lie within 6.47-8.41 us.
+Outside CI, compress at ss_cold over 40 draws (`signoff sim
+signoff/trokel.toml compress --corner ss_cold --samples 40`, extracted core)
+reads 0.13-1.71 dB, none over 2 dB, mean + 3 sigma 1.81 dB; its worst draws
+sit on the knee +0 segment, where the output offset and the spread of the
+regulated level add.
 
 Half-cycle figures of the loop from the model bench's fit at each corner (no
-rows): the slow release's droop is 0.47-0.56 dB a half-cycle near unity and
-0.19-0.22 dB at -30 dB, and the kick slope at the settled overshoot is
-0.61-0.75 near unity and 0.24-0.31 at -30 dB (dB of gain per dB of peak),
+rows): the slow release's droop is 0.52-0.67 dB a half-cycle near unity and
+0.20-0.24 dB at -30 dB, and the kick slope at the settled overshoot is
+0.71-0.83 near unity and 0.21-0.33 at -30 dB (dB of gain per dB of peak),
 inside the 0 to 2 where the half-cycle map settles to equal peaks.
 
 Every row at every corner, as the sign-off runs printed it:
 
 <!-- results: begin -->
-Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 3f9db31 (2026-12-24), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
+Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 53849b4 (2026-12-25), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
 
 | configuration | row | corner | value | unit | draws or points | view |
 |---|---|---|---|---|---|---|
-| trokel | compression | tt | 0.339 to 1.283 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_cold | 0.9065 to 1.854 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ff_hot | 0.4502 to 0.8922 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_hot | 0.83 to 1.623 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | tt | 2.798 to 2.916 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_cold | 2.875 to 3.456 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ff_hot | 2.781 to 2.928 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_hot | 2.919 to 3.375 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | tt | 14.52 to 16.89 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_cold | 16.81 to 20.03 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ff_hot | 13.86 to 17.43 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_hot | 14.92 to 16.74 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | tt | 16.84 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | ff_hot | 14.95 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | bandwidth | ss_hot | 14.74 to 1000 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | supply | tt | 60.09 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | powerdown | ff_hot | 0.2251 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | tt | 7.789 to 8.123 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_cold | 6.485 to 9.555 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ff_hot | 8.086 to 8.408 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_hot | 6.468 to 7.854 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | tt | 49.14 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | ss_cold | 49.28 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | ff_hot | 49.06 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | dynamic_range | ss_hot | 49.73 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | tt | -39.11 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_cold | -41.33 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ff_hot | -39.65 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_hot | -40.49 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function_tt | tt | 0.3294 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | tt | 0.3294 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_cold | 0.05056 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ff_hot | 0.1939 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_hot | 0.4086 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | tt | 59.17 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ss_cold | 60.94 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ff_hot | 58.32 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | cell_cm_stability | ss_hot | 63.31 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | tt | 69.44 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ss_cold | 63 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ff_hot | 69.94 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ss_hot | 81.21 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | tt | 79.18 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ss_cold | 79.35 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ff_hot | 78.14 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | follower_stability | ss_hot | 79.9 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | tt | 0 to 1.023 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_cold | 0 to 1.481 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ff_hot | 0 to 0.7217 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_hot | 0 to 1.125 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | tt | 1.568 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_cold | 3.039 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ff_hot | 3.988 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_hot | 9.628 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | tt | 0.1437 to 0.651 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_cold | 0.1256 to 0.7422 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ff_hot | 0.2203 to 0.8049 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_hot | 0.3054 to 0.7224 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | tt | 2.712 to 2.783 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_cold | 2.891 to 3.237 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ff_hot | 2.696 to 2.812 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_hot | 2.872 to 3.279 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | tt | 13.48 to 16.66 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_cold | 15.84 to 21.05 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ff_hot | 12.42 to 18.31 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_hot | 14.06 to 16.04 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | tt | 15.36 to 65.95 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | ss_cold | 18.54 to 75.2 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | ff_hot | 12.91 to 60.09 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | bandwidth | ss_hot | 12.99 to 54.18 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | supply | tt | 62.04 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | powerdown | ff_hot | 0.3428 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | tt | 7.833 to 8.269 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_cold | 7.724 to 8.099 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ff_hot | 7.961 to 8.316 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_hot | 6.543 to 7.73 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | tt | 50.66 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | ss_cold | 50.74 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | ff_hot | 50.6 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | dynamic_range | ss_hot | 50.59 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | tt | -38.88 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_cold | -41.01 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ff_hot | -38.31 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_hot | -40.36 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function_tt | tt | 0.1707 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | tt | 0.1707 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_cold | 0.01942 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ff_hot | 0.09656 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_hot | 0.3069 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | tt | 50.62 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ss_cold | 53.89 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ff_hot | 47.72 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | cell_cm_stability | ss_hot | 54.67 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | tt | 67.9 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ss_cold | 61.86 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ff_hot | 68.34 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ss_hot | 79.53 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | tt | 74.69 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ss_cold | 75.58 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ff_hot | 72.52 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | follower_stability | ss_hot | 75.39 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | tt | 0 to 1.22 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_cold | 0 to 1.672 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ff_hot | 0 to 1.053 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_hot | 0 to 1.319 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | tt | 0.6075 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_cold | 0.3139 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ff_hot | 2.576 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_hot | 2.6 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | logic_bench | tt | 0 |  | 1 | configured |
 | trokel | logic_reset | tt | 0 |  | 1 | configured |
 | trokel | logic_setup | tt | 197.3 | ns | 1 | configured |
 | trokel | logic_hold | tt | 0.1192 | ns | 1 | configured |
 | trokel | logic_route | tt | 0 |  | 1 | configured |
-| trokel | attack_from_quiet | tt | 4.043 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_cold | 4.161 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ff_hot | 3.431 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_hot | 4.099 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | tt | -0.6049 to -0.1606 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_cold | -1.104 to -0.5724 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ff_hot | -0.3021 to 0.07786 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_hot | -1.105 to -0.7199 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | tt | 0.2563 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_cold | -0.05846 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ff_hot | 0.1006 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_hot | 0.3625 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | tt | 0.005285 to 0.08247 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_cold | 0.03873 to 0.397 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ff_hot | 0.009822 to 0.06123 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_hot | 0.002523 to 0.05624 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ss_cold | 0.7915 to 0.8115 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ff_hot | 0.2083 to 0.2085 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | tt | 1.127 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_cold | 0.7704 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ff_hot | 1.463 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_hot | 0.9432 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | tt | 0.004714 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_cold | 0.01466 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ff_hot | 0.01143 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_hot | 0.003013 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_after_leakage | ff_hot | 3.57 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | vint_leakage | ff_hot | -1.48 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | tt | 15.74 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_cold | 18.35 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ff_hot | 15.11 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_release | ss_hot | 15.84 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel_gaincell | bandwidth | tt | 16.84 to 1000 | MHz | 2 | layout |
-| trokel_gaincell | bandwidth | ss_cold | 19.45 to 1000 | MHz | 2 | layout |
-| trokel_gaincell | bandwidth | ff_hot | 14.95 to 1000 | MHz | 2 | layout |
-| trokel_gaincell | bandwidth | ss_hot | 14.74 to 1000 | MHz | 2 | layout |
-| trokel_follower | follower_phase_margin | tt | 81.71 | deg | 1 | layout |
-| trokel_follower | follower_phase_margin | ss_cold | 81.59 | deg | 1 | layout |
-| trokel_follower | follower_phase_margin | ff_hot | 81.91 | deg | 1 | layout |
-| trokel_follower | follower_phase_margin | ss_hot | 81.79 | deg | 1 | layout |
+| trokel | attack_from_quiet | tt | 3.59 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_cold | 4.266 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ff_hot | 2.94 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_hot | 4.031 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | tt | -0.2148 to 0.01944 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_cold | -0.2235 to 0.06722 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ff_hot | -0.2149 to -0.01469 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_hot | -0.2286 to -0.02046 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | tt | 0.09539 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_cold | 0.004824 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ff_hot | -0.05678 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_hot | 0.2637 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | tt | 0.009213 to 0.03001 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_cold | 0.01716 to 0.7513 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ff_hot | 0.003616 to 0.02281 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_hot | 0.006718 to 0.03765 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | tt | -0.27 to 1.292 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_cold | -0.4969 to 1.716 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ff_hot | -0.286 to 1.306 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_hot | -0.05722 to 1.118 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ss_cold | 0.1867 to 0.2225 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ff_hot | 0.1758 to 0.2176 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | tt | 1.147 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_cold | 0.784 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ff_hot | 1.489 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_hot | 0.9617 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | input_loop_stability | tt | 57.18 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | input_loop_stability | ss_cold | 57.13 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | input_loop_stability | ff_hot | 58.3 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | input_loop_stability | ss_hot | 56.6 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | tt | 0.0002041 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_cold | 0.000468 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ff_hot | 0.0007805 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_hot | 0.0002498 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_after_leakage | ff_hot | 2.992 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | vint_leakage | ff_hot | 1.455 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | tt | 14.45 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_cold | 16.76 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ff_hot | 14.06 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_release | ss_hot | 14.43 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel_gaincell | bandwidth | tt | 15.36 to 65.95 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ss_cold | 18.54 to 75.2 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ff_hot | 12.91 to 60.09 | MHz | 2 | layout |
+| trokel_gaincell | bandwidth | ss_hot | 12.99 to 54.18 | MHz | 2 | layout |
+| trokel_follower | follower_phase_margin | tt | 77.78 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ss_cold | 77.73 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ff_hot | 78.08 | deg | 1 | layout |
+| trokel_follower | follower_phase_margin | ss_hot | 77.84 | deg | 1 | layout |
 <!-- results: end -->
 
 ## Curves
@@ -462,57 +473,62 @@ release times, with the thermal voltage V_T as the gain law's slope:
     I_att' = 3/2 I_att                          (4)
 
 Here the slope is V_S, seen through the follower (VINT per neper of gain),
-which `model/fit.py` measures at each corner. At tt it is 51.5 mV at the
+which `model/fit.py` measures at each corner. At tt it is 46.3 mV at the
 unity-gain floor and grows towards -30 dB, where the input units leave weak
-inversion; over the 25 dB steps its mean is about 68 mV. With C = 20.5 pF
-(fit, tt), t_att = 5 us and t_rel = 40 us:
+inversion; over the 25 dB steps (the fit's VINT at -5 and -30 dB) its mean
+is about 59 mV. With C = 20.6 pF (fit, tt), t_att = 5 us and t_rel = 40 us:
 
-| current | equation, V_S = 68 mV | equation, V_S = 51.5 mV | sized (tt fit) | why |
+| current | equation, V_S = 59 mV | equation, V_S = 46.3 mV | sized (tt fit) | why |
 |---|---|---|---|---|
-| I_rel | 90 nA | 69 nA | I_slow 68 nA while the loop fires; I_fast 350 nA otherwise | the slow rate sets the droop at the knee, the fast one the release row (20.0 us of 40 at ss_cold over the draws) |
-| I_att | 1.59 uA | 1.21 uA | 2.89 uA saturated; proportional below (fitted slopes 2.1 and 2.6 near the knee, a steep path above 0.6 I_att) | the kick slope near one at the knee; the attack row (3.46 us of 5 at ss_cold over the draws) |
-| I_att' (4) | 2.38 uA | 1.82 uA | see I_att | the reference's duty correction; here the attack is proportional to the excess |
+| I_rel | 80 nA | 62 nA | I_slow 68 nA while the loop fires; I_fast 350 nA otherwise | the slow rate sets the droop at the knee, the fast one the release row (21.1 us of 40 at ss_cold over the draws) |
+| I_att | 1.35 uA | 1.05 uA | 2.89 uA saturated; proportional below (fitted slopes 2.1 and 2.6 near the knee, a steep path above 0.6 I_att) | the kick slope near one at the knee; the attack row (3.28 us of 5 at ss_hot over the draws) |
+| I_att' (4) | 2.03 uA | 1.58 uA | see I_att | the reference's duty correction; here the attack is proportional to the excess |
 | I_boost | | | 1.06 uA, 6 us | the preset's spread over the draws |
 
 The slow release's droop a half-cycle, I_slow T/2 / C = 3.3 mV of VINT, is
-about 0.56 dB of gain near the knee and 0.21 dB at -30 dB at tt; with the
+about 0.62 dB of gain near the knee and 0.24 dB at -30 dB at tt; with the
 proportional attack each half-cycle returns it, so the settled peaks of one
-polarity agree within 0.4 dB on every draw (row peak_spread).
+polarity agree within 0.75 dB on every draw (row peak_spread).
 
 ## Supply and power-down
 
 | condition | current | run |
 |---|---|---|
-| unity gain, knee -10 dB input, tt | 60.1 uA | supply bench, tt |
-| full attenuation, knee +30 dB input, tt | 414 uA | supply bench, tt (idd_full_ua; 353-484 uA over the corners and draws) |
-| power-down, ff 85 C | 0.23 uA | powerdown bench |
+| unity gain, knee -10 dB input, tt | 62.0 uA | supply bench, tt |
+| full attenuation, knee +30 dB input, tt | 427 uA | supply bench, tt (idd_full_ua; 371-475 uA over the corners and draws) |
+| power-down, ff 85 C | 0.34 uA | powerdown bench |
 
-At full attenuation the class-A input pair carries 156 uA a side for a
-small-signal gain of -30 dB (`benches/gaincell_dc.sp`, tt), and the
-common-mode loop's error device M4 a quarter of that sum (M5:M6 is 2:8
-units), about 390 uA together against 7 uA at unity, which accounts for the
-full-attenuation figure. VDD pin plus the three reference pins in every
+At full attenuation the class-A input pair carries 129 uA a side for a
+small-signal gain of -30 dB (`benches/gaincell_dc.sp`, tt), the VB replica
+M1R half of that, and the common-mode loop's error device M4 a fifth of the
+three (M5 against M6 and M6R is 2:10 units), about 390 uA together against
+9 uA at unity, which accounts for the full-attenuation figure. VDD pin plus the three reference pins in every
 figure.
 
 ## Mismatch
 
 Budget and measured spread are in `doc/mismatch.md`. In short (1 sigma,
-tt): the gain cell's output offset 61 nA (budget 50 nA), each polarity's knee
-threshold about 38 nA with the DC reference balancing the half-cycles,
-timing currents I_slow 2.2 %, I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and
-the attack's rest current 3.3 nA. Over the 32 draws of the whole run:
-compression 0.34-1.85 dB, peak spread 0.003-0.40 dB, attack 2.78-3.46 us,
-release 13.9-20.0 us, wake-up 6.47-9.56 us, floor gain -1.11 to +0.08 dB.
+tt): the gain cell's output offset 36 nA (budget 50 nA; 41 nA measured over
+40 seeds, 50 nA at ss_cold), each polarity's knee threshold about 38 nA with
+the DC reference balancing the half-cycles, timing currents I_slow 2.2 %,
+I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and the attack's rest current
+3.3 nA. Over the 32 draws of the whole run: compression 0.13-0.80 dB, peak
+spread 0.004-0.75 dB, attack 2.70-3.28 us, release 12.4-21.1 us, wake-up
+6.54-8.32 us, floor gain -0.23 to +0.07 dB.
 
 ## Not met
 
 Every row of the specification and of the project is met in the whole run.
 What stays open:
 
-- The gain cell's output offset (61 nA, 1 sigma) is above its 50 nA budget;
-  it sets most of the compression spread on the knee +0 segment, where the
-  loop does not fire (worst draw 1.85 dB of 2).
-- The wake-up row's worst draw is 9.56 us of 10 (ss_cold, sample 4).
+- The wake-up bench takes its final value 17-25 us after WAKE. On a 60 us
+  record of the former gain cell some draws at ss_cold and ss_hot outside
+  the locked eight were still rising there (12.0 us to settle on one), as
+  the comparator's DC reference restarts from zero at every wake-up; no row
+  judges a settled final yet, and that record was not repeated on this gain
+  cell (`signoff/pending`).
+- The compression row's mean + 3 sigma over 16 draws is 1.72 dB at ss_cold,
+  so the margin there is small.
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.

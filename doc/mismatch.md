@@ -29,6 +29,8 @@ reference mirrors, and the comparator (its own section, below).
   decks beside the project's cells and corners. The two decks are in
   `benches/`; they are not yet listed in `signoff/trokel.toml`.
 - **[M40]** `gaincell_dc` as [M8] with `--samples 40`, at tt and ss_cold.
+- **[B40]** `signoff sim signoff/trokel.toml compress --corner ss_cold
+  --samples 40`, extracted core, outside CI.
 - **[B8]** whole-loop benches of `signoff/trokel.toml` with `--samples 8`,
   named where used.
 
@@ -150,19 +152,21 @@ was not run on the comparator. Quantities are in nA of the output current i
 | knee, negative (PK:PKN, 4 x 1.6/8 on 2 x 2/8) | pfet | 12.8 um^2 | 0.22 uA a unit | ~8 | 1.64 mV | 1.05 % | 10 nA |
 | knee, mean of the two (the DC reference balances their difference) | | | | | | | 7 nA |
 | knee reference IK from the bias block | XMIK, XMDK1-2 | | 0.5 uA | | | 1.00 % | 9 nA |
-| replica AC ratio to the output (M2' one unit against M2 two) | 15/0.5 units | 7.5 um^2 | 1.45 uA | 23 | 1.36 mV | ~3 % | 30 nA |
+| replica AC ratio to the output (M2' one unit against M2 two) | 30/0.75 units | 22.5 um^2 | 1.25 uA | 24 | 0.71 mV | ~1.7 % | 16 nA |
 | DC reference's sensing (pumps NPU:PPX, PPN:NNX and their thresholds) | | | 10-50 nA | | | balance of firing charge | < 10 nA (estimate) |
-| **threshold of one polarity, all terms** | | | | | | | **~38 nA** |
+| **threshold of one polarity, all terms** | | | | | | | **~28 nA** |
 
-With the output pair's offset (61 nA, above) the settled peaks spread by
-about sqrt(38^2 + 61^2) = 72 nA (1 sigma), 0.65 dB; 32 draws reach about
-2.5 sigma, 1.6 dB, on top of the nominal error.
+With the output pair's offset (36 nA at tt, above) the settled peaks spread
+by about sqrt(28^2 + 36^2) = 46 nA (1 sigma), 0.4 dB; 32 draws reach about
+2.5 sigma, 1.0 dB, on top of the nominal error. The regulated level measured
+over the draws spreads more than that (3.5 % at ss_cold, compress over 16
+seeds, schematic), so the estimate above leaves out a term.
 
 The attack's rest current: the bleed I_B (about 26 nA at tt) passes the
 attack diode PXD and is taken back out of AT by a twin stack, so the 2/2
 pfet pair PXD, PXO (4 um^2, sigma_VT 2.93 mV, weak inversion) puts about
 12 % of I_B, 3.3 nA (1 sigma), on the current into VINT at rest. The
-integrator's hold (150-190 nA) keeps VINT on the floor against it, and in
+integrator's hold (22-29 nA) keeps VINT on the floor against it, and in
 the loop the rest current is a small part of the slow release (68 nA).
 
 The timing currents that pass the comparator: I_att (XPA to XPLIM, 1:1,
@@ -174,21 +178,23 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From the whole run of `.ci/run` on a clean clone of revision 3f9db31
+From the whole run of `.ci/run` on a clean clone of revision 53849b4
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
-other blocks as schematics; 8 seeds at each of the four corners):
+other blocks as schematics; 8 seeds at each of the four corners, 16 for
+compression_3sigma):
 
-- compression: 0.34 to 1.85 dB over the 32 draws, all inside 2 dB. The
-  worst draws sit on the knee +0 segment, where the gain rests on the floor
-  and the loop does not fire: the floor loss (the mixer's 100 kOhm against
-  the input pair's 1/gm, -0.7 dB nominal at ss_cold) and the output pair's
-  offset (61 nA against its 50 nA budget) add there. In the regulated
-  segments the output offset leaves the two polarities about 2 o apart
-  (ss_cold sample 1: -1.35 to -1.53 dB on the positive peaks).
-- peak spread of one polarity: 0.003 to 0.40 dB, so the limit cycle of the
-  former design (2.9 dB) is gone on every draw.
-- attack 2.78-3.46 us, release 13.9-20.0 us, wake-up 6.47-9.56 us (boost
-  window 6 us), floor gain -1.11 to +0.08 dB.
+- compression: 0.13 to 0.80 dB over the 32 draws; mean + 3 sigma of 16
+  draws 1.12 (ss_hot) to 1.72 dB (ss_cold). The worst draws sit on the knee
+  +0 segment, where the output offset and the floor gain (now -0.13 dB at
+  tt, with the input loop) or the regulated level's spread add.
+- The output's DC over the knee +0 segment of those runs: 39.3 nA rms at
+  ss_cold and 32.6 nA at tt over seeds 1 to 16 (75 nA at ss_cold for the
+  former cell, 40 seeds).
+- Outside CI, 40 draws at ss_cold ([B40]: compress with `--samples 40`):
+  0.13-1.71 dB, mean + 3 sigma 1.81 dB.
+- peak spread of one polarity: 0.004 to 0.75 dB.
+- attack 2.70-3.28 us, release 12.4-21.1 us, wake-up 6.54-8.32 us (boost
+  window 6 us), floor gain -0.23 to +0.07 dB.
 - The comparator's static thresholds over seeds, with its DC reference held
   at zero correction, were measured on the former comparator (sigma 53 and
   63 nA); the devices ahead of Z are unchanged and the knee units are a
