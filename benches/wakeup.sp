@@ -1,9 +1,12 @@
 * wakeup: from power-down, WAKE rises at t = 2 us (a zero crossing of the
 * tone); the sequencer (rtl/trokel_seq.sv through Verilator and d_cosim,
 * outputs through kit buf_2 cells) stages bias and preset, the boosted
-* release and the run. Input 10 dB above the knee throughout. t_us = time
-* from WAKE until the envelope last enters +-2 dB of final (measure/settle.py;
-* refused unless the output starts at least 10 dB below its final value).
+* release and the run. Input 10 dB above the knee throughout; a 60 us record,
+* so the final value (each polarity's peaks, 50-60 us after WAKE) is taken
+* once the offset loop has settled. t_us = time from WAKE until both
+* polarities last enter +-2 dB of their own final (measure/settle.py; refused
+* while a final still moves, or unless the output starts at least 10 dB
+* below final).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option scale=1e-6
@@ -18,7 +21,7 @@ VAMP amp 0 3.1623u
 .save i(v.xf.vsp) i(v.xf.vsn) v(xdut.vint) v(enb) v(enl) v(pre) v(bst)
 .control
 set num_threads=1
-tran 10n 27u
+tran 10n 62u
 let iout = (i(v.xf.vsp) - i(v.xf.vsn))/2
 let vint = v(xdut.vint)
 let en_bias = v(enb)

@@ -29,12 +29,19 @@ spread_db: over the last 4 tone cycles of each segment, 20*log10(max |peak| / mi
 mixdc_na: the mean of mixp and of mixn (the current of the mixer's 100 kOhm into INP and INN,
   without its set DC icm) over the same windows, the one of largest magnitude over the segments,
   signed, nA.
-t_us: microseconds from --t-event until the envelope last enters +-2 dB of its final value.
-  The envelope is the tone's amplitude, half its peak-to-peak in each whole period [k/f, (k+1)/f]
-  (so the output's DC does not count), interpolated in dB between periods; its final value is the
-  mean in dB of the last 4 periods. Refused unless the final value is within 2 dB of the knee and
-  the envelope in the first period after the event lies 6 dB above it (attack), 20 dB or 10 dB
-  below (release, wakeup), and unless the envelope is inside the band at the end of the record.
+t_us (attack, release): microseconds from --t-event until the envelope last enters +-2 dB of its
+  final value. The envelope is the tone's amplitude, half its peak-to-peak in each whole period
+  [k/f, (k+1)/f] (so the output's DC does not count), interpolated in dB between periods; its
+  final value is the mean in dB of the last 4 periods. Refused unless the final value is within
+  2 dB of the knee and the envelope in the first period after the event lies 6 dB above it
+  (attack) or 20 dB below (release), and unless the envelope is inside the band at the end of
+  the record.
+t_us (wakeup): the same on each polarity's half-period peaks against that polarity's own final
+  value, the mean of its peaks over the record's last 10 us, and the later of the two times.
+  Refused unless each polarity has 3 peaks in each of the last two 10 us spans and its final
+  value lies within 0.5 dB of its mean over the span before (a final that still moves), unless
+  each final is within 2 dB of the knee and the first peak after the event 10 dB below it, and
+  unless both polarities are inside the band at the end of the record.
 final_db: that final value against the knee, dB, signed; printed whenever the record holds 5
   whole periods after the event, also when t_us is refused.
 thd_dbc: harmonics 2 to 10 over the fundamental.
@@ -65,7 +72,7 @@ from .loopgain import phase_margin, probe_runs, tian_loop_gain, worst_margin
 from .startup import latest_settling
 from .stepresp import overshoot, phase_margin_deg
 from .rawfile import read_raw, read_transient
-from .settle import MIN_STEP_DB, envelope_after, settle
+from .settle import MIN_STEP_DB, envelope_after, polarity_settling, settle
 from .thd import thd_dbc
 
 BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup", "stability")
@@ -115,6 +122,14 @@ def measure(args):
     """Figures of one bench as [(name, value), ...]; MeasureError on a refusal (Refused when
     some figures were measured before it)."""
     note = lambda text: print(f"{args.bench}: {text}", file=sys.stderr)  # noqa: E731
+    if args.bench == "wakeup":
+        t, (y,) = read_transient(args.raw, args.vector)
+        pols = polarity_settling(t, y, args.t_event, MIN_STEP_DB["wakeup"], args.f, args.knee)
+        for p in pols:
+            note(f"{'+' if p.sign > 0 else '-'} peaks: {p.settling.t * 1e6:.2f} us, final "
+                 f"{p.settling.final_db:+.2f} dB re knee ({p.before_db:+.2f} dB in the span "
+                 f"before), step {p.settling.step_db:+.2f} dB")
+        return [("t_us", pols[0].settling.t * 1e6)]
     if args.bench in MIN_STEP_DB:
         t, (y,) = read_transient(args.raw, args.vector)
         e = envelope_after(t, y, args.t_event, args.f, args.knee)

@@ -1,4 +1,4 @@
-"""Attack, release and wake-up time: when the tone's amplitude last enters +-2 dB of its final value.
+"""Attack, release and wake-up time: when the tone last enters +-2 dB of its final value.
 
 The envelope is the tone's amplitude, half its peak-to-peak in each whole period
 (measure.envelope.amplitude), so that a DC offset at the output does not mask the step. It is
@@ -6,6 +6,11 @@ taken from the first whole period after the event and interpolated linearly in d
 successive periods. Its final value is the mean in dB of the last N_FINAL periods of the record.
 A bench whose final value is off the knee, or whose envelope just after the event is not far
 enough from final on the side that its event implies, gets no time.
+
+Wake-up is judged on each polarity: the half-period peaks of one polarity against that
+polarity's own final value, the mean over the record's last WAKE_FINAL_S, and the later of the two
+times. An output offset then does not mask a polarity that is still low, and the final value is
+refused while it still moves: the mean over the WAKE_FINAL_S before it must lie within MOVE_DB.
 
 One value a period sets the resolution: a change of the envelope much faster than a period
 (2 us at 500 kHz) is interpolated over a whole period, and a lobe outside the band is averaged
@@ -17,7 +22,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import MeasureError
-from .envelope import amplitude
+from .envelope import amplitude, half_periods, signed_peaks
 
 # Least step (dB) of the envelope just after the event from its final value, per bench: above
 # final after a step up (attack), below it after a step down or from power-down.
@@ -25,6 +30,10 @@ MIN_STEP_DB = {"attack": 6.0, "release": -20.0, "wakeup": -10.0}
 # Periods averaged for the final value: 8 us at 500 kHz, the same span as the 8 half periods
 # read before; the shortest record after an event (wake-up, 25 us) holds 12 whole periods.
 N_FINAL = 4
+# Wake-up: each polarity's final value is the mean of its peaks over the record's last 10 us
+# (5 periods); the mean over the 10 us before must lie within a quarter of the 2 dB band.
+WAKE_FINAL_S = 10e-6
+MOVE_DB = 0.5
 _FLOOR_DB = -180.0  # dB re the knee given to a zero envelope (a powered-down output)
 
 
@@ -66,13 +75,14 @@ def settling_time(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.0, n
 
 
 def settle(e, t_event, min_step_db, band_db=2.0):
-    """settling_time on an Envelope already taken (envelope_after)."""
+    """settling_time on an Envelope already taken (envelope_after); min_step_db None checks no
+    step (the caller has checked it)."""
     env, final = e.db, e.final_db
     if abs(final) > band_db:
         raise MeasureError(f"final envelope {final:+.2f} dB from the knee, "
                            f"outside +-{band_db:g} dB")
     step = float(env[0] - final)
-    if step * np.sign(min_step_db) < abs(min_step_db):
+    if min_step_db is not None and step * np.sign(min_step_db) < abs(min_step_db):
         raise MeasureError(f"envelope just after the event is {step:+.2f} dB from final; "
                            f"{min_step_db:+g} dB or beyond needed")
     outside = np.flatnonzero(np.abs(env - final) > band_db)
@@ -86,3 +96,73 @@ def settle(e, t_event, min_step_db, band_db=2.0):
     frac = (edge - env[j]) / (env[j + 1] - env[j])
     t_in = e.t[j] + frac * (e.t[j + 1] - e.t[j])
     return Settling(float(t_in - t_event), final, step)
+
+
+class Polarity(NamedTuple):
+    sign: int            # +1 for the positive peaks, -1 for the negative
+    settling: Settling   # time, final value and step of this polarity's peaks
+    before_db: float     # mean of its peaks over the span before the final one, dB re the knee
+
+
+def _db(x, knee):
+    with np.errstate(divide="ignore"):
+        return np.maximum(20 * np.log10(np.abs(x) / knee), _FLOOR_DB)
+
+
+def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.0,
+                      span=WAKE_FINAL_S, move_db=MOVE_DB):
+    """Settling of each polarity's half-period peaks to its own final value (the mean over the
+    record's last SPAN); returns the two Polarity records, the later one first.
+
+    Refuses (MeasureError) a record holding under three peaks of a polarity in either of its last
+    two spans; half periods of one parity whose final peaks do not share one sign, or two
+    parities of one sign (an offset larger than the tone); a final value more than move_db from
+    the mean over the span before it (a final that still moves); an amplitude (half the
+    peak-to-peak, so without the offset) in the first whole period after the event less than
+    |min_step_db| below its mean over the final span; and, for each polarity, a final value
+    outside the band about the knee or peaks outside the band at the record's end.
+    """
+    t_end = t[-1]
+    if t_end - 2 * span < t_event:
+        raise MeasureError(f"the record ends {(t_end - t_event) * 1e6:.1f} us after the event; "
+                           f"its last two {span * 1e6:g} us spans must follow the event")
+    ks = half_periods(t, f, t_from=t_event)
+    t_pk, pk = signed_peaks(t, y, f, t_from=t_event)
+    pols = []
+    for parity in (0, 1):
+        sel = ks % 2 == parity
+        tp, pp = t_pk[sel], pk[sel]
+        fin = tp >= t_end - span
+        before = (tp >= t_end - 2 * span) & ~fin
+        if fin.sum() < 3 or before.sum() < 3:
+            raise MeasureError(f"a polarity needs 3 peaks in each of the record's last two "
+                               f"{span * 1e6:g} us spans")
+        signs = np.sign(pp[fin])
+        if not (np.all(signs > 0) or np.all(signs < 0)):
+            raise MeasureError(f"the final peaks of the half periods of parity {parity} "
+                               f"change sign")
+        pols.append((int(signs[0]), tp, _db(pp, knee), fin, before))
+    if pols[0][0] == pols[1][0]:
+        raise MeasureError("both parities of half period peak with one sign: "
+                           "the output's offset exceeds the tone")
+    # the step on the amplitude, which the output's offset (there from the bias stage on) does
+    # not shrink: the first whole period after the event against the final span's mean
+    t_mid, amp = amplitude(t, y, f, t_from=t_event)
+    adb = _db(amp, knee)
+    step = float(adb[0] - np.mean(adb[t_mid >= t_end - span]))
+    if step * np.sign(min_step_db) < abs(min_step_db):
+        raise MeasureError(f"amplitude just after the event is {step:+.2f} dB from final; "
+                           f"{min_step_db:+g} dB or beyond needed")
+    out = []
+    for sign, tp, db, fin, before in pols:
+        final, prior = float(np.mean(db[fin])), float(np.mean(db[before]))
+        name = "+" if sign > 0 else "-"
+        if abs(final - prior) > move_db:
+            raise MeasureError(f"the {name} peaks' final value still moves: {prior:+.2f} dB, then "
+                               f"{final:+.2f} dB over the record's last {span * 1e6:g} us")
+        try:
+            s = settle(Envelope(tp, db, final), t_event, None, band_db)
+        except MeasureError as exc:
+            raise MeasureError(f"{name} peaks: {exc}") from None
+        out.append(Polarity(sign, s, prior))
+    return sorted(out, key=lambda p: -p.settling.t)

@@ -13,7 +13,7 @@ from measure.__main__ import main
 from measure.compress import headroom, segment_error, worst_error
 from measure.rawfile import RawError, read_raw, read_transient
 from measure.envelope import amplitude
-from measure.settle import MIN_STEP_DB, envelope_after, settling_time
+from measure.settle import MIN_STEP_DB, envelope_after, polarity_settling, settling_time
 from measure.thd import thd_dbc
 from rawcases import grid
 
@@ -145,12 +145,83 @@ def test_release_time_with_dc_known(dc):
     assert s.step_db == pytest.approx(first_period_db(release_amp), abs=0.3)
 
 
-@pytest.mark.parametrize("dc", [0.2e-6, -0.2e-6])
-def test_wakeup_time_with_dc_known(dc):
-    t, y = wake_signal(dc)
-    s = settling_time(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
-    assert s.t == pytest.approx(T_WAKE, rel=0.03)  # reads 1.9 % long: one value a period
-    assert s.step_db == pytest.approx(first_period_db(wake_amp), abs=0.3)
+def wake_polarities(tau_pos, tau_neg, dc=0.0, end=60e-6, drift_db_per_us=0.0):
+    """From zero at T_EVENT, the positive lobes rise as 1 - exp(-x/tau_pos), the negative ones as
+    1 - exp(-x/tau_neg), plus dc from x = 1 us (the bias stage); from end - 20 us on, both drift
+    by drift_db_per_us."""
+    t = grid(T_EVENT + end)
+    x = np.maximum(t - T_EVENT, 0.0)
+    s = np.sin(2 * np.pi * F * t)
+    a = np.where(s > 0, 1 - np.exp(-x / tau_pos), 1 - np.exp(-x / tau_neg))
+    a *= 10 ** (drift_db_per_us * np.maximum(x - (end - 20e-6), 0.0) * 1e6 / 20)
+    return t, np.where(t < T_EVENT, 0.0, KNEE * a * s) + np.where(x >= 1e-6, dc, 0.0)
+
+
+def polarity_time(tau, dc, sign):
+    """Peaks (a + sign*dc) enter 2 dB below their final (1 + sign*dc): a = 10^-0.1 (1 + d) - d."""
+    d = sign * dc / KNEE
+    return tau * math.log(1 / (1 - (10 ** -0.1 * (1 + d) - d)))
+
+
+@pytest.mark.parametrize("dc", [0.2e-6, 0.0, -0.2e-6])
+@pytest.mark.parametrize("taus", [(5e-6, 8e-6), (8e-6, 5e-6)])
+def test_wakeup_later_polarity_known(taus, dc):
+    """Each polarity against its own final; the later one, in either order, with either DC."""
+    t, y = wake_polarities(*taus, dc=dc)
+    pols = polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+    want = {+1: polarity_time(taus[0], dc, +1), -1: polarity_time(taus[1], dc, -1)}
+    for p in pols:
+        assert p.settling.t == pytest.approx(want[p.sign], rel=0.04)  # one peak a period
+        assert p.settling.final_db == pytest.approx(20 * math.log10(1 + p.sign * dc / KNEE),
+                                                    abs=0.05)
+    assert pols[0].settling.t == max(p.settling.t for p in pols)
+    assert pols[0].sign == (+1 if taus[0] > taus[1] else -1)
+
+
+def test_wakeup_amplitude_masks_a_low_polarity():
+    """One polarity 8 us late: the amplitude reads a time between the two, the polarities the
+    later one."""
+    t, y = wake_polarities(3e-6, 11e-6)
+    amp = settling_time(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE).t
+    late = polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)[0].settling.t
+    assert late == pytest.approx(polarity_time(11e-6, 0.0, -1), rel=0.04)
+    assert amp < 0.8 * late
+
+
+@pytest.mark.parametrize("drift, moves", [(0.03, False), (0.07, True)])
+def test_wakeup_moving_final_refused(drift, moves):
+    """A drift of 0.03 dB/us over the last 20 us parts the two spans' means by 0.3 dB (taken);
+    0.07 dB/us by 0.7 dB (refused): a factor of two on MOVE_DB either way changes a verdict."""
+    t, y = wake_polarities(5e-6, 5e-6, drift_db_per_us=drift)
+    if moves:
+        with pytest.raises(MeasureError, match="still moves"):
+            polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+    else:
+        pols = polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+        assert all(p.settling.final_db - p.before_db == pytest.approx(0.3, abs=0.05)
+                   for p in pols)
+
+
+def test_wakeup_short_record_refused():
+    t, y = wake_polarities(5e-6, 5e-6, end=15e-6)
+    with pytest.raises(MeasureError, match="must follow the event"):
+        polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+
+
+def test_wakeup_offset_above_tone_refused():
+    t, y = wake_polarities(5e-6, 5e-6, dc=1.5e-6)
+    with pytest.raises(MeasureError, match="one sign"):
+        polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+
+
+def test_cli_wakeup_prints_later_polarity(tmp_path, capsys):
+    t, y = wake_polarities(4e-6, 9e-6, dc=0.1e-6)
+    raw = tmp_path / "wake.raw"
+    write_raw(raw, ["time", "iout"], [t, y])
+    assert main(["wakeup", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 0
+    out, _ = capsys.readouterr()
+    assert float(out.split(" = ")[1]) == pytest.approx(polarity_time(9e-6, 0.1e-6, -1) * 1e6,
+                                                       rel=0.04)
 
 
 @pytest.mark.parametrize("bench", ["attack", "release", "wakeup"])
