@@ -37,7 +37,7 @@ IDC inn inp 0 ac 1
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 cms cms xa xa xb xb ib en vddm 0 trokel_gaincell
-xcmp rp rn ik ia vint fire 0 en cmr cmr ga ga vddm 0 trokel_comparator
+xcmp rp rn ik ia vint fire 0 0 en cmr cmr ga ga vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
 VFD xcmp.vd xcmp.vr 0

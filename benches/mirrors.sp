@@ -35,7 +35,7 @@ VPBK rbk iknee 0
 xmix inp inn amp vmix trokel_mixer
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 cms cms xa xa xb xb ibg en vddm 0 trokel_gaincell
-xcmp rp rn ikc iac vint firec 0 en cmr cmr ga ga vddm 0 trokel_comparator
+xcmp rp rn ikc iac vint firec 0 0 en cmr cmr ga ga vddm 0 trokel_comparator
 xint vint irx bst fire off floor pref en vddm 0 trokel_integrator
 xfol vint s2 yf yf floor ivf en vddm 0 trokel_follower
 xbias ibc ibt iknee en en off ib ia ir iv ik pref pref vddm 0 trokel_bias

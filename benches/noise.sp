@@ -25,7 +25,7 @@ IAC inn inp 0 ac 1
 xmix inp inn amp vmix trokel_mixer tdc=1
 xf outp outn vddf trokel_filter
 xgc inp inn outp outn rp rn s2 cms cms xa xa xb xb ib en vddm 0 trokel_gaincell
-xcmp rp rn ik ia vint fire 0 en cmr cmr ga ga vddm 0 trokel_comparator
+xcmp rp rn ik ia vint fire 0 0 en cmr cmr ga ga vddm 0 trokel_comparator
 CWRP rp 0 10f
 CWRN rn 0 10f
 HP np 0 v.xf.vsp 0.5

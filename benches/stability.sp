@@ -74,7 +74,7 @@ VPIL xa xac 0
 VPILB xb xbc 0
 xfol vint s2 yf yg floor iv en vddm 0 trokel_follower
 VPF yg yf 0
-xcmp rp rn ik ia vcmp fire 0 en cmx cmr gas ga vddm 0 trokel_comparator
+xcmp rp rn ik ia vcmp fire 0 0 en cmx cmr gas ga vddm 0 trokel_comparator
 VPCC cmr cmx 0
 VPLA ga gas 0
 CWRP rp 0 10f

@@ -342,3 +342,9 @@ worse.
      - Regulated input with cascodes recovers the floor; larger quad units;
        weaker hold at the floor.
      - rows ``compression_3sigma``, ``input_loop_stability``
+   * - R43
+     - The offset correction restarted from zero at wake-up; one polarity
+       fired and its pump needed 40 us: 14.1 us on a draw.
+     - blocks wake-up
+     - Acquisition pair on Z's sign during BOOST; the pumps trim.
+     - rows ``wakeup``, ``wakeup_3sigma`` (60 us record)

@@ -3,7 +3,7 @@
 * gain cell: its probe pin pairs CMS, CM3 and XA, XAC and XB, XBC joined here
 xgc INP INN OUTP OUTN RP RN S2 CMS CMS XA XA XB XB IB EN_BIAS VDD VSS trokel_gaincell
 * comparator and follower: their probe pin pairs CMX, CMR, GAS, GA and YF, YG joined here
-xcmp RP RN IK IA VINT FIRE PRESET EN_LOOP CMR CMR GA GA VDD VSS trokel_comparator
+xcmp RP RN IK IA VINT FIRE PRESET BOOST EN_LOOP CMR CMR GA GA VDD VSS trokel_comparator
 xint VINT IR BOOST FIRE PRESET FLOOR PREF EN_BIAS VDD VSS trokel_integrator
 xfol VINT S2 YF YF FLOOR IV EN_LOOP VDD VSS trokel_follower
 xbias IBC IBT IKNEE EN_BIAS EN_LOOP PRESET IB IA IR IV IK PREF VINT VDD VSS trokel_bias

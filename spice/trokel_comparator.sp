@@ -1,5 +1,5 @@
 * Trokel comparator
-.subckt trokel_comparator RP RN IK IA VINT FIRE PRESET EN CMX CMR GAS GA VDD VSS
+.subckt trokel_comparator RP RN IK IA VINT FIRE PRESET BOOST EN CMX CMR GAS GA VDD VSS
 * symmetrical mirror, common-mode loop gain 2
 XPDA RP GA VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode a (level-shifted), I_O/2 + I6 ~ 1.6 uA; 55 um^2: AC ratio ~2 % (sigma_VT 0.79 mV, gm/Id ~20)
 XPDB RN GB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=5 as=3.19 ad=3.19 ps=22.6 pd=22.6 $ input diode b (level-shifted)
@@ -128,13 +128,29 @@ XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 p
 XNPC NPC NPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode of I_PC
 XPPC2 NPC PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC into NPC
 XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ C_D ~ 0.65 pF; top plate on VD, bottom on the driven VR
-XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero
+XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero, and the acquisition while BOOST takes it to the offsets
 * transconductor, D = I(PTA) - I(NMB2) into Z
 XPTT NTT IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~0.25 uA: the correction spans +-0.25 uA (about 3 sigma of the offsets it nulls)
 XPTA Z VD NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ into Z, less as VD rises
 XPTB NMB VR NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ reference side
 XNMB NMB NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side
 XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ out of Z
+* acquisition while BOOST: the sign of Z's current against ZR moves VD at
+* ~30 nA, so the correction reaches the mean of I_A - I_B before the loop
+* settles; the pumps, which move VD only by a firing excess, then trim it
+XBI1 BSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ BOOST inverter
+XBI2 BSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ BOOST inverter
+XQS NQS BSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail switch: on only while BOOST; long, so its leakage at ff 85 C (which the pair would steer into VD) stays at pA
+XQT1 NQS IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/86 (~30 nA), six long devices in series off IA, which is up from the bias stage (I_PC's reference takes ~2 us to start): VD slews ~45 mV/us, ripple about +-20 mV on a tone at Z
+XQT2 QT1 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 6
+XQT3 QT2 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 6
+XQT4 QT3 IA QT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 6
+XQT5 QT4 IA QT5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 5 of 6
+XQT6 QT5 IA NQT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 6 of 6
+XQA NQA Z NQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sense Z; lvt keeps NQT below VDD - 0.3 V at ss -40 C; 4 um^2 (sigma_VT ~2.9 mV) against ~36 fF on Z
+XQB VD ZR NQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ reference ZR, where Z sits with no current: Z above ZR raises VD
+XQM NQA NQA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror diode, 8 um^2 (sigma_VT 1.5 mV, weak inversion): ~1.9 mV at the pair's input
+XQN VD NQA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ out of VD; off with no tail, so it leaks pA while BOOST is low
 * own bias from the attack reference IA
 XPA IA IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ attack reference diode; 18 um^2, gm/Id ~12: ratio 2.3 % (R13: within 3 %)
 XPA3 NF IA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=6 as=0.87 ad=0.87 ps=8 pd=8 $ I_att into NF: the comparator's own bias (followers, transconductor tail)

@@ -39,7 +39,8 @@ and the quad's drain voltages match. The comparator compares both half-cycles of
 replica's current through a symmetrical mirror with a common-mode loop of
 gain two, clamped knee comparisons, an attack current proportional to the
 excess over the knee with no dead zone, and a DC reference that balances the
-two half-cycles. Its fire flag selects the integrator's slow release while
+two half-cycles, acquired from the sign of their difference during the boost
+window. Its fire flag selects the integrator's slow release while
 the loop fires at the knee, and a fast one otherwise. How each block works is
 in the datasheet. Benches are plain ngspice decks in `benches/`; their
 envelopes, times and THD come from `measure/` (Python, numpy and scipy).
@@ -82,8 +83,7 @@ seeds at each corner where the row has samples (32 draws), unless the row
 names fewer corners or more draws. The rows on the drawn cells alone come
 from their own configurations (`signoff/trokel_gaincell.toml`,
 `signoff/trokel_follower.toml`) in the same run. All three configurations are
-SIGNOFF PASS; `signoff/pending` lists one open finding (the wake-up bench's
-final value, below). Every row at every corner is in the datasheet's results
+SIGNOFF PASS. Every row at every corner is in the datasheet's results
 table.
 
 | row | limit | result (worst) | where | status |
@@ -119,10 +119,6 @@ table.
 | knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.0008 dB | ff_hot | met |
 | gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 12.9 MHz at 0 dB (12.9-18.5); 54 MHz at -30 dB | ff_hot | met; DRC, LVS clean; layout fault caught |
 | follower alone: phase margin, extracted (own configuration) | at least 45 deg | 77.7 deg (77.7-78.1) | ss_cold | met; DRC, LVS clean |
-
-Open: the wake-up bench takes its final value 17-25 us after WAKE, and on a
-60 us record of the former gain cell some draws outside the locked eight were
-still rising there; no row judges a settled final yet (`signoff/pending`).
 
 Phase margins come from the loop gain (a Tian probe
 in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and

@@ -18,7 +18,7 @@ II to IV, in weak-inversion CMOS, with no trim.
 |---|---|---|
 | gain cell | `spice/trokel_gaincell.sp`, drawn by `layout/trokel_gaincell.tcl` | symmetrical current mirror whose gain in dB is linear in its source voltage S2; regulated low-impedance input and cascoded drains; common-mode loop on the output side holds I_O = 2.5 uA a side; class A; capped at unity by the follower's floor |
 | follower | `spice/trokel_follower.sp`, drawn by `layout/trokel_follower.tcl` | flipped voltage follower VINT to S2; floor flag at unity gain |
-| comparator | `spice/trokel_comparator.sp` | symmetrical mirror with a common-mode loop of gain two; compares both half-cycles of the replica's current with the knee; attack current proportional to the excess with no dead zone; fire flag; DC reference balancing the half-cycles |
+| comparator | `spice/trokel_comparator.sp` | symmetrical mirror with a common-mode loop of gain two; compares both half-cycles of the replica's current with the knee; attack current proportional to the excess with no dead zone; fire flag; DC reference balancing the half-cycles, acquired during the boost window |
 | integrator | `spice/trokel_integrator.sp` | C_INT 20 pF MIM, two-rate release (slow while the loop fires), boosted release, release stop and hold at the floor, preset |
 | bias | `spice/trokel_bias.sp` | mirrors from the three reference pins, preset reference, power-down |
 | sequencer | `rtl/trokel_seq.sv` | wake-up order: bias and preset 4 cycles, loop and boost 24 cycles, run; two-flop WAKE synchroniser |
@@ -29,7 +29,7 @@ II to IV, in weak-inversion CMOS, with no trim.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | analog supply and ground |
-| INP, INN | in | the mixer's DC current zero (within 1 uA a side); the input loop holds the pins at 0.20-0.27 V | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
+| INP, INN | in | the mixer's DC current zero, or a common-mode DC within 1 uA (the same into both inputs); a DC difference between INP and INN passes to the output at unity gain and is not allowed; the input loop holds the pins at 0.20-0.27 V | differential input current, 1-31.6 uA peak; i = (i_P - i_N)/2 |
 | OUTP, OUTN | out | into the filter's diode inputs near VDD - 0.6 V | differential output current I_O +- i; the knee is i = 1 uA peak |
 | IBC | in | current sourced into the pin | 4 uA constant: the gain cell's I_O and common-mode reference |
 | IBT | in | current sourced into the pin | 1 uA PTAT at 27 C: attack, release, boost, follower, preset reference |
@@ -231,7 +231,13 @@ about 10 nA, and the lvt transconductor PTA/PTB injects a correction into Z.
 The loop settles where both half-cycles deliver the same attack charge, so
 the replica's and the mirrors' DC offsets give way and the output's own
 offset counts once. C_D is shorted in power-down, so the correction starts
-from zero at wake-up.
+from zero at wake-up. While BOOST, an acquisition pair (QA, QB, lvt 2/2 on a
+tail of about 30 nA off IA) compares Z with ZR, where Z sits when no current
+flows into it, and moves VD by that tail either way: the correction follows
+the sign of Z's current and reaches the mean of I_A - I_B within the boost
+window, and the pumps trim it afterwards. The pumps alone move VD only by a
+firing excess, so after the window they took up to 40 us on a draw whose
+offsets favour one polarity (`doc/failures.md`).
 
 Node FC takes a 1:1 copy of the PXD current, loses 2 I_B through a sink and
 has 100 fF on it, and two inverters make FIRE. At rest FC is low. A firing
@@ -521,12 +527,6 @@ spread 0.004-0.75 dB, attack 2.70-3.28 us, release 12.4-21.1 us, wake-up
 Every row of the specification and of the project is met in the whole run.
 What stays open:
 
-- The wake-up bench takes its final value 17-25 us after WAKE. On a 60 us
-  record of the former gain cell some draws at ss_cold and ss_hot outside
-  the locked eight were still rising there (12.0 us to settle on one), as
-  the comparator's DC reference restarts from zero at every wake-up; no row
-  judges a settled final yet, and that record was not repeated on this gain
-  cell (`signoff/pending`).
 - The compression row's mean + 3 sigma over 16 draws is 1.72 dB at ss_cold,
   so the margin there is small.
 - Not drawn: the comparator, integrator and bias block are simulated as

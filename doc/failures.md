@@ -754,3 +754,38 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   the preset level MR1 pulls PREF towards VP, which drives the switch fully
   on, and the preset settles where MR1 carries its 4 uA: the same level as
   the former diode. Wake-up at ss_cold 7.51-8.07 us over the 8 draws.
+
+## Wake-up 14.1 us on a draw: the DC reference restarted from zero
+- Run: `signoff sim signoff/trokel.toml wakeup --corner ss_cold --samples 16`
+  (and ss_hot), on the 60 us record with each polarity judged against its
+  own final value 50-60 us after WAKE (row wakeup_3sigma).
+- Seen: seed 12 read 14.15 us at ss_cold and 10.41 us at ss_hot, the other
+  draws 8.0-8.7 us; mean + 3 sigma 13.1 us (ss_cold) and 10.2 us (ss_hot).
+  The former 25 us record passed these draws: its final value, taken 17-25
+  us after WAKE, was still rising.
+- Cause: C_D is shorted in power-down, so VD starts at VR. After the boost
+  window the loop settles on the polarity that the offsets favour (-3.6 and
+  -1.1 dB at 11.5-12.5 us on seed 12), so only that polarity fires and only
+  its pump moves VD, by the firing excess less the pump's threshold:
+  3.9 fC a period, 2.5 mV/us, to the settled 0.11 V at about 55 us. The
+  pumps cannot be made much faster: one side's excess in this state is what
+  each side delivers in the settled loop, so their speed and the settled
+  ripple on VD grow together.
+- Attempts on seed 12 (ss_cold; ss_hot where given), each missing:
+  I_PC doubled, 14.2 us; transconductor tail doubled, 14.9 us, and four
+  times, 14.9 us; C_D a quarter, 13.5 us, and an eighth, 11.2 us (VD
+  ripple 23 mV when settled); tail four times with C_D an eighth, 9.99 and
+  9.52 us, not kept for its 0.01 us of margin and the settled ripple. With
+  VD held at its settled 0.11 V the same draw takes 8.56 us. Each group of
+  the comparator's mirrors at four times its area moved the settled VD by
+  -14 to +4 mV, so most of the correction is the gain cell's offsets.
+- Fix: an acquisition path while BOOST. A small lvt pair compares Z with
+  ZR, where Z sits when no current flows into it, and moves VD by about
+  30 nA either way: the correction follows the sign of Z's current, so it
+  reaches the mean of I_A - I_B during the boost window, and the pumps
+  trim it afterwards. The first cut took its tail from I_PC's reference,
+  which starts about 2 us after EN_LOOP: VD reached 45 of 110 mV in the
+  window (seed 12, 8.37 us). From IA, up since the bias stage, VD is within
+  the window's ripple of its settled value by 7 us: seed 12 8.60 us
+  (ss_cold) and 7.76 us (ss_hot); 16 draws each, 8.14-8.66 and
+  7.76-8.69 us, mean + 3 sigma 9.14 us at ss_hot.
