@@ -29,6 +29,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, ".")
 from measure.rawfile import read_raw, read_transient  # noqa: E402
+from measure.envelope import signed_peaks  # noqa: E402
 from measure.settle import envelope_after  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
@@ -146,17 +147,19 @@ def envelopes(run, out):
 def wakeup(run, out):
     raw = need(run / "spec" / "wakeup" / "tt_sample_1" / "wakeup.raw")
     t, (i, vint) = read_transient(raw, "iout", "vint")
-    e = envelope_after(t, i, 2e-6)
+    tp, pk = signed_peaks(t, i, t_from=2e-6)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.0, 4.0), sharex=True)
     a1.plot(t * 1e6, i * 1e6, lw=0.4, color="0.6", label="i")
-    a1.plot(e.t * 1e6, 10 ** (e.db / 20), "o-", ms=2, label="tone amplitude")
+    for sign, name in ((1, "positive peaks"), (-1, "negative peaks (magnitude)")):
+        sel = np.sign(pk) == sign
+        a1.plot(tp[sel] * 1e6, np.abs(pk[sel]) * 1e6, "o-", ms=2, label=name)
     a1.axhline(1.0, color="C3", lw=0.8, ls="--", label="knee")
     a1.axvline(12, color="0.4", lw=0.8, ls=":", label="WAKE + 10 us")
     a1.set_ylabel("output (uA)")
     a1.legend(fontsize=6, loc="lower right")
     a2.plot(t * 1e6, vint, lw=1)
     a2.set_ylabel("VINT (V)")
-    a2.set_xlabel("time (us); WAKE rises at 2 us")
+    a2.set_xlabel("time (us); WAKE rises at 2 us; each polarity's final value from 52-62 us")
     a1.set_title("Wake-up, knee +10 dB, tt sample 1 (transistors, extracted core, sequencer co-simulated)",
                  fontsize=8)
     for a in (a1, a2):

@@ -14,8 +14,10 @@ its reason; nothing is dropped.
             knee +20 dB against the tone's frequency, 100 kHz to 2 MHz, 200 us
   wakeup    wake-up time against the input level, knee +0 to +40 dB: power-down until
             WAKE at 2 us, then the sequencer's order with a 6 us boost (bias and preset
-            1 us, then loop and boost 6 us, then run); time from WAKE until the envelope
-            last enters +-2 dB of final (measure/settle.py, bench wakeup)
+            1 us, then loop and boost 6 us, then run); time from WAKE until the tone's
+            amplitude last enters +-2 dB of final (measure/settle.py, with the wakeup
+            bench's least step; the model has no offset, so its two polarities settle
+            together and the bench's per-polarity judgement is not needed)
   steps     attack against the step up from knee +5 dB (event at 30 us, 70 us) and release
             against the step down to knee +5 dB (event at 20 us, 150 us), steps of 10 to
             35 dB; settle's least step is the bench's (6 dB up, 20 dB down) or half the step

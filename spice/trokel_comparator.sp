@@ -140,13 +140,15 @@ XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.
 * settles; the pumps, which move VD only by a firing excess, then trim it
 XBI1 BSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ BOOST inverter
 XBI2 BSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ BOOST inverter
-XQS NQS BSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail switch: on only while BOOST; long, so its leakage at ff 85 C (which the pair would steer into VD) stays at pA
-XQT1 NQS IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/86 (~30 nA), six long devices in series off IA, which is up from the bias stage (I_PC's reference takes ~2 us to start): VD slews ~45 mV/us, ripple about +-20 mV on a tone at Z
-XQT2 QT1 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 6
-XQT3 QT2 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 6
-XQT4 QT3 IA QT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 6
-XQT5 QT4 IA QT5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 5 of 6
-XQT6 QT5 IA NQT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 6 of 6
+XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/86 (~30 nA), six long devices in series off IA, which is up from the bias stage (I_PC's reference takes ~2 us to start): VD slews ~45 mV/us, ripple about +-20 mV on a tone at Z
+XQT2 QT2 IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 6
+XQT3 QT3 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 6
+XQT4 QT4 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 6
+XQT5 QT5 IA QT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 5 of 6
+XQT6 NQS IA QT5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 6 of 6; with no current the stack holds its nodes at VDD
+XQS NQT BSTB NQS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail switch, on only while BOOST; long, for pA of leakage at ff 85 C
+XQP NQT BSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ NQT to VSS while BOOST is low: the pair off, and no node of the path floats (a DC sweep converges)
+XQZ NQA BSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ the mirror's gate to VSS while BOOST is low: QN off, NQA defined
 XQA NQA Z NQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ sense Z; lvt keeps NQT below VDD - 0.3 V at ss -40 C; 4 um^2 (sigma_VT ~2.9 mV) against ~36 fF on Z
 XQB VD ZR NQT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ reference ZR, where Z sits with no current: Z above ZR raises VD
 XQM NQA NQA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror diode, 8 um^2 (sigma_VT 1.5 mV, weak inversion): ~1.9 mV at the pair's input

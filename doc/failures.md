@@ -789,3 +789,20 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   the window's ripple of its settled value by 7 us: seed 12 8.60 us
   (ss_cold) and 7.76 us (ss_hot); 16 draws each, 8.14-8.66 and
   7.76-8.69 us, mean + 3 sigma 9.14 us at ss_hot.
+
+## Comparator bench and model fit timed out after the acquisition path
+- Run: `.ci/run` on a clean clone of the revision that added the DC
+  reference's acquisition path.
+- Seen: the comparator bench at ss_cold passed its 30 minutes (19 minutes
+  before) and the model fit's common-mode step at ss_hot its 10 minutes,
+  so knee_shift, model_attack and model_release had no value; the other
+  rows held.
+- Cause: with BOOST low the acquisition tail was switched off at its top,
+  so its six series nodes, the pair's common source NQT and the mirror's
+  gate NQA connected to nothing but off devices; every point of a DC sweep
+  fell back to gmin stepping on them. A pull-down on NQT alone left the
+  series nodes floating: the second sweep still ran at about 60 points a
+  minute.
+- Fix: the switch XQS sits below the series stack, which then holds its
+  nodes at VDD with no current; XQP pulls NQT and XQZ pulls NQA to VSS
+  while BOOST is low, which also keeps the pair and QN off.
