@@ -281,35 +281,42 @@ passives high). Rows marked with mismatch draw 8 fixed seeds at each corner
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of revision 53849b4
+From the whole run of `.ci/run` on a clean clone of revision 7d9fe05
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted,
 the other blocks as schematics; 8 seeds at each corner where the row has
-mismatch, 16 for compression_3sigma). Every configuration is SIGNOFF PASS.
+mismatch, 16 for compression_3sigma and wakeup_3sigma). That run is not
+signed off: the comparator bench passed the 15 minutes it was then given at
+every corner, so knee_shift has no value from it; every other row and the
+three planted faults passed. The bench now has 45 minutes; the whole run has
+not been repeated since.
 
 | row | limit | result | view |
 |---|---|---|---|
-| compression, knee to +30 dB, 32 draws | within 2 dB | 0.13-0.80 dB (worst ff_hot, sample 6) | transistors, extracted core |
-| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.12-1.72 dB (worst ss_cold) | transistors, extracted core |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.70-3.28 us | transistors, extracted core |
-| release, 25 dB step down, 32 draws | at most 40 us | 12.4-21.1 us | transistors, extracted core |
+| compression, knee to +30 dB, 32 draws | within 2 dB | 0.10-1.35 dB (worst ss_cold, sample 6) | transistors, extracted core |
+| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.09-1.71 dB (worst ss_cold) | transistors, extracted core |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.69-3.30 us | transistors, extracted core |
+| release, 25 dB step down, 32 draws | at most 40 us | 12.5-19.4 us | transistors, extracted core |
 | gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 12.9 MHz (ff_hot, unity); 54 MHz at -30 dB (ss_hot) | extracted |
 | supply at unity gain | at most 190 uA | 62.0 uA (tt) | transistors |
 | power-down | at most 1 uA | 0.34 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws | at most 10 us | 6.54-8.32 us | transistors with the sequencer co-simulated |
+| wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-9.17 us (worst tt, sample 4) | transistors with the sequencer co-simulated |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.87 us (ss_cold), 9.24 us (ss_hot) | transistors with the sequencer co-simulated |
 | dynamic range (stretch) | at least 35 dB | 50.6 dB (ss_hot) | .noise estimate |
 | THD at the knee (stretch) | at most -30 dBc | -41.0 to -38.3 dBc | transistors |
-| model's attack against the transistors' | at most 15 % | 0.3-2.6 % | model |
+| model's attack against the transistors' | at most 15 % | 0.6-2.8 % | model |
 | model's release (project row) | at most 40 us | 14.1-16.8 us | model |
-| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.004-0.75 dB | transistors, extracted core |
-| compression with 1 uA of input DC either way (project row) | within 2 dB | 0.18-0.22 dB | transistors, extracted core |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.004-0.38 dB | transistors, extracted core |
+| compression with 1 uA of common-mode input DC either way (project row) | within 2 dB | 0.16-0.22 dB | transistors, extracted core |
 | phase margins: gain cell CM, input loop, comparator CM, follower | at least 45 deg | 47.7, 56.6, 61.9, 72.5 deg (worst corners) | transistors, extracted core |
 | start-up, both CM loops | at most 2 us | 1.67 us (ss_cold) | transistors |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out) | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
 
-Outside CI, compress at ss_cold over 40 draws (`signoff sim
-signoff/trokel.toml compress --corner ss_cold --samples 40`, extracted core)
-reads 0.13-1.71 dB, none over 2 dB, mean + 3 sigma 1.81 dB; its worst draws
-sit on the knee +0 segment, where the output offset and the spread of the
+Outside CI, on revision 53849b4 (the same gain cell; the comparator
+without its acquisition path), compress at ss_cold over 40 draws (`signoff
+sim signoff/trokel.toml compress --corner ss_cold --samples 40`, extracted
+core) read 0.13-1.71 dB, none over 2 dB, mean + 3 sigma 1.81 dB; their worst draws
+sat on the knee +0 segment, where the output offset and the spread of the
 regulated level add.
 
 Half-cycle figures of the loop from the model bench's fit at each corner (no
@@ -321,106 +328,104 @@ inside the 0 to 2 where the half-cycle map settles to equal peaks.
 Every row at every corner, as the sign-off runs printed it:
 
 <!-- results: begin -->
-Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 53849b4 (2026-12-25), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
+Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 7d9fe05 (2026-12-25; knee_shift has no value: the comparator bench passed its 15-minute time-out), folders build/signoff/trokel, and of `signoff run` on signoff/trokel_gaincell.toml and signoff/trokel_follower.toml on the same clone after it.
 
 | configuration | row | corner | value | unit | draws or points | view |
 |---|---|---|---|---|---|---|
-| trokel | compression | tt | 0.1437 to 0.651 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_cold | 0.1256 to 0.7422 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ff_hot | 0.2203 to 0.8049 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_hot | 0.3054 to 0.7224 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | tt | 2.712 to 2.783 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_cold | 2.891 to 3.237 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ff_hot | 2.696 to 2.812 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_hot | 2.872 to 3.279 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | tt | 13.48 to 16.66 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_cold | 15.84 to 21.05 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ff_hot | 12.42 to 18.31 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_hot | 14.06 to 16.04 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | tt | 0.1017 to 0.6842 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_cold | 0.1022 to 1.347 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ff_hot | 0.2459 to 0.8449 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_hot | 0.2646 to 0.7016 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | tt | 2.709 to 2.785 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_cold | 2.914 to 3.298 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ff_hot | 2.686 to 2.81 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_hot | 2.874 to 3.278 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | tt | 13.53 to 16.54 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_cold | 15.92 to 19.4 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ff_hot | 12.49 to 18.4 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_hot | 13.91 to 15.93 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | tt | 15.36 to 65.95 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_cold | 18.54 to 75.2 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ff_hot | 12.91 to 60.09 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_hot | 12.99 to 54.18 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | supply | tt | 62.04 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | supply | tt | 62.05 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | powerdown | ff_hot | 0.3428 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | tt | 7.833 to 8.269 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_cold | 7.724 to 8.099 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ff_hot | 7.961 to 8.316 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_hot | 6.543 to 7.73 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | tt | 8.36 to 9.169 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_cold | 8.234 to 8.662 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ff_hot | 8.528 to 8.79 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_hot | 7.844 to 8.763 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | tt | 50.66 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_cold | 50.74 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ff_hot | 50.6 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_hot | 50.59 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | tt | -38.88 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_cold | -41.01 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ff_hot | -38.31 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_hot | -40.36 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function_tt | tt | 0.1707 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | tt | 0.1707 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_cold | 0.01942 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ff_hot | 0.09656 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_hot | 0.3069 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | tt | -38.9 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_cold | -41.02 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ff_hot | -38.34 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_hot | -40.35 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function_tt | tt | 0.1703 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | tt | 0.1703 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_cold | 0.01908 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ff_hot | 0.09599 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_hot | 0.3118 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | tt | 50.62 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ss_cold | 53.89 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ff_hot | 47.72 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ss_hot | 54.67 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | tt | 67.9 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | tt | 67.89 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_cm_stability | ss_cold | 61.86 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | comparator_cm_stability | ff_hot | 68.34 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | comparator_cm_stability | ff_hot | 68.33 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | comparator_cm_stability | ss_hot | 79.53 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | follower_stability | tt | 74.69 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | follower_stability | ss_cold | 75.58 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | follower_stability | ff_hot | 72.52 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | follower_stability | ss_hot | 75.39 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | tt | 0 to 1.22 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_cold | 0 to 1.672 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ff_hot | 0 to 1.053 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_cold | 0 to 1.667 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ff_hot | 0 to 1.052 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | ss_hot | 0 to 1.319 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | tt | 0.6075 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_cold | 0.3139 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ff_hot | 2.576 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_hot | 2.6 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | tt | 0.6198 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_cold | 0.6511 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ff_hot | 2.601 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_hot | 2.808 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | logic_bench | tt | 0 |  | 1 | configured |
 | trokel | logic_reset | tt | 0 |  | 1 | configured |
 | trokel | logic_setup | tt | 197.3 | ns | 1 | configured |
 | trokel | logic_hold | tt | 0.1192 | ns | 1 | configured |
 | trokel | logic_route | tt | 0 |  | 1 | configured |
-| trokel | attack_from_quiet | tt | 3.59 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_cold | 4.266 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ff_hot | 2.94 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_hot | 4.031 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | tt | -0.2148 to 0.01944 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_cold | -0.2235 to 0.06722 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ff_hot | -0.2149 to -0.01469 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_hot | -0.2286 to -0.02046 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | tt | 3.516 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_cold | 4.163 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ff_hot | 2.926 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_hot | 4.001 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | tt | -0.2143 to 0.02228 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_cold | -0.2257 to 0.06339 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ff_hot | -0.2146 to -0.01322 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_hot | -0.2293 to -0.02028 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | release_final | tt | 0.09539 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_cold | 0.004824 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ff_hot | -0.05678 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_cold | 0.004301 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ff_hot | -0.05645 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | release_final | ss_hot | 0.2637 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | tt | 0.009213 to 0.03001 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_cold | 0.01716 to 0.7513 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ff_hot | 0.003616 to 0.02281 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_hot | 0.006718 to 0.03765 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | tt | -0.27 to 1.292 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ss_cold | -0.4969 to 1.716 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ff_hot | -0.286 to 1.306 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ss_hot | -0.05722 to 1.118 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ss_cold | 0.1867 to 0.2225 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ff_hot | 0.1758 to 0.2176 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | tt | 0.007341 to 0.03617 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_cold | 0.01498 to 0.3822 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ff_hot | 0.003575 to 0.02237 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_hot | 0.007098 to 0.06734 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | tt | -0.2625 to 1.251 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_cold | -0.5436 to 1.713 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ff_hot | -0.2893 to 1.291 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_hot | -0.05006 to 1.09 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ss_cold | 0.162 to 0.2111 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ff_hot | 0.1613 to 0.2182 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | output_headroom | tt | 1.147 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_cold | 0.784 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_cold | 0.7839 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | output_headroom | ff_hot | 1.489 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | output_headroom | ss_hot | 0.9617 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_3sigma | ss_cold | 7.974 to 8.874 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_3sigma | ss_hot | 7.463 to 9.243 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | tt | 57.18 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ss_cold | 57.13 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ff_hot | 58.3 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ss_hot | 56.6 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | tt | 0.0002041 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_cold | 0.000468 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ff_hot | 0.0007805 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | knee_shift | ss_hot | 0.0002498 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_after_leakage | ff_hot | 2.992 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | vint_leakage | ff_hot | 1.455 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_after_leakage | ff_hot | 3.084 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | vint_leakage | ff_hot | 1.328 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | tt | 14.45 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | ss_cold | 16.76 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | ff_hot | 14.06 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
@@ -452,7 +457,8 @@ Attack and release envelopes on the 25 dB steps (transistors, extracted core):
 ![attack and release](ds_envelopes.png)
 
 Wake-up from power-down, knee +10 dB (transistors with the sequencer
-co-simulated):
+co-simulated; each polarity's half-period peaks, which the wake-up rows judge
+against their own final values 50-60 us after WAKE):
 
 ![wake-up](ds_wakeup.png)
 
@@ -501,7 +507,7 @@ polarity agree within 0.75 dB on every draw (row peak_spread).
 | condition | current | run |
 |---|---|---|
 | unity gain, knee -10 dB input, tt | 62.0 uA | supply bench, tt |
-| full attenuation, knee +30 dB input, tt | 427 uA | supply bench, tt (idd_full_ua; 371-475 uA over the corners and draws) |
+| full attenuation, knee +30 dB input, tt | 427 uA | supply bench, tt (idd_full_ua) |
 | power-down, ff 85 C | 0.34 uA | powerdown bench |
 
 At full attenuation the class-A input pair carries 129 uA a side for a
@@ -518,17 +524,26 @@ tt): the gain cell's output offset 36 nA (budget 50 nA; 41 nA measured over
 40 seeds, 50 nA at ss_cold), each polarity's knee threshold about 38 nA with
 the DC reference balancing the half-cycles, timing currents I_slow 2.2 %,
 I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and the attack's rest current
-3.3 nA. Over the 32 draws of the whole run: compression 0.13-0.80 dB, peak
-spread 0.004-0.75 dB, attack 2.70-3.28 us, release 12.4-21.1 us, wake-up
-6.54-8.32 us, floor gain -0.23 to +0.07 dB.
+3.3 nA. Over the 32 draws of the whole run of 7d9fe05: compression
+0.10-1.35 dB, peak spread 0.004-0.38 dB, attack 2.69-3.30 us, release
+12.5-19.4 us, wake-up 7.84-9.17 us, floor gain -0.23 to +0.06 dB; over 16
+draws a corner, compression's mean + 3 sigma 1.09-1.71 dB and wake-up's
+8.87 us (ss_cold) and 9.24 us (ss_hot).
 
 ## Not met
 
-Every row of the specification and of the project is met in the whole run.
-What stays open:
+Every row of the specification and of the project that the whole run of
+7d9fe05 judged is met there, on its draws: 8 a corner, and 16 a corner for
+the two mean + 3 sigma rows (compression at every corner, wake-up at
+ss_cold and ss_hot). Draws beyond these are judged only through those two
+rows. What stays open:
 
-- The compression row's mean + 3 sigma over 16 draws is 1.72 dB at ss_cold,
-  so the margin there is small.
+- knee_shift has no value from that run: the comparator bench passed the 15
+  minutes it was then given at every corner. The bench now has 45 minutes,
+  and the whole run has not been repeated since.
+- The smallest margins: compression's mean + 3 sigma, 1.71 dB at ss_cold,
+  and wake-up's, 9.24 us at ss_hot; the worst single wake-up draw read 9.17
+  us (tt, sample 4).
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.

@@ -799,10 +799,17 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   rows held.
 - Cause: with BOOST low the acquisition tail was switched off at its top,
   so its six series nodes, the pair's common source NQT and the mirror's
-  gate NQA connected to nothing but off devices; every point of a DC sweep
-  fell back to gmin stepping on them. A pull-down on NQT alone left the
-  series nodes floating: the second sweep still ran at about 60 points a
-  minute.
+  gate NQA connected to nothing but off devices, and the gmin stepping that
+  the bench's DC sweeps already fall back to took longer on them. A
+  pull-down on NQT alone left the series nodes floating (a scratch run,
+  stopped).
 - Fix: the switch XQS sits below the series stack, which then holds its
   nodes at VDD with no current; XQP pulls NQT and XQZ pulls NQA to VSS
-  while BOOST is low, which also keeps the pair and QN off.
+  while BOOST is low, which also keeps the pair and QN off. The model fit at
+  ss_hot then took 4 minutes (model_attack 2.81 %, model_release 14.4 us).
+  In the next whole run (7d9fe05) every other row and the three faults
+  passed, but the comparator bench still passed the 15 minutes it had been
+  given at every corner: over 25 minutes a corner with the run sharing the
+  cores (its DC sweeps fall back to gmin stepping at every point, as before
+  the acquisition path). Its allowance is now 45 minutes; the whole run has
+  not been repeated since.

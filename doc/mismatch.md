@@ -179,23 +179,32 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From the whole run of `.ci/run` on a clean clone of revision 53849b4
+From the whole run of `.ci/run` on a clean clone of revision 7d9fe05
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
 other blocks as schematics; 8 seeds at each of the four corners, 16 for
-compression_3sigma):
+compression_3sigma, and 16 at ss_cold and ss_hot for wakeup_3sigma):
 
-- compression: 0.13 to 0.80 dB over the 32 draws; mean + 3 sigma of 16
-  draws 1.12 (ss_hot) to 1.72 dB (ss_cold). The worst draws sit on the knee
-  +0 segment, where the output offset and the floor gain (now -0.13 dB at
-  tt, with the input loop) or the regulated level's spread add.
-- The output's DC over the knee +0 segment of those runs: 39.3 nA rms at
-  ss_cold and 32.6 nA at tt over seeds 1 to 16 (75 nA at ss_cold for the
-  former cell, 40 seeds).
-- Outside CI, 40 draws at ss_cold ([B40]: compress with `--samples 40`):
-  0.13-1.71 dB, mean + 3 sigma 1.81 dB.
-- peak spread of one polarity: 0.004 to 0.75 dB.
-- attack 2.70-3.28 us, release 12.4-21.1 us, wake-up 6.54-8.32 us (boost
-  window 6 us), floor gain -0.23 to +0.07 dB.
+- compression: 0.10 to 1.35 dB over the 32 draws; mean + 3 sigma of 16
+  draws 1.09 (ss_hot) to 1.71 dB (ss_cold). The worst draws sit on the knee
+  +0 segment, where the output offset and the floor gain or the regulated
+  level's spread add.
+- The output's DC over the knee +0 segment, from the run of 53849b4 (the
+  same gain cell, whose draws come first in the netlist and so are the same
+  seeds' here): 39.3 nA rms at ss_cold and 32.6 nA at tt over seeds 1 to 16
+  (75 nA at ss_cold for the former cell, 40 seeds).
+- Outside CI, on 53849b4, 40 draws at ss_cold ([B40]: compress with
+  `--samples 40`): 0.13-1.71 dB, mean + 3 sigma 1.81 dB.
+- peak spread of one polarity: 0.004 to 0.38 dB.
+- attack 2.69-3.30 us, release 12.5-19.4 us, wake-up 7.84-9.17 us (boost
+  window 6 us; each polarity against its own final value), wake-up's mean +
+  3 sigma 8.87 us (ss_cold) and 9.24 us (ss_hot), floor gain -0.23 to
+  +0.06 dB.
+- The DC reference's acquisition during the boost window: on seed 12 at
+  ss_cold, the slowest of 16 draws before the acquisition path, VD reached
+  about 80 mV of its settled 110 mV 3.4 us into the window (a scratch run
+  of the path with its tail off IA, before the mirror was enlarged and the
+  off-state pull-downs added; `doc/failures.md`); its own offset (about
+  27 nA, estimate above) is trimmed by the pumps afterwards.
 - The comparator's static thresholds over seeds, with its DC reference held
   at zero correction, were measured on the former comparator (sigma 53 and
   63 nA); the devices ahead of Z are unchanged and the knee units are a
