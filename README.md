@@ -121,7 +121,7 @@ row at every corner is in the datasheet's results table.
 | gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | +0.06 dB (-0.23 to +0.06) | ss_cold, sample 4 | met |
 | final envelope after the release step (project row) | -2 to 2 dB | 0.26 dB | ss_hot | met |
 | output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out); 0.0008 dB at ff_hot in the run of 53849b4 | - | not judged |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out); 0.0008 dB (0.0002-0.0008) from `signoff sim signoff/trokel.toml comparator` on 7cd06ab, 25.3 minutes for the four corners | ff_hot | met outside the whole run |
 | gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 12.9 MHz at 0 dB (12.9-18.5); 54 MHz at -30 dB | ff_hot | met; DRC, LVS clean; layout fault caught |
 | follower alone: phase margin, extracted (own configuration) | at least 45 deg | 77.7 deg (77.7-78.1) | ss_cold | met; DRC, LVS clean |
 

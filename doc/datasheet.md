@@ -309,7 +309,7 @@ not been repeated since.
 | compression with 1 uA of common-mode input DC either way (project row) | within 2 dB | 0.16-0.22 dB | transistors, extracted core |
 | phase margins: gain cell CM, input loop, comparator CM, follower | at least 45 deg | 47.7, 56.6, 61.9, 72.5 deg (worst corners) | transistors, extracted core |
 | start-up, both CM loops | at most 2 us | 1.67 us (ss_cold) | transistors |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out) | transistors |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out); 0.0002-0.0008 dB from `signoff sim signoff/trokel.toml comparator` on 7cd06ab (25.3 minutes for the four corners) | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
 
 Outside CI, on revision 53849b4 (the same gain cell; the comparator
@@ -539,8 +539,10 @@ ss_cold and ss_hot). Draws beyond these are judged only through those two
 rows. What stays open:
 
 - knee_shift has no value from that run: the comparator bench passed the 15
-  minutes it was then given at every corner. The bench now has 45 minutes,
-  and the whole run has not been repeated since.
+  minutes it was then given at every corner. The bench now has 45 minutes;
+  run alone on 7cd06ab (`signoff sim signoff/trokel.toml comparator`, the
+  same netlist) it took 25.3 minutes for the four corners and read
+  0.0002-0.0008 dB. The whole run has not been repeated since.
 - The smallest margins: compression's mean + 3 sigma, 1.71 dB at ss_cold,
   and wake-up's, 9.24 us at ss_hot; the worst single wake-up draw read 9.17
   us (tt, sample 4).
