@@ -147,9 +147,8 @@ def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.
                            "the output's offset exceeds the tone")
     # the step on the amplitude, which the output's offset (there from the bias stage on) does
     # not shrink: the first whole period after the event against the final span's mean
-    t_mid, amp = amplitude(t, y, f, t_from=t_event)
-    adb = _db(amp, knee)
-    step = float(adb[0] - np.mean(adb[t_mid >= t_end - span]))
+    e = envelope_after(t, y, t_event, f, knee)
+    step = float(e.db[0] - np.mean(e.db[e.t >= t_end - span]))
     if step * np.sign(min_step_db) < abs(min_step_db):
         raise MeasureError(f"amplitude just after the event is {step:+.2f} dB from final; "
                            f"{min_step_db:+g} dB or beyond needed")
