@@ -135,7 +135,8 @@ budget is in `doc/mismatch.md` and the design failures met on the way in
 minutes on 8 cores and its faults 4.9 minutes; `.ci/run` stopped after them
 at 73.7 minutes, with an empty HOME, far over the 30 minutes that CI aims at:
 the wake-up rows' 60 us records, and the comparator bench, whose DC sweeps
-fall back to gmin stepping at every point and took over 25 minutes a corner.
+fall back to gmin stepping at every point: 25 minutes for the four corners
+run alone, more than 15 in the whole run.
 The envelope of the attack step
 at tt (`make agc`):
 

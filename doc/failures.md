@@ -809,7 +809,7 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   ss_hot then took 4 minutes (model_attack 2.81 %, model_release 14.4 us).
   In the next whole run (7d9fe05) every other row and the three faults
   passed, but the comparator bench still passed the 15 minutes it had been
-  given at every corner: over 25 minutes a corner with the run sharing the
-  cores (its DC sweeps fall back to gmin stepping at every point, as before
-  the acquisition path). Its allowance is now 45 minutes; the whole run has
+  given at every corner (its DC sweeps fall back to gmin stepping at every
+  point, as before the acquisition path); run alone on 7cd06ab it took 25.3
+  minutes for the four corners. Its allowance is now 45 minutes; the whole run has
   not been repeated since.
