@@ -9,7 +9,8 @@ compress   err_db, headroom_v,  --segments t0:t1,...  [--t-start T, default: fir
 loop       err_db               [--segments t0:t1, default: the whole record]
 attack     t_us                 --t-event T
 release    final_db, t_us       --t-event T
-wakeup     t_us                 --t-event T
+wakeup     t_us, late_db        --t-event T, or --event-vector V (its first rise through half its
+                                   largest value)
 thd        thd_dbc              [--segments t0:t1, default: the last 10 periods of the record]
 startup    t_us                 --t-event T --vector V[,V...] (bias currents or voltages)
 stability  cell_cm_pm_deg, cell_cm_fc_mhz,    --raw FILE[,FILE...] (one for each gain, each with
@@ -40,8 +41,11 @@ t_us (wakeup): the same on each polarity's half-period peaks against that polari
   value, the mean of its peaks over the record's last 10 us, and the later of the two times.
   Refused unless each polarity has 3 peaks in each of the last two 10 us spans and its final
   value lies within 0.5 dB of its mean over the span before (a final that still moves), unless
-  each final is within 2 dB of the knee and the first peak after the event 10 dB below it, and
+  each final is within 2 dB of the knee and the amplitude in the whole period that holds the
+  event 10 dB below the final span's, and
   unless both polarities are inside the band at the end of the record.
+late_db (wakeup): the largest distance in dB of either polarity's half-period peaks from its own
+  final value, from 10 us after the event to the end of the record.
 final_db: that final value against the knee, dB, signed; printed whenever the record holds 5
   whole periods after the event, also when t_us is refused.
 thd_dbc: harmonics 2 to 10 over the fundamental.
@@ -72,7 +76,7 @@ from .loopgain import phase_margin, probe_runs, tian_loop_gain, worst_margin
 from .startup import latest_settling
 from .stepresp import overshoot, phase_margin_deg
 from .rawfile import read_raw, read_transient
-from .settle import MIN_STEP_DB, envelope_after, polarity_settling, settle
+from .settle import MIN_STEP_DB, envelope_after, first_rise, polarity_settling, settle
 from .thd import thd_dbc
 
 BENCHES = ("compress", "loop", "attack", "release", "wakeup", "thd", "startup", "stability")
@@ -112,6 +116,8 @@ def _parser():
     p.add_argument("--f", type=float, default=500e3, help="tone frequency, Hz")
     p.add_argument("--knee", type=float, default=1e-6, help="knee (target peak), A")
     p.add_argument("--t-event", type=float, help="step or wake time, s")
+    p.add_argument("--event-vector", help="wakeup: the event is this vector's first rise "
+                   "through half its largest value")
     p.add_argument("--segments", type=_segments, help="t0:t1,... in s")
     p.add_argument("--t-start", type=float, help="headroom from this time, s")
     p.add_argument("--vector", default="iout", help="the tone's vector")
@@ -123,13 +129,21 @@ def measure(args):
     some figures were measured before it)."""
     note = lambda text: print(f"{args.bench}: {text}", file=sys.stderr)  # noqa: E731
     if args.bench == "wakeup":
-        t, (y,) = read_transient(args.raw, args.vector)
-        pols = polarity_settling(t, y, args.t_event, MIN_STEP_DB["wakeup"], args.f, args.knee)
+        if args.event_vector:
+            t, (y, w) = read_transient(args.raw, args.vector, args.event_vector)
+            t_event = first_rise(t, w)
+            note(f"event at {t_event * 1e6:.4f} us, from {args.event_vector}")
+        else:
+            t, (y,) = read_transient(args.raw, args.vector)
+            t_event = args.t_event
+        pols = polarity_settling(t, y, t_event, MIN_STEP_DB["wakeup"], args.f, args.knee)
         for p in pols:
             note(f"{'+' if p.sign > 0 else '-'} peaks: {p.settling.t * 1e6:.2f} us, final "
                  f"{p.settling.final_db:+.2f} dB re knee ({p.before_db:+.2f} dB in the span "
-                 f"before), step {p.settling.step_db:+.2f} dB")
-        return [("t_us", pols[0].settling.t * 1e6)]
+                 f"before), step {p.settling.step_db:+.2f} dB, at most {p.late_db:.2f} dB from "
+                 f"final after 10 us")
+        return [("t_us", pols[0].settling.t * 1e6),
+                ("late_db", max(p.late_db for p in pols))]
     if args.bench in MIN_STEP_DB:
         t, (y,) = read_transient(args.raw, args.vector)
         e = envelope_after(t, y, args.t_event, args.f, args.knee)
@@ -237,7 +251,9 @@ def _startup(args, note):
 def main(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
-    if args.bench in MIN_STEP_DB and args.t_event is None:
+    if args.event_vector and (args.bench != "wakeup" or args.t_event is not None):
+        parser.error("--event-vector is for wakeup, in place of --t-event")
+    if args.bench in MIN_STEP_DB and args.t_event is None and not args.event_vector:
         parser.error(f"{args.bench} needs --t-event")
     if args.bench == "startup" and (args.t_event is None or args.vector == "iout"):
         parser.error("startup needs --t-event and --vector")

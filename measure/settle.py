@@ -11,6 +11,8 @@ Wake-up is judged on each polarity: the half-period peaks of one polarity agains
 polarity's own final value, the mean over the record's last WAKE_FINAL_S, and the later of the two
 times. An output offset then does not mask a polarity that is still low, and the final value is
 refused while it still moves: the mean over the WAKE_FINAL_S before it must lie within MOVE_DB.
+Each polarity also gives its largest distance from its own final value from WAKE_LATE_S after the
+event to the record's end: the margin, in dB, that the band keeps once the time limit has passed.
 
 One value a period sets the resolution: a change of the envelope much faster than a period
 (2 us at 500 kHz) is interpolated over a whole period, and a lobe outside the band is averaged
@@ -34,6 +36,8 @@ N_FINAL = 4
 # (5 periods); the mean over the 10 us before must lie within a quarter of the 2 dB band.
 WAKE_FINAL_S = 10e-6
 MOVE_DB = 0.5
+# Wake-up: the late excursion is read from 10 us after the event, the wake-up limit, on.
+WAKE_LATE_S = 10e-6
 _FLOOR_DB = -180.0  # dB re the knee given to a zero envelope (a powered-down output)
 
 
@@ -102,6 +106,7 @@ class Polarity(NamedTuple):
     sign: int            # +1 for the positive peaks, -1 for the negative
     settling: Settling   # time, final value and step of this polarity's peaks
     before_db: float     # mean of its peaks over the span before the final one, dB re the knee
+    late_db: float       # largest |peak - final| from WAKE_LATE_S after the event on, dB
 
 
 def _db(x, knee):
@@ -110,15 +115,16 @@ def _db(x, knee):
 
 
 def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.0,
-                      span=WAKE_FINAL_S, move_db=MOVE_DB):
+                      span=WAKE_FINAL_S, move_db=MOVE_DB, late=WAKE_LATE_S):
     """Settling of each polarity's half-period peaks to its own final value (the mean over the
-    record's last SPAN); returns the two Polarity records, the later one first.
+    record's last SPAN), and each polarity's largest distance from it from LATE after the event
+    on; returns the two Polarity records, the later settling one first.
 
     Refuses (MeasureError) a record holding under three peaks of a polarity in either of its last
     two spans; half periods of one parity whose final peaks do not share one sign, or two
     parities of one sign (an offset larger than the tone); a final value more than move_db from
     the mean over the span before it (a final that still moves); an amplitude (half the
-    peak-to-peak, so without the offset) in the first whole period after the event less than
+    peak-to-peak, so without the offset) in the whole period that holds the event less than
     |min_step_db| below its mean over the final span; and, for each polarity, a final value
     outside the band about the knee or peaks outside the band at the record's end.
     """
@@ -126,6 +132,9 @@ def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.
     if t_end - 2 * span < t_event:
         raise MeasureError(f"the record ends {(t_end - t_event) * 1e6:.1f} us after the event; "
                            f"its last two {span * 1e6:g} us spans must follow the event")
+    if t_end - 2 * span < t_event + late:
+        raise MeasureError(f"the record ends {(t_end - t_event) * 1e6:.1f} us after the event; "
+                           f"its last two {span * 1e6:g} us spans must follow {late * 1e6:g} us")
     ks = half_periods(t, f, t_from=t_event)
     t_pk, pk = signed_peaks(t, y, f, t_from=t_event)
     pols = []
@@ -146,8 +155,9 @@ def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.
         raise MeasureError("both parities of half period peak with one sign: "
                            "the output's offset exceeds the tone")
     # the step on the amplitude, which the output's offset (there from the bias stage on) does
-    # not shrink: the first whole period after the event against the final span's mean
-    e = envelope_after(t, y, t_event, f, knee)
+    # not shrink: the whole period that holds the event against the final span's mean (an event
+    # inside a period leaves the output powered down up to it)
+    e = envelope_after(t, y, np.floor(t_event * f + 1e-6) / f, f, knee)
     step = float(e.db[0] - np.mean(e.db[e.t >= t_end - span]))
     if step * np.sign(min_step_db) < abs(min_step_db):
         raise MeasureError(f"amplitude just after the event is {step:+.2f} dB from final; "
@@ -163,5 +173,22 @@ def polarity_settling(t, y, t_event, min_step_db, f=500e3, knee=1e-6, band_db=2.
             s = settle(Envelope(tp, db, final), t_event, None, band_db)
         except MeasureError as exc:
             raise MeasureError(f"{name} peaks: {exc}") from None
-        out.append(Polarity(sign, s, prior))
+        late_db = float(np.max(np.abs(db[tp >= t_event + late] - final)))
+        out.append(Polarity(sign, s, prior, late_db))
     return sorted(out, key=lambda p: -p.settling.t)
+
+
+def first_rise(t, v):
+    """Time of v's first rise through half its largest value, interpolated linearly.
+
+    Refuses (MeasureError) a vector whose largest value is not above zero, or that starts at or
+    above half of it (no rise to find).
+    """
+    top = float(np.max(v)) if len(v) else 0.0
+    if not top > 0:
+        raise MeasureError("the event vector never rises above zero")
+    half = 0.5 * top
+    if v[0] >= half:
+        raise MeasureError("the event vector starts above half its largest value")
+    j = int(np.argmax(v >= half))
+    return float(t[j - 1] + (half - v[j - 1]) / (v[j] - v[j - 1]) * (t[j] - t[j - 1]))

@@ -13,7 +13,8 @@ from measure.__main__ import main
 from measure.compress import headroom, segment_error, worst_error
 from measure.rawfile import RawError, read_raw, read_transient
 from measure.envelope import amplitude
-from measure.settle import MIN_STEP_DB, envelope_after, polarity_settling, settling_time
+from measure.settle import (MIN_STEP_DB, envelope_after, first_rise, polarity_settling,
+                            settling_time)
 from measure.thd import thd_dbc
 from rawcases import grid
 
@@ -202,6 +203,19 @@ def test_wakeup_moving_final_refused(drift, moves):
                    for p in pols)
 
 
+def test_wakeup_step_from_the_period_holding_the_event():
+    """WAKE 0.3 us into a period, the output up from there with tau 2 us: the period holding the
+    event reads about -11 dB (taken), the first whole period after it about -2.6 dB (it would be
+    refused)."""
+    t = grid(T_EVENT + 60e-6)
+    x = np.maximum(t - T_EVENT - 0.3e-6, 0.0)
+    y = KNEE * (1 - np.exp(-x / 2e-6)) * np.sin(2 * np.pi * F * t)
+    pols = polarity_settling(t, y, T_EVENT + 0.3e-6, MIN_STEP_DB["wakeup"], F, KNEE)
+    assert all(p.settling.t > 0 for p in pols)
+    with pytest.raises(MeasureError, match="after the event"):
+        polarity_settling(t, y, T_EVENT + 2e-6, MIN_STEP_DB["wakeup"], F, KNEE)
+
+
 def test_wakeup_short_record_refused():
     t, y = wake_polarities(5e-6, 5e-6, end=15e-6)
     with pytest.raises(MeasureError, match="must follow the event"):
@@ -214,14 +228,91 @@ def test_wakeup_offset_above_tone_refused():
         polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
 
 
+def figures_of(out):
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.splitlines())}
+
+
 def test_cli_wakeup_prints_later_polarity(tmp_path, capsys):
     t, y = wake_polarities(4e-6, 9e-6, dc=0.1e-6)
     raw = tmp_path / "wake.raw"
     write_raw(raw, ["time", "iout"], [t, y])
     assert main(["wakeup", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 0
     out, _ = capsys.readouterr()
-    assert float(out.split(" = ")[1]) == pytest.approx(polarity_time(9e-6, 0.1e-6, -1) * 1e6,
-                                                       rel=0.04)
+    assert figures_of(out)["t_us"] == pytest.approx(polarity_time(9e-6, 0.1e-6, -1) * 1e6,
+                                                    rel=0.04)
+
+
+def dipped(t, y, sign, t0, t1, db):
+    """y with the lobes of one sign scaled by db (negative: a dip) from T_EVENT + t0 to + t1."""
+    x = t - T_EVENT
+    on = (np.sign(y) == sign) & (x >= t0) & (x < t1)
+    return np.where(on, y * 10 ** (db / 20), y)
+
+
+@pytest.mark.parametrize("pos_db, neg_db", [(-2.5, -1.0), (-1.0, -2.5)])
+def test_wakeup_late_excursion_known(pos_db, neg_db):
+    """A dip of each polarity 14-16 us after the event, one of 2.5 dB and one of 1 dB, in either
+    order: each polarity reads its own (the rise, tau 3 us, adds 0.08 dB there), and a 6 dB dip at
+    6-8 us (before 10 us) counts for none."""
+    t, y = wake_polarities(3e-6, 3e-6)
+    y = dipped(t, y, +1, 14e-6, 16e-6, pos_db)
+    y = dipped(t, y, -1, 14e-6, 16e-6, neg_db)
+    y = dipped(t, dipped(t, y, +1, 6e-6, 8e-6, -6.0), -1, 6e-6, 8e-6, -6.0)
+    pols = polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+    late = {p.sign: p.late_db for p in pols}
+    assert late[+1] == pytest.approx(-pos_db + 0.08, abs=0.05)
+    assert late[-1] == pytest.approx(-neg_db + 0.08, abs=0.05)
+
+
+def test_wakeup_late_excursion_above_final():
+    """A 1.5 dB overshoot of the positive peaks at 20 us counts as its distance, not its sign."""
+    t, y = wake_polarities(3e-6, 3e-6)
+    y = dipped(t, y, +1, 20e-6, 22e-6, +1.5)
+    pols = polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+    assert {p.sign: p.late_db for p in pols}[+1] == pytest.approx(1.5, abs=0.05)
+    assert {p.sign: p.late_db for p in pols}[-1] < 0.3  # the rise alone, 0.26 dB at 10.5 us
+
+
+def test_wakeup_record_too_short_for_late_refused():
+    """The last two 10 us spans must follow 10 us after the event: a 29 us record is refused."""
+    t, y = wake_polarities(3e-6, 3e-6, end=29e-6)
+    with pytest.raises(MeasureError, match="must follow 10 us"):
+        polarity_settling(t, y, T_EVENT, MIN_STEP_DB["wakeup"], F, KNEE)
+
+
+def test_first_rise_known():
+    t = np.linspace(0, 10e-6, 100001)  # 0.1 ns a step
+    v = np.clip((t - 3e-6) / 2e-9, 0, 1) * 1.8  # a 2 ns ramp: half way at 3.001 us
+    assert first_rise(t, v) == pytest.approx(3.001e-6, abs=1e-12)
+    t = np.linspace(0, 10e-6, 1001)  # 10 ns a step
+    late = np.where(t > 7e-6, 1.8, 0.0)  # a step between two samples: midway
+    assert first_rise(t, late) == pytest.approx(7.005e-6, abs=1e-12)
+    pulses = np.where((t > 2e-6) & (t < 4e-6) | (t > 7e-6), 1.8, 0.0)  # two rises: the first
+    assert first_rise(t, pulses) == pytest.approx(2.005e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("v", [np.zeros(11), np.full(11, 1.8), -np.ones(11)])
+def test_first_rise_refused(v):
+    with pytest.raises(MeasureError, match="event vector"):
+        first_rise(np.linspace(0, 1e-6, 11), v)
+
+
+def test_cli_wakeup_event_vector(tmp_path, capsys):
+    """The event read from a WAKE vector that rises 0.5 us early gives the time 0.5 us longer;
+    a raw file without that vector gives no figure."""
+    t, y = wake_polarities(4e-6, 9e-6, dc=0.1e-6)
+    wake = np.where(t >= T_EVENT - 0.5e-6, 1.8, 0.0)
+    raw = tmp_path / "wake.raw"
+    write_raw(raw, ["time", "iout", "wake"], [t, y, wake])
+    assert main(["wakeup", "--raw", str(raw), "--t-event", str(T_EVENT)]) == 0
+    by_time = figures_of(capsys.readouterr()[0])
+    assert main(["wakeup", "--raw", str(raw), "--event-vector", "wake"]) == 0
+    by_vector = figures_of(capsys.readouterr()[0])
+    assert by_vector["t_us"] == pytest.approx(by_time["t_us"] + 0.5, abs=0.01)
+    assert set(by_vector) == {"t_us", "late_db"}
+    assert main(["wakeup", "--raw", str(raw), "--event-vector", "bst"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "bst" in err
 
 
 @pytest.mark.parametrize("bench", ["attack", "release", "wakeup"])

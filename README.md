@@ -87,8 +87,14 @@ knee_shift has no value from it (its figure below is from the run of
 has 45 minutes, and the whole run has not been repeated since. The rows on
 the drawn cells alone come from their own configurations
 (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run on the
-same clone after it. `signoff/pending` lists no row, cell or finding. Every
-row at every corner is in the datasheet's results table.
+same clone after it. Every row at every corner is in the datasheet's results
+table. The wake-up rows are met there on their draws, but not on every
+draw: with WAKE 148 ns after a tone zero crossing, which the clock catches
+one period later, draws 6 and 15 at ss_cold wake up in 10.8 and 10.6 us
+(`signoff sim signoff/trokel.toml wakeup --corner ss_cold --samples 16 --at
+wake_ns=0,148` on e624e86, the same netlist): one polarity's peaks fall 2.1-2.2
+dB below their own final value after the boost window. The row wakeup_late
+judges that distance and fails; it is listed in `signoff/pending`.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
@@ -99,8 +105,9 @@ row at every corner is in the datasheet's results table.
 | gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 12.9 MHz at 0 dB; 54 MHz at -30 dB | ff_hot; ss_hot | met |
 | supply at unity gain | at most 190 uA | 62.0 uA | tt | met |
 | power-down | at most 1 uA | 0.34 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws, each polarity against its own final value | at most 10 us | 9.17 us (7.84-9.17) | tt, sample 4 | met |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 9.24 us (8.87-9.24) | ss_hot | met |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws, each polarity against its own final value | at most 10 us | 9.17 us (7.84-9.17) | tt, sample 4 | met on these draws with WAKE at a tone zero crossing; fails on some draws outside them (below) |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 9.24 us (8.87-9.24) | ss_hot | met on these draws; fails on some draws outside them (below) |
+| wake-up, late distance from final, 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 3.14 dB (2.19 at 0 ns) | ss_cold, 148 ns | fails (pending); not in the run of 7d9fe05 |
 | dynamic range, estimate from .noise (stretch) | at least 35 dB | 50.6 dB | ss_hot | met (printed) |
 | THD at the knee (stretch) | at most -30 dBc | -38.3 dBc (-41.0 to -38.3) | ff_hot | met (printed) |
 | function, loop from start, knee +15 dB | at most 2 dB | 0.31 dB (0.02-0.31) | ss_hot | met |

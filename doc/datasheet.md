@@ -299,8 +299,9 @@ not been repeated since.
 | gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 12.9 MHz (ff_hot, unity); 54 MHz at -30 dB (ss_hot) | extracted |
 | supply at unity gain | at most 190 uA | 62.0 uA (tt) | transistors |
 | power-down | at most 1 uA | 0.34 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-9.17 us (worst tt, sample 4) | transistors with the sequencer co-simulated |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.87 us (ss_cold), 9.24 us (ss_hot) | transistors with the sequencer co-simulated |
+| wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-9.17 us (worst tt, sample 4); fails on some draws outside these (see Not met) | transistors with the sequencer co-simulated |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.87 us (ss_cold), 9.24 us (ss_hot); fails on some draws outside these | transistors with the sequencer co-simulated |
+| wake-up, largest distance of either polarity from its final value 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | fails: 2.19 dB (0 ns) and 3.14 dB (148 ns) at ss_cold, outside the whole run | transistors with the sequencer co-simulated |
 | dynamic range (stretch) | at least 35 dB | 50.6 dB (ss_hot) | .noise estimate |
 | THD at the knee (stretch) | at most -30 dBc | -41.0 to -38.3 dBc | transistors |
 | model's attack against the transistors' | at most 15 % | 0.6-2.8 % | model |
@@ -535,17 +536,26 @@ draws a corner, compression's mean + 3 sigma 1.09-1.71 dB and wake-up's
 Every row of the specification and of the project that the whole run of
 7d9fe05 judged is met there, on its draws: 8 a corner, and 16 a corner for
 the two mean + 3 sigma rows (compression at every corner, wake-up at
-ss_cold and ss_hot). Draws beyond these are judged only through those two
-rows. What stays open:
+ss_cold and ss_hot). What stays open:
+
+- Wake-up fails on some mismatch draws at ss_cold outside those of the
+  wake-up rows: with WAKE 148 ns after a tone zero crossing (the clock
+  catches it one period later than at 0 ns), draws 6 and 15 take 10.8 and
+  10.6 us, because one polarity's peaks undershoot 2.1-2.2 dB below their
+  own final value after the boost window. The row wakeup_late (largest
+  distance of either polarity from its final value from 10 us after WAKE,
+  mean + 3 sigma of 16 draws at each of the two phases) reads 2.19 dB at
+  0 ns and 3.14 dB at 148 ns at ss_cold, against 2 dB (`signoff sim
+  signoff/trokel.toml wakeup --corner ss_cold --samples 16 --at
+  wake_ns=0,148` on e624e86; ss_hot not run). It is pending.
 
 - knee_shift has no value from that run: the comparator bench passed the 15
   minutes it was then given at every corner. The bench now has 45 minutes;
   run alone on 7cd06ab (`signoff sim signoff/trokel.toml comparator`, the
   same netlist) it took 25.3 minutes for the four corners and read
   0.0002-0.0008 dB. The whole run has not been repeated since.
-- The smallest margins: compression's mean + 3 sigma, 1.71 dB at ss_cold,
-  and wake-up's, 9.24 us at ss_hot; the worst single wake-up draw read 9.17
-  us (tt, sample 4).
+- The smallest margin among the rows met: compression's mean + 3 sigma,
+  1.71 dB at ss_cold.
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.
