@@ -348,3 +348,9 @@ worse.
      - blocks wake-up
      - Acquisition pair on Z's sign during BOOST; the pumps trim.
      - rows ``wakeup``, ``wakeup_3sigma`` (60 us record)
+   * - R44
+     - VD ended the boost window up to 76 mV off its settled value; pumps
+       at 2.7 mV/us left one polarity 2.2 dB low.
+     - blocks wake-up
+     - C_D a quarter: the pumps trim four times faster.
+     - row ``wakeup_late``

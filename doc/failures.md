@@ -813,3 +813,32 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   point, as before the acquisition path); run alone on 7cd06ab it took 25.3
   minutes for the four corners. Its allowance is now 45 minutes; the whole run has
   not been repeated since.
+
+## Wake-up: one polarity 2 dB low after the boost window
+- Run: `signoff sim signoff/trokel.toml wakeup --corner ss_cold --samples 16
+  --at wake_ns=0,148` on e624e86 (row wakeup_late), VD, VR, Z and ZR also
+  recorded in a scratch copy of the deck.
+- Seen: mean + 3 sigma of the late distance 2.19 dB (WAKE at 0 ns) and
+  3.14 dB (148 ns, which the clock catches one period later); draws 6 and
+  15 at 148 ns read 2.20 and 2.13 dB and woke in 10.8 and 10.6 us. At
+  ss_hot, 8 draws at 148 ns: 1.92 dB.
+- Cause: VD ends the window 76 mV above to 13 mV below its settled value.
+  The acquisition nulls the duty of Z about ZR, which reads 0.52-0.56 once
+  the pumps have settled at ss_cold (Z returns late from its positive
+  swing), and its pull on VD is the duty's imbalance, a few % once the tone
+  at Z has grown: VD is set early in the window, at low gain, where the
+  offsets that scale with the gain are small. After the window the pumps
+  walked VD at about 2.7 mV/us while the loop held the polarity that the
+  residual favours at the knee and the other one low.
+- Attempts (ss_cold, 16 draws, mean + 3 sigma of late_db):
+  1. Acquisition reference on a divider tap 1.2 % of VDD above ZR, tail
+     20 nA: 1.78 dB (0 ns), 2.65 dB (148 ns); the acquisition no longer
+     reached the largest offsets. Misses.
+  2. C_D halved, tail 18 nA: 2.51 dB (148 ns). Misses.
+  3. C_D a third, tail 18 nA: 2.004 dB (148 ns), wake-up at most 8.67 us.
+     Misses.
+- Fix: C_D a quarter (0.17 pF), tail 18 nA: the pumps, whose currents are
+  unchanged, move VD four times faster, so the residual is trimmed within
+  a few us of the window's end. 1.78 dB (0 ns) and 1.76 dB (148 ns),
+  every draw at most 1.32 dB, wake-up 8.19-8.83 us; compress at ss_cold
+  (8 draws) 0.22-0.79 dB, peak spread at most 0.06 dB.
