@@ -232,12 +232,14 @@ The loop settles where both half-cycles deliver the same attack charge, so
 the replica's and the mirrors' DC offsets give way and the output's own
 offset counts once. C_D is shorted in power-down, so the correction starts
 from zero at wake-up. While BOOST, an acquisition pair (QA, QB, lvt 2/2 on a
-tail of about 30 nA off IA) compares Z with ZR, where Z sits when no current
+tail of about 21 nA off IA) compares Z with ZR, where Z sits when no current
 flows into it, and moves VD by that tail either way: the correction follows
-the sign of Z's current and reaches the mean of I_A - I_B within the boost
-window, and the pumps trim it afterwards. The pumps alone move VD only by a
-firing excess, so after the window they took up to 40 us on a draw whose
-offsets favour one polarity (`doc/failures.md`).
+the sign of Z's current. Its pull is the imbalance of Z's duty, which
+shrinks as the tone at Z grows, so it sets VD early in the window, at low
+gain, and the offsets that grow with the gain are left to the pumps. The
+pumps move VD only by a firing excess; C_D is 0.17 pF, so that they trim
+that residual within a few us of the window's end (with 0.65 pF, one
+polarity sat up to 2.2 dB low 10-12 us after WAKE; `doc/failures.md`).
 
 Node FC takes a 1:1 copy of the PXD current, loses 2 I_B through a sink and
 has 100 fF on it, and two inverters make FIRE. At rest FC is low. A firing

@@ -842,3 +842,16 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   a few us of the window's end. 1.78 dB (0 ns) and 1.76 dB (148 ns),
   every draw at most 1.32 dB, wake-up 8.19-8.83 us; compress at ss_cold
   (8 draws) 0.22-0.79 dB, peak spread at most 0.06 dB.
+
+## Model fit stalled at ss_hot on 0.42/20 tail devices
+- Run: `.ci/run` on a clean clone of 58ed905 (C_D a quarter, acquisition
+  tail 0.42/20).
+- Seen: the model fit's common-mode step (fit_cm) at ss_hot passed its 10
+  minutes, so model_attack and model_release had no value and the planted
+  fault on the release's stop switch could catch nothing; every other row
+  held. The same deck took 9 s at tt.
+- Cause: the transient stalled with a 2 ns step limit on an otherwise
+  static circuit (BOOST low); with the tail at 0.42/12 or 0.42/18, or at
+  0.5/20, the deck ran in 5-11 s. The kit's 0.42/20 pfet is the size whose
+  model fails its own check at ss (Pclm < 0), as in the integrator.
+- Fix: tail devices 0.5/20 (about 21 nA).
