@@ -72,7 +72,7 @@ model-records` runs the long records on it
 ## Results
 
 Every figure below is from the whole run of `.ci/run` on a clean clone of
-revision 7d9fe05 (`signoff run signoff/trokel.toml`, configuration `trokel`,
+revision 58ed905 (`signoff run signoff/trokel.toml`, configuration `trokel`,
 kind models): the gain cell and the follower as their **extracted** netlists
 (Magic, capacitance only, from `make layout`), the comparator, integrator,
 bias block and the sequencer's buffers as schematics; signoff prints "met on
@@ -80,55 +80,51 @@ the schematic" for such a mixed run, and its notes name the blocks simulated
 from SPICE. "Worst" is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C), ff_hot (1.98 V, 85 C) and ss_hot (1.62 V, 85 C), and over 8 mismatch
 seeds at each corner where the row has samples (32 draws), unless the row
-names fewer corners or more draws. That run is not signed off: the
-comparator bench passed the 15 minutes it was then given at every corner, so
-knee_shift has no value from it (its figure below is from the run of
-53849b4); every other row and all three planted faults passed. The bench now
-has 45 minutes, and the whole run has not been repeated since. The rows on
-the drawn cells alone come from their own configurations
-(`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run on the
-same clone after it. Every row at every corner is in the datasheet's results
-table. The wake-up rows are met there on their draws, but not on every
-draw: with WAKE 148 ns after a tone zero crossing, which the clock catches
-one period later, draws 6 and 15 at ss_cold wake up in 10.8 and 10.6 us
-(`signoff sim signoff/trokel.toml wakeup --corner ss_cold --samples 16 --at
-wake_ns=0,148` on e624e86, the same netlist): one polarity's peaks fall 2.1-2.2
-dB below their own final value after the boost window. The row wakeup_late
-judges that distance and fails; it is listed in `signoff/pending`.
+names fewer corners or more draws. That run is not signed off: the model
+fit's common-mode step at ss_hot passed its 10 minutes, so model_attack and
+model_release have no value from it (their figures below are from the run
+of 7d9fe05) and the planted fault on the release's stop switch could catch
+nothing; every other row passed. The next revision, cecd0ec, widens the
+acquisition tail's six devices from 0.42/20 to 0.5/20 (about 18 to 21 nA),
+which runs that step in seconds; no other figure of this table is from it.
+The rows on the drawn cells alone come from their own configurations
+(`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run after
+the whole run of 7d9fe05 on its clone; those cells have not changed since.
+Every row at every corner is in the datasheet's results table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
-| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 1.35 dB (0.10-1.35) | ss_cold, sample 6 | met |
-| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.71 dB (1.09-1.71) | ss_cold | met |
-| attack, 25 dB step up, 32 draws | at most 5 us | 3.30 us (2.69-3.30) | ss_cold, sample 1 | met |
+| compression, knee +0 to +30 dB, 32 draws | at most 2 dB | 0.99 dB (0.17-0.99) | ff_hot, sample 6 | met |
+| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.79 dB (1.04-1.79) | ss_cold | met |
+| attack, 25 dB step up, 32 draws | at most 5 us | 3.48 us (2.68-3.48) | ss_cold, sample 8 | met |
 | release, 25 dB step down, 32 draws | at most 40 us | 19.4 us (12.5-19.4) | ss_cold, sample 1 | met |
 | gain-cell bandwidth, 0 and -30 dB, extracted | at least 10 MHz | 12.9 MHz at 0 dB; 54 MHz at -30 dB | ff_hot; ss_hot | met |
-| supply at unity gain | at most 190 uA | 62.0 uA | tt | met |
+| supply at unity gain | at most 190 uA | 62.1 uA | tt | met |
 | power-down | at most 1 uA | 0.34 uA | ff_hot | met |
-| wake-up, knee +10 dB, sequencer co-simulated, 32 draws, each polarity against its own final value | at most 10 us | 9.17 us (7.84-9.17) | tt, sample 4 | met on these draws with WAKE at a tone zero crossing; fails on some draws outside them (below) |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 9.24 us (8.87-9.24) | ss_hot | met on these draws; fails on some draws outside them (below) |
-| wake-up, late distance from final, 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 3.14 dB (2.19 at 0 ns) | ss_cold, 148 ns | fails (pending); not in the run of 7d9fe05 |
+| wake-up, knee +10 dB, sequencer co-simulated, 32 draws, each polarity against its own final value | at most 10 us | 8.80 us (7.84-8.80) | ss_hot, sample 2 | met |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 9.19 us (8.90-9.19) | ss_hot | met |
+| wake-up, late distance from final, 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 1.78 dB (1.14-1.78) | ss_cold, 0 ns | met |
 | dynamic range, estimate from .noise (stretch) | at least 35 dB | 50.6 dB | ss_hot | met (printed) |
-| THD at the knee (stretch) | at most -30 dBc | -38.3 dBc (-41.0 to -38.3) | ff_hot | met (printed) |
-| function, loop from start, knee +15 dB | at most 2 dB | 0.31 dB (0.02-0.31) | ss_hot | met |
+| THD at the knee (stretch) | at most -30 dBc | -38.1 dBc (-40.8 to -38.1) | ff_hot | met (printed) |
+| function, loop from start, knee +15 dB | at most 2 dB | 0.27 dB (0.07-0.27) | ff_hot | met |
 | cell CM loop phase margin (loop gain, Tian probe) | at least 45 deg | 47.7 deg | ff_hot | met |
 | input loop phase margin, differential (project row) | at least 45 deg | 56.6 deg | ss_hot | met |
 | comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 61.9 deg | ss_cold | met |
 | follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 72.5 deg | ff_hot | met |
-| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.67 us | ss_cold, 1 us ramp | met |
-| model attack against the transistors' | at most 15 % | 2.8 % (0.6-2.8) | ss_hot | met |
+| start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.66 us | ss_cold, 1 us ramp | met |
+| model attack against the transistors' | at most 15 % | no value in this run (time-out at ss_hot); 2.8 % (0.6-2.8) in the run of 7d9fe05 | ss_hot | not judged on this netlist |
 | sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| model release (project row) | at most 40 us | 16.8 us (14.1-16.8) | ss_cold | met |
-| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.38 dB (0.004-0.38) | ss_cold, sample 6 | met |
-| compression with 1 uA of common-mode input DC either way (project row) | at most 2 dB | 0.22 dB | ff_hot | met |
-| attack after a quiet period (project row) | at most 5 us | 4.16 us | ss_cold | met |
-| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 3.08 us | ff_hot | met |
-| net leakage on VINT at the floor (project row) | -3 to 3 nA | +1.33 nA | ff_hot | met |
+| model release (project row) | at most 40 us | no value in this run (time-out at ss_hot); 16.8 us (14.1-16.8) in the run of 7d9fe05 | ss_cold | not judged on this netlist |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.06 dB (0.0001-0.06) | ss_cold, sample 5 | met |
+| compression with 1 uA of common-mode input DC either way (project row) | at most 2 dB | 0.31 dB | ff_hot | met |
+| attack after a quiet period (project row) | at most 5 us | 4.07 us | ss_cold | met |
+| attack after 2 ms at the floor with no tone (project row) | at most 5 us | 2.89 us | ff_hot | met |
+| net leakage on VINT at the floor (project row) | -3 to 3 nA | +1.27 nA | ff_hot | met |
 | gain at the unity floor, knee -10 dB, 32 draws (project row) | -1.5 to +0.5 dB | +0.06 dB (-0.23 to +0.06) | ss_cold, sample 4 | met |
-| final envelope after the release step (project row) | -2 to 2 dB | 0.26 dB | ss_hot | met |
+| final envelope after the release step (project row) | -2 to 2 dB | -0.22 dB | ff_hot | met |
 | output headroom min(OUTP, OUTN - S2) (project row) | at least 0.15 V | 0.78 V | ss_cold | met |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out); 0.0008 dB (0.0002-0.0008) from `signoff sim signoff/trokel.toml comparator` on 7cd06ab, 25.3 minutes for the four corners | ff_hot | met outside the whole run |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.0008 dB (0.0002-0.0008) | ff_hot | met |
 | gain cell alone: bandwidth, extracted (own configuration) | at least 10 MHz | 12.9 MHz at 0 dB (12.9-18.5); 54 MHz at -30 dB | ff_hot | met; DRC, LVS clean; layout fault caught |
 | follower alone: phase margin, extracted (own configuration) | at least 45 deg | 77.7 deg (77.7-78.1) | ss_cold | met; DRC, LVS clean |
 
@@ -138,12 +134,10 @@ in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. In the run of 7d9fe05 the macro's spec check took 67.9
-minutes on 8 cores and its faults 4.9 minutes; `.ci/run` stopped after them
-at 73.7 minutes, with an empty HOME, far over the 30 minutes that CI aims at:
-the wake-up rows' 60 us records, and the comparator bench, whose DC sweeps
-fall back to gmin stepping at every point: 25 minutes for the four corners
-run alone, more than 15 in the whole run.
+`doc/failures.md`. The whole run of 58ed905 took 84 minutes on 8 cores
+with an empty HOME, far over the 30 minutes that CI aims at: the wake-up
+rows' 60 us records (128 of them with the row wakeup_late), and the
+comparator bench, whose DC sweeps fall back to gmin stepping at every point.
 The envelope of the attack step
 at tt (`make agc`):
 
@@ -159,11 +153,13 @@ only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. Configurations: `signoff/trokel.toml`
 (the macro, kind models), `signoff/trokel_gaincell.toml` and
 `signoff/trokel_follower.toml` (the drawn cells, kind analog). In the last
-whole run (7d9fe05) the two drawn cells' configurations are SIGNOFF PASS and
-the macro's is SIGNOFF FAIL, on knee_shift alone, which had no value when the
-comparator bench passed its time-out (Results).
+whole run (58ed905) the macro's configuration is SIGNOFF FAIL, on the two
+model rows, which had no value when the model fit passed its time-out at
+ss_hot, and on the planted fault that only model_release can catch
+(Results); the drawn cells' configurations did not run after it, and were
+SIGNOFF PASS in the whole run of 7d9fe05.
 
-Planted faults (patches in `tests/faults/`, each caught in the last whole run, 7d9fe05):
+Planted faults (patches in `tests/faults/`, each caught in the whole run of 7d9fe05; in that of 58ed905 `release_fast_stop_inverted` could catch nothing, model_release having no value):
 `release_reference_open` (the copy that feeds the release reference diode
 drawn to a dead net, so no release flows: row release_final, -31.6 to -25.3
 dB), `release_fast_stop_inverted` (the fast release units' stop switch on

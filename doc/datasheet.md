@@ -283,36 +283,38 @@ passives high). Rows marked with mismatch draw 8 fixed seeds at each corner
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of revision 7d9fe05
+From the whole run of `.ci/run` on a clean clone of revision 58ed905
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted,
 the other blocks as schematics; 8 seeds at each corner where the row has
-mismatch, 16 for compression_3sigma and wakeup_3sigma). That run is not
-signed off: the comparator bench passed the 15 minutes it was then given at
-every corner, so knee_shift has no value from it; every other row and the
-three planted faults passed. The bench now has 45 minutes; the whole run has
-not been repeated since.
+mismatch, 16 for compression_3sigma, wakeup_3sigma and wakeup_late). That
+run is not signed off: the model fit's common-mode step at ss_hot passed its
+10 minutes, so the two model rows have no value from it (their figures below
+are from the run of 7d9fe05) and the planted fault on the release's stop
+switch could catch nothing; every other row passed. Revision cecd0ec widens
+the acquisition tail's devices from 0.42/20 to 0.5/20 (about 21 nA from 18),
+with which that step runs in seconds; no figure here is from it.
 
 | row | limit | result | view |
 |---|---|---|---|
-| compression, knee to +30 dB, 32 draws | within 2 dB | 0.10-1.35 dB (worst ss_cold, sample 6) | transistors, extracted core |
-| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.09-1.71 dB (worst ss_cold) | transistors, extracted core |
-| attack, 25 dB step up, 32 draws | at most 5 us | 2.69-3.30 us | transistors, extracted core |
+| compression, knee to +30 dB, 32 draws | within 2 dB | 0.17-0.99 dB (worst ff_hot, sample 6) | transistors, extracted core |
+| compression, mean + 3 sigma of 16 draws a corner (project row) | at most 2 dB | 1.04-1.79 dB (worst ss_cold) | transistors, extracted core |
+| attack, 25 dB step up, 32 draws | at most 5 us | 2.68-3.48 us | transistors, extracted core |
 | release, 25 dB step down, 32 draws | at most 40 us | 12.5-19.4 us | transistors, extracted core |
 | gain-cell bandwidth at 0 and -30 dB | at least 10 MHz | 12.9 MHz (ff_hot, unity); 54 MHz at -30 dB (ss_hot) | extracted |
-| supply at unity gain | at most 190 uA | 62.0 uA (tt) | transistors |
+| supply at unity gain | at most 190 uA | 62.1 uA (tt) | transistors |
 | power-down | at most 1 uA | 0.34 uA (ff_hot) | transistors |
-| wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-9.17 us (worst tt, sample 4); fails on some draws outside these (see Not met) | transistors with the sequencer co-simulated |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.87 us (ss_cold), 9.24 us (ss_hot); fails on some draws outside these | transistors with the sequencer co-simulated |
-| wake-up, largest distance of either polarity from its final value 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | fails: 2.19 dB (0 ns) and 3.14 dB (148 ns) at ss_cold, outside the whole run | transistors with the sequencer co-simulated |
+| wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-8.80 us (worst ss_hot, sample 2) | transistors with the sequencer co-simulated |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.90 us (ss_cold), 9.19 us (ss_hot) | transistors with the sequencer co-simulated |
+| wake-up, largest distance of either polarity from its final value 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 1.78 and 1.56 dB (ss_cold, 0 and 148 ns), 1.20 and 1.14 dB (ss_hot) | transistors with the sequencer co-simulated |
 | dynamic range (stretch) | at least 35 dB | 50.6 dB (ss_hot) | .noise estimate |
-| THD at the knee (stretch) | at most -30 dBc | -41.0 to -38.3 dBc | transistors |
-| model's attack against the transistors' | at most 15 % | 0.6-2.8 % | model |
-| model's release (project row) | at most 40 us | 14.1-16.8 us | model |
-| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.004-0.38 dB | transistors, extracted core |
-| compression with 1 uA of common-mode input DC either way (project row) | within 2 dB | 0.16-0.22 dB | transistors, extracted core |
+| THD at the knee (stretch) | at most -30 dBc | -40.8 to -38.1 dBc | transistors |
+| model's attack against the transistors' | at most 15 % | no value (time-out at ss_hot); 0.6-2.8 % in the run of 7d9fe05 | model |
+| model's release (project row) | at most 40 us | no value (time-out at ss_hot); 14.1-16.8 us in the run of 7d9fe05 | model |
+| settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.0001-0.06 dB | transistors, extracted core |
+| compression with 1 uA of common-mode input DC either way (project row) | within 2 dB | 0.21-0.31 dB | transistors, extracted core |
 | phase margins: gain cell CM, input loop, comparator CM, follower | at least 45 deg | 47.7, 56.6, 61.9, 72.5 deg (worst corners) | transistors, extracted core |
-| start-up, both CM loops | at most 2 us | 1.67 us (ss_cold) | transistors |
-| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | no value in this run (time-out); 0.0002-0.0008 dB from `signoff sim signoff/trokel.toml comparator` on 7cd06ab (25.3 minutes for the four corners) | transistors |
+| start-up, both CM loops | at most 2 us | 1.66 us (ss_cold) | transistors |
+| knee threshold shift, unity to -30 dB (project row) | at most 1 dB | 0.0002-0.0008 dB | transistors |
 | sequencer bench, reset test, flow slack | 0, 0, >= 0 | 0 failures, 0 unknowns, 197 ns / 0.12 ns | logic |
 
 Outside CI, on revision 53849b4 (the same gain cell; the comparator
@@ -328,7 +330,9 @@ rows): the slow release's droop is 0.52-0.67 dB a half-cycle near unity and
 0.71-0.83 near unity and 0.21-0.33 at -30 dB (dB of gain per dB of peak),
 inside the 0 to 2 where the half-cycle map settles to equal peaks.
 
-Every row at every corner, as the sign-off runs printed it:
+Every row at every corner, as the sign-off runs printed it (the run named
+below the table, before the changes to the DC reference; the table above
+holds the run of 58ed905):
 
 <!-- results: begin -->
 Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 7d9fe05 (2026-12-25; knee_shift has no value: the comparator bench passed its 15-minute time-out), folders build/signoff/trokel, and of `signoff run` on signoff/trokel_gaincell.toml and signoff/trokel_follower.toml on the same clone after it.
@@ -527,37 +531,35 @@ tt): the gain cell's output offset 36 nA (budget 50 nA; 41 nA measured over
 40 seeds, 50 nA at ss_cold), each polarity's knee threshold about 38 nA with
 the DC reference balancing the half-cycles, timing currents I_slow 2.2 %,
 I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and the attack's rest current
-3.3 nA. Over the 32 draws of the whole run of 7d9fe05: compression
-0.10-1.35 dB, peak spread 0.004-0.38 dB, attack 2.69-3.30 us, release
-12.5-19.4 us, wake-up 7.84-9.17 us, floor gain -0.23 to +0.06 dB; over 16
-draws a corner, compression's mean + 3 sigma 1.09-1.71 dB and wake-up's
-8.87 us (ss_cold) and 9.24 us (ss_hot).
+3.3 nA. Over the 32 draws of the whole run of 58ed905: compression
+0.17-0.99 dB, peak spread 0.0001-0.06 dB, attack 2.68-3.48 us, release
+12.5-19.4 us, wake-up 7.84-8.80 us, floor gain -0.23 to +0.06 dB; over 16
+draws a corner, compression's mean + 3 sigma 1.04-1.79 dB, wake-up's
+8.90 us (ss_cold) and 9.19 us (ss_hot), and the late distance from final
+1.14-1.78 dB (ss_cold and ss_hot, WAKE at 0 and 148 ns).
 
 ## Not met
 
 Every row of the specification and of the project that the whole run of
-7d9fe05 judged is met there, on its draws: 8 a corner, and 16 a corner for
-the two mean + 3 sigma rows (compression at every corner, wake-up at
-ss_cold and ss_hot). What stays open:
+58ed905 judged is met there, on its draws: 8 a corner, and 16 a corner for
+the mean + 3 sigma rows (compression at every corner; wake-up and its late
+distance from final at ss_cold and ss_hot, the latter with WAKE at 0 and
+148 ns after a tone zero crossing). What stays open:
 
-- Wake-up fails on some mismatch draws at ss_cold outside those of the
-  wake-up rows: with WAKE 148 ns after a tone zero crossing (the clock
-  catches it one period later than at 0 ns), draws 6 and 15 take 10.8 and
-  10.6 us, because one polarity's peaks undershoot 2.1-2.2 dB below their
-  own final value after the boost window. The row wakeup_late (largest
-  distance of either polarity from its final value from 10 us after WAKE,
-  mean + 3 sigma of 16 draws at each of the two phases) reads 2.19 dB at
-  0 ns and 3.14 dB at 148 ns at ss_cold, against 2 dB (`signoff sim
-  signoff/trokel.toml wakeup --corner ss_cold --samples 16 --at
-  wake_ns=0,148` on e624e86; ss_hot not run). It is pending.
-
-- knee_shift has no value from that run: the comparator bench passed the 15
-  minutes it was then given at every corner. The bench now has 45 minutes;
-  run alone on 7cd06ab (`signoff sim signoff/trokel.toml comparator`, the
-  same netlist) it took 25.3 minutes for the four corners and read
-  0.0002-0.0008 dB. The whole run has not been repeated since.
+- model_attack and model_release have no value from that run: the model
+  fit's common-mode step at ss_hot passed its 10 minutes with the
+  acquisition tail at 0.42/20, and the planted fault on the release's stop
+  switch could catch nothing. Revision cecd0ec widens the tail to 0.5/20,
+  with which that deck ran in 5 s; their figures above are from the run of
+  7d9fe05.
+- Wake-up is judged on its draws and on two phases of WAKE against the
+  clock; the time of a draw jumps by about 2 us once a late undershoot
+  passes 2 dB, which is why the late distance has a row of its own. Before
+  the DC reference's capacitor was made a quarter, that distance read 3.14
+  dB (mean + 3 sigma, ss_cold, 148 ns) and two of its draws took 10.8 and
+  10.6 us (`doc/failures.md`).
 - The smallest margin among the rows met: compression's mean + 3 sigma,
-  1.71 dB at ss_cold.
+  1.79 dB at ss_cold.
 - Not drawn: the comparator, integrator and bias block are simulated as
   schematics with estimated wire loads; only the gain cell and follower are
   drawn and extracted.

@@ -179,13 +179,14 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From the whole run of `.ci/run` on a clean clone of revision 7d9fe05
+From the whole run of `.ci/run` on a clean clone of revision 58ed905
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
 other blocks as schematics; 8 seeds at each of the four corners, 16 for
-compression_3sigma, and 16 at ss_cold and ss_hot for wakeup_3sigma):
+compression_3sigma, and 16 at ss_cold and ss_hot for wakeup_3sigma and
+wakeup_late):
 
-- compression: 0.10 to 1.35 dB over the 32 draws; mean + 3 sigma of 16
-  draws 1.09 (ss_hot) to 1.71 dB (ss_cold). The worst draws sit on the knee
+- compression: 0.17 to 0.99 dB over the 32 draws; mean + 3 sigma of 16
+  draws 1.04 (ss_hot) to 1.79 dB (ss_cold). The worst draws sit on the knee
   +0 segment, where the output offset and the floor gain or the regulated
   level's spread add.
 - The output's DC over the knee +0 segment, from the run of 53849b4 (the
@@ -194,11 +195,11 @@ compression_3sigma, and 16 at ss_cold and ss_hot for wakeup_3sigma):
   (75 nA at ss_cold for the former cell, 40 seeds).
 - Outside CI, on 53849b4, 40 draws at ss_cold ([B40]: compress with
   `--samples 40`): 0.13-1.71 dB, mean + 3 sigma 1.81 dB.
-- peak spread of one polarity: 0.004 to 0.38 dB.
-- attack 2.69-3.30 us, release 12.5-19.4 us, wake-up 7.84-9.17 us (boost
+- peak spread of one polarity: 0.0001 to 0.06 dB.
+- attack 2.68-3.48 us, release 12.5-19.4 us, wake-up 7.84-8.80 us (boost
   window 6 us; each polarity against its own final value), wake-up's mean +
-  3 sigma 8.87 us (ss_cold) and 9.24 us (ss_hot), floor gain -0.23 to
-  +0.06 dB.
+  3 sigma 8.90 us (ss_cold) and 9.19 us (ss_hot), the late distance from
+  final 1.14-1.78 dB (mean + 3 sigma), floor gain -0.23 to +0.06 dB.
 - The DC reference's acquisition during the boost window: on seed 12 at
   ss_cold, the slowest of 16 draws before the acquisition path, VD reached
   about 80 mV of its settled 110 mV 3.4 us into the window (a scratch run
