@@ -812,7 +812,10 @@ def deck_cm(env, vint, step):
     # a B source's pwl runs on along its last segment, so the zero is held by a last point
     src = f"BCM inn inp I=pwl(time, 0, 0, {t1}, 0, {t1 + 1e-9}, {step:.6e}, {t2}, {step:.6e}, " \
           f"{t2 + 1e-9}, 0, {2 * t3}, 0)\n"
+    # Gear integration: with the trapezoidal rule the transient stalled at ss_hot within its
+    # first 50 ns, the circuit static there; Gear runs it in 17 s (doc/failures.md)
     return env.preamble("gain cell: CM loop after an overload step") + open_bench(env, src) + f"""
+.option method=gear
 .control
 set num_threads=1
 alter VINT dc = {vint:.6f}

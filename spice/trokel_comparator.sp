@@ -141,7 +141,7 @@ XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.
 * then trim it to the settled offsets on the small C_D
 XBI1 BSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ BOOST inverter
 XBI2 BSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ BOOST inverter
-XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ tail ~I_att/140 (~21 nA), six long devices in series off IA (0.5 wide: with 0.42/20 the kit model at ss stalled the model fit's transient), which is up from the boost's start (I_PC's reference takes ~2 us to start): VD slews ~100 mV/us on C_D; the ripple it leaves on a tone at Z, the pumps trim
+XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ tail ~I_att/140 (~21 nA), six long devices in series off IA (0.5 wide: the kit's 0.42/20 pfet fails its model check at ss, Pclm < 0), which is up from the boost's start (I_PC's reference takes ~2 us to start): VD slews ~100 mV/us on C_D; the ripple it leaves on a tone at Z, the pumps trim
 XQT2 QT2 IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 2 of 6
 XQT3 QT3 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 3 of 6
 XQT4 QT4 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 4 of 6

@@ -84,9 +84,14 @@ names fewer corners or more draws. That run is not signed off: the model
 fit's common-mode step at ss_hot passed its 10 minutes, so model_attack and
 model_release have no value from it (their figures below are from the run
 of 7d9fe05) and the planted fault on the release's stop switch could catch
-nothing; every other row passed. The next revision, cecd0ec, widens the
-acquisition tail's six devices from 0.42/20 to 0.5/20 (about 18 to 21 nA),
-which runs that step in seconds; no other figure of this table is from it.
+nothing; every other row passed. After it, revision cecd0ec widens
+the acquisition tail's six devices from 0.42/20 to 0.5/20 (about 18 to 21 nA;
+the kit's 0.42/20 pfet fails its model check at ss), and the next one runs
+the fit's step with Gear integration, on which it no longer stalls: alone at
+ss_hot (`signoff sim signoff/trokel.toml model model_rel --corner ss_hot`)
+it gave model_attack 3.24 % and model_release 14.4 us. No whole run has
+judged these two revisions; the model rows and that fault are listed in
+`signoff/pending`.
 The rows on the drawn cells alone come from their own configurations
 (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run after
 the whole run of 7d9fe05 on its clone; those cells have not changed since.

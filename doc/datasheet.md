@@ -290,9 +290,10 @@ mismatch, 16 for compression_3sigma, wakeup_3sigma and wakeup_late). That
 run is not signed off: the model fit's common-mode step at ss_hot passed its
 10 minutes, so the two model rows have no value from it (their figures below
 are from the run of 7d9fe05) and the planted fault on the release's stop
-switch could catch nothing; every other row passed. Revision cecd0ec widens
+switch could catch nothing; every other row passed. Revision cecd0ec then widens
 the acquisition tail's devices from 0.42/20 to 0.5/20 (about 21 nA from 18),
-with which that step runs in seconds; no figure here is from it.
+and the next revision runs the fit's step with Gear integration, on which it
+no longer stalls; no whole run has judged these two revisions.
 
 | row | limit | result | view |
 |---|---|---|---|
@@ -547,11 +548,12 @@ distance from final at ss_cold and ss_hot, the latter with WAKE at 0 and
 148 ns after a tone zero crossing). What stays open:
 
 - model_attack and model_release have no value from that run: the model
-  fit's common-mode step at ss_hot passed its 10 minutes with the
-  acquisition tail at 0.42/20, and the planted fault on the release's stop
-  switch could catch nothing. Revision cecd0ec widens the tail to 0.5/20,
-  with which that deck ran in 5 s; their figures above are from the run of
-  7d9fe05.
+  fit's common-mode step at ss_hot stalled with the trapezoidal rule and
+  passed its 10 minutes, and the planted fault on the release's stop switch
+  could catch nothing. The step now integrates with Gear; alone at ss_hot
+  it gave 3.24 % and 14.4 us. The other corners have not been rerun since,
+  and the rows and the fault are pending; their figures above are from the
+  run of 7d9fe05.
 - Wake-up is judged on its draws and on two phases of WAKE against the
   clock; the time of a draw jumps by about 2 us once a late undershoot
   passes 2 dB, which is why the late distance has a row of its own. Before

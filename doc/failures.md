@@ -843,15 +843,21 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   every draw at most 1.32 dB, wake-up 8.19-8.83 us; compress at ss_cold
   (8 draws) 0.22-0.79 dB, peak spread at most 0.06 dB.
 
-## Model fit stalled at ss_hot on 0.42/20 tail devices
-- Run: `.ci/run` on a clean clone of 58ed905 (C_D a quarter, acquisition
-  tail 0.42/20).
+## Model fit stalled at ss_hot after the change to C_D
+- Run: `.ci/run` on clean clones of 58ed905 (C_D a quarter, acquisition
+  tail 0.42/20) and of cecd0ec (tail 0.5/20).
 - Seen: the model fit's common-mode step (fit_cm) at ss_hot passed its 10
   minutes, so model_attack and model_release had no value and the planted
   fault on the release's stop switch could catch nothing; every other row
   held. The same deck took 9 s at tt.
-- Cause: the transient stalled with a 2 ns step limit on an otherwise
-  static circuit (BOOST low); with the tail at 0.42/12 or 0.42/18, or at
-  0.5/20, the deck ran in 5-11 s. The kit's 0.42/20 pfet is the size whose
-  model fails its own check at ss (Pclm < 0), as in the integrator.
-- Fix: tail devices 0.5/20 (about 21 nA).
+- Cause: the transient stalls with the trapezoidal rule on a circuit that
+  is static after 15 ns (no node moves by 1 mV; BOOST low). The stall
+  follows small changes: a scratch copy ran in 5-11 s with the tail at
+  0.42/12, 0.42/18 or 0.5/20 (junctions left at 0.12 um^2) and stalled with
+  C_D back at 0.65 pF; the committed 0.5/20 stalled again, as did the
+  record cut to 50 ns (70 ns ran), and a maximum step of 0.5 or 1 ns did
+  not help.
+- Fix: the deck integrates with Gear (`.option method=gear` in
+  model/fit.py's CM step): 3 s for 50 ns and 17 s for the whole 5 us at
+  ss_hot. The tail stays 0.5/20, the width the kit's model needs at ss
+  (its 0.42/20 pfet fails the check Pclm > 0, as in the integrator).
