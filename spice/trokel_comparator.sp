@@ -136,17 +136,17 @@ XPTB NMB VR NTT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.6 p
 XNMB NMB NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ mirror of the reference side
 XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ out of Z
 * acquisition while BOOST: the sign of Z's current against ZR moves VD at
-* ~21 nA, so the correction reaches the mean of I_A - I_B early in the
+* ~18 nA, so the correction reaches the mean of I_A - I_B early in the
 * window, at low gain; the pumps, which move VD only by a firing excess,
 * then trim it to the settled offsets on the small C_D
 XBI1 BSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ BOOST inverter
 XBI2 BSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ BOOST inverter
-XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ tail ~I_att/140 (~21 nA), six long devices in series off IA (0.5 wide: the kit's 0.42/20 pfet fails its model check at ss, Pclm < 0), which is up from the boost's start (I_PC's reference takes ~2 us to start): VD slews ~100 mV/us on C_D; the ripple it leaves on a tone at Z, the pumps trim
-XQT2 QT2 IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 2 of 6
-XQT3 QT3 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 3 of 6
-XQT4 QT4 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 4 of 6
-XQT5 QT5 IA QT4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 5 of 6
-XQT6 NQS IA QT5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ series 6 of 6; with no current the stack holds its nodes at VDD
+XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/170 (~18 nA), six long devices in series off IA (at 0.5/20, 21 nA, the late distance from final rose to 2.1 dB at ss_cold), which is up from the boost's start (I_PC's reference takes ~2 us to start): VD slews ~100 mV/us on C_D; the ripple it leaves on a tone at Z, the pumps trim
+XQT2 QT2 IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 6
+XQT3 QT3 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 6
+XQT4 QT4 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 6
+XQT5 QT5 IA QT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 5 of 6
+XQT6 NQS IA QT5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 6 of 6; with no current the stack holds its nodes at VDD
 XQS NQT BSTB NQS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail switch, on only while BOOST; long, for pA of leakage at ff 85 C
 XQP NQT BSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ NQT to VSS while BOOST is low: the pair off, and no node of the path floats (a DC sweep converges)
 XQZ NQA BSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ the mirror's gate to VSS while BOOST is low: QN off, NQA defined

@@ -84,14 +84,13 @@ names fewer corners or more draws. That run is not signed off: the model
 fit's common-mode step at ss_hot passed its 10 minutes, so model_attack and
 model_release have no value from it (their figures below are from the run
 of 7d9fe05) and the planted fault on the release's stop switch could catch
-nothing; every other row passed. After it, revision cecd0ec widens
-the acquisition tail's six devices from 0.42/20 to 0.5/20 (about 18 to 21 nA;
-the kit's 0.42/20 pfet fails its model check at ss), and the next one runs
-the fit's step with Gear integration, on which it no longer stalls: alone at
-ss_hot (`signoff sim signoff/trokel.toml model model_rel --corner ss_hot`)
-it gave model_attack 3.24 % and model_release 14.4 us. No whole run has
-judged these two revisions; the model rows and that fault are listed in
-`signoff/pending`.
+nothing; every other row passed. After it, revision cecd0ec widened
+the acquisition tail's devices from 0.42/20 to 0.5/20 (18 to 21 nA); in its
+whole run, stopped before the end, the late distance from final read 2.12 dB
+at ss_cold (WAKE at 0 ns), so the tail is back at 0.42/20 and the netlist is
+that of 58ed905 again. The fit's step now integrates with Gear, on which it
+no longer stalls (alone at ss_hot on this netlist, `signoff sim signoff/trokel.toml model model_rel --corner ss_hot` gave model_attack 3.24 % and model_release 14.4 us; the other corners were not rerun). The model rows and that fault are listed in
+`signoff/pending` until a whole run judges them.
 The rows on the drawn cells alone come from their own configurations
 (`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run after
 the whole run of 7d9fe05 on its clone; those cells have not changed since.

@@ -232,7 +232,7 @@ The loop settles where both half-cycles deliver the same attack charge, so
 the replica's and the mirrors' DC offsets give way and the output's own
 offset counts once. C_D is shorted in power-down, so the correction starts
 from zero at wake-up. While BOOST, an acquisition pair (QA, QB, lvt 2/2 on a
-tail of about 21 nA off IA) compares Z with ZR, where Z sits when no current
+tail of about 18 nA off IA) compares Z with ZR, where Z sits when no current
 flows into it, and moves VD by that tail either way: the correction follows
 the sign of Z's current. Its pull is the imbalance of Z's duty, which
 shrinks as the tone at Z grows, so it sets VD early in the window, at low
@@ -290,10 +290,11 @@ mismatch, 16 for compression_3sigma, wakeup_3sigma and wakeup_late). That
 run is not signed off: the model fit's common-mode step at ss_hot passed its
 10 minutes, so the two model rows have no value from it (their figures below
 are from the run of 7d9fe05) and the planted fault on the release's stop
-switch could catch nothing; every other row passed. Revision cecd0ec then widens
-the acquisition tail's devices from 0.42/20 to 0.5/20 (about 21 nA from 18),
-and the next revision runs the fit's step with Gear integration, on which it
-no longer stalls; no whole run has judged these two revisions.
+switch could catch nothing; every other row passed. Revision cecd0ec then widened
+the acquisition tail's devices from 0.42/20 to 0.5/20 (21 nA from 18); the
+late distance from final rose to 2.12 dB at ss_cold in its whole run,
+stopped before the end, so the netlist is that of 58ed905 again. The fit's
+step now integrates with Gear, on which it no longer stalls.
 
 | row | limit | result | view |
 |---|---|---|---|
@@ -550,8 +551,8 @@ distance from final at ss_cold and ss_hot, the latter with WAKE at 0 and
 - model_attack and model_release have no value from that run: the model
   fit's common-mode step at ss_hot stalled with the trapezoidal rule and
   passed its 10 minutes, and the planted fault on the release's stop switch
-  could catch nothing. The step now integrates with Gear; alone at ss_hot
-  it gave 3.24 % and 14.4 us. The other corners have not been rerun since,
+  could catch nothing. The step now integrates with Gear (alone at ss_hot on this netlist, `signoff sim signoff/trokel.toml model model_rel --corner ss_hot` gave model_attack 3.24 % and model_release 14.4 us; the other corners were not rerun). The
+  other corners have not been rerun since,
   and the rows and the fault are pending; their figures above are from the
   run of 7d9fe05.
 - Wake-up is judged on its draws and on two phases of WAKE against the

@@ -859,5 +859,7 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   not help.
 - Fix: the deck integrates with Gear (`.option method=gear` in
   model/fit.py's CM step): 3 s for 50 ns and 17 s for the whole 5 us at
-  ss_hot. The tail stays 0.5/20, the width the kit's model needs at ss
-  (its 0.42/20 pfet fails the check Pclm > 0, as in the integrator).
+  ss_hot, on the netlist of 58ed905 as on that of cecd0ec. The tail is
+  back at 0.42/20: at 0.5/20 (21 nA) the whole run of cecd0ec, stopped
+  before its end, read the late distance from final at 2.12 dB (ss_cold,
+  WAKE at 0 ns, 16 draws; worst draw 1.76 dB), against 1.78 dB at 18 nA.

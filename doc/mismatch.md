@@ -154,7 +154,7 @@ was not run on the comparator. Quantities are in nA of the output current i
 | knee reference IK from the bias block | XMIK, XMDK1-2 | | 0.5 uA | | | 1.00 % | 9 nA |
 | replica AC ratio to the output (M2' one unit against M2 two) | 30/0.75 units | 22.5 um^2 | 1.25 uA | 24 | 0.71 mV | ~1.7 % | 16 nA |
 | DC reference's sensing (pumps NPU:PPX, PPN:NNX and their thresholds) | | | 10-50 nA | | | balance of firing charge | < 10 nA (estimate) |
-| DC reference's acquisition while BOOST (QA:QB lvt 2/2, pfet_01v8's constant taken for the lvt pair; QM:QN nfet 1/8) | | 4, 8 um^2 | ~10 nA a side | ~25 | 2.9, 1.5 mV | input offset ~4.5 mV at Z (the mirror's 5 % referred to the pair) | ~27 nA of the acquired mean (Z's ~170 kOhm near zero current); the pumps trim it after the window, so it is not a term of the settled threshold (estimate) |
+| DC reference's acquisition while BOOST (QA:QB lvt 2/2, pfet_01v8's constant taken for the lvt pair; QM:QN nfet 1/8) | | 4, 8 um^2 | ~9 nA a side | ~25 | 2.9, 1.5 mV | input offset ~4.5 mV at Z (the mirror's 5 % referred to the pair) | ~27 nA of the acquired mean (Z's ~170 kOhm near zero current); the pumps trim it after the window, so it is not a term of the settled threshold (estimate) |
 | **threshold of one polarity, all terms** | | | | | | | **~28 nA** |
 
 With the output pair's offset (36 nA at tt, above) the settled peaks spread
