@@ -1,6 +1,7 @@
 * wakeup: from power-down, WAKE rises wake_ns after t = 2 us (a zero crossing
-* of the tone; the clock's first edge follows at 2.125 us); the sequencer (rtl/trokel_seq.sv through Verilator and d_cosim,
-* outputs through kit buf_2 cells) stages bias and preset, the boosted
+* of the tone; the clock's first edge follows at 2.125 us); the sequencer
+* (rtl/trokel_seq.sv through Verilator and d_cosim, outputs through kit
+* buf_2 cells) stages bias and preset, the boosted
 * release and the run. Input 10 dB above the knee throughout; a 60 us record,
 * so the final value (each polarity's peaks, 50-60 us after WAKE) is taken
 * once the offset loop has settled. t_us = time from WAKE until both

@@ -127,7 +127,7 @@ XNPR2 NPR2 NQD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.
 XPPR PPR PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ pfet diode of I_PC
 XNPC NPC NPC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ nfet diode of I_PC
 XPPC2 NPC PPR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ I_PC into NPC
-XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ C_D ~ 0.17 pF; top plate on VD, bottom on the driven VR: a quarter of the former 0.65 pF, so that the pumps, whose currents are unchanged, trim what the acquisition leaves within a few us of the boost window's end
+XCD VD VR sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ C_D ~ 0.17 pF; top plate on VD, bottom on the driven VR: small, so the pumps trim what the acquisition leaves within a few us of the boost window's end
 XSD VD ENB VR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ C_D shorted in power-down: the correction starts at zero, and the acquisition while BOOST takes it to the offsets
 * transconductor, D = I(PTA) - I(NMB2) into Z
 XPTT NTT IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~0.25 uA: the correction spans +-0.25 uA (about 3 sigma of the offsets it nulls)
@@ -141,7 +141,7 @@ XNMB2 Z NMB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.6 pd=2.
 * then trim it to the settled offsets on the small C_D
 XBI1 BSTB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.6 pd=2.6 $ BOOST inverter
 XBI2 BSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.6 pd=1.6 $ BOOST inverter
-XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/170 (~18 nA), six long devices in series off IA (at 0.5/20, 21 nA, the late distance from final rose to 2.1 dB at ss_cold), which is up from the boost's start (I_PC's reference takes ~2 us to start): VD slews ~100 mV/us on C_D; the ripple it leaves on a tone at Z, the pumps trim
+XQT1 QT1 IA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ tail ~I_att/170 (~18 nA), six long devices in series off IA, up from the boost's start (I_PC's reference takes ~2 us): VD slews ~100 mV/us on C_D, and the pumps trim the ripple it leaves
 XQT2 QT2 IA QT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 2 of 6
 XQT3 QT3 IA QT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 3 of 6
 XQT4 QT4 IA QT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.4 pd=1.4 $ series 4 of 6
