@@ -61,20 +61,55 @@ while k < 24
 end
 setplot const
 let s30 = (lo + hi)/2
-* --- unity gain ---
+* --- unity gain: a 50 nA sweep finds the saturated current, the rest
+* current and each polarity's band; 5 nA sweeps on the same grid then read
+* the thresholds (every DC point falls back to gmin stepping, so the fine
+* steps cover the two bands only) ---
 alter VS2 dc = 0
-dc IDC -3u 3u 5n
+dc IDC -3u 3u 50n
 let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
 let iatt = i(vint)
 meas dc iamax max iatt
+meas dc irest find iatt at=0
 let a10 = 0.1*iamax
 let a90 = 0.9*iamax
+meas dc sp10 when iatt=a10 rise=last
+meas dc sp90 when iatt=a90 rise=last
+meas dc sn10 when iatt=a10 fall=1
+meas dc sn90 when iatt=a90 fall=1
+let rest_na = irest*1e9
+echo "rest_na = $&rest_na"
+let plo = -3u + 5n*floor((sp10 - 150n + 3u)/5n)
+let phi = -3u + 5n*floor((sp90 + 150n + 3u)/5n)
+let nlo = -3u + 5n*floor((sn90 - 150n + 3u)/5n)
+let nhi = -3u + 5n*floor((sn10 + 150n + 3u)/5n)
+set a10v = "$&a10"
+set a90v = "$&a90"
+set iamv = "$&iamax"
+set plov = "$&plo"
+set phiv = "$&phi"
+set nlov = "$&nlo"
+set nhiv = "$&nhi"
+dc IDC $plov $phiv 5n
+let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
+let iatt = i(vint)
+let a10 = $a10v
+let a90 = $a90v
 meas dc p10 find io when iatt=a10 rise=last
 meas dc p90 find io when iatt=a90 rise=last
+set p10v = "$&p10"
+set p90v = "$&p90"
+dc IDC $nlov $nhiv 5n
+let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
+let iatt = i(vint)
+let a10 = $a10v
+let a90 = $a90v
 meas dc n10 find io when iatt=a10 fall=1
 meas dc n90 find io when iatt=a90 fall=1
-let ap = 0.8*iamax/(p90 - p10)
-let an = 0.8*iamax/(n10 - n90)
+let p10 = $p10v
+let p90 = $p90v
+let ap = 0.8*$iamv/(p90 - p10)
+let an = 0.8*$iamv/(n10 - n90)
 let a_c = ap
 if an < ap
   let a_c = an
@@ -84,20 +119,38 @@ let thr_neg_g0_ua = -n10*1e6
 echo "thr_pos_g0_ua = $&thr_pos_g0_ua"
 echo "thr_neg_g0_ua = $&thr_neg_g0_ua"
 echo "a_c = $&a_c"
-meas dc irest find iatt at=0
-let rest_na = irest*1e9
-echo "rest_na = $&rest_na"
 set p0v = "$&p10"
 set n0v = "$&n10"
-* --- -30 dB ---
+* --- -30 dB: a 1 uA sweep, then 100 nA sweeps on the same grid across
+* each polarity's 10 % point ---
 alter VS2 dc = const.s30
-dc IDC -90u 90u 100n
-let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
+dc IDC -90u 90u 1u
 let iatt = i(vint)
 meas dc iamax30 max iatt
 let b10 = 0.1*iamax30
+meas dc sb_p when iatt=b10 rise=last
+meas dc sb_n when iatt=b10 fall=1
+let qlo = -90u + 100n*floor((sb_p - 2u + 90u)/100n)
+let qhi = -90u + 100n*floor((sb_p + 2u + 90u)/100n)
+let rlo = -90u + 100n*floor((sb_n - 2u + 90u)/100n)
+let rhi = -90u + 100n*floor((sb_n + 2u + 90u)/100n)
+set b10v = "$&b10"
+set qlov = "$&qlo"
+set qhiv = "$&qhi"
+set rlov = "$&rlo"
+set rhiv = "$&rhi"
+dc IDC $qlov $qhiv 100n
+let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
+let iatt = i(vint)
+let b10 = $b10v
 meas dc p30 find io when iatt=b10 rise=last
+set p30v = "$&p30"
+dc IDC $rlov $rhiv 100n
+let io = (i(v.xf.vsp)-i(v.xf.vsn))/2
+let iatt = i(vint)
+let b10 = $b10v
 meas dc n30 find io when iatt=b10 fall=1
+let p30 = $p30v
 let thr_pos_g30_ua = p30*1e6
 let thr_neg_g30_ua = -n30*1e6
 let sp = abs(20*log10(p30/$p0v))
