@@ -15,7 +15,10 @@
 .include benches/lib/cells.sp
 .include benches/lib/harness.sp
 .include benches/lib/seq.sp
-xclk clk vddm 0 trokel_clk_src period=250n td=125n
+* the clock stops after 72 cycles (18.1 us), 8 us after the sequencer holds
+* its run state: on the bench's ideal supplies its later edges move no node
+* of the macro, and they took 37 % of a run's time
+xclk clk vddm 0 trokel_clk_src period=250n td=125n np=72
 .param wake_ns=0
 VWAKE wake 0 pwl(0 0 {2u+wake_ns*1n} 0 {2.002u+wake_ns*1n} {vdd})
 VRSTN rstn 0 pwl(0 0 0.3u 0 0.302u {vdd})

@@ -49,8 +49,9 @@ xoo boost_i VSS VSS VDD VDD BOOST sky130_fd_sc_hd__buf_2
 
 * trokel_clk_src: a bench clock with kit-cell edges, a pulse source through a
 * kit buf_2 on VDD/VSS. period 250 ns is 4 MHz; td delays the first rising edge.
-* The pulse's 1 ns edges are sharpened by the buffer's two stages.
-.subckt trokel_clk_src CLK VDD VSS params: period=250n td=0
-vck clk_i VSS pulse(0 {vdd} {td} 1n 1n {0.5*period-1n} {period})
+* The pulse's 1 ns edges are sharpened by the buffer's two stages. np pulses,
+* then low (0: no end).
+.subckt trokel_clk_src CLK VDD VSS params: period=250n td=0 np=0
+vck clk_i VSS pulse(0 {vdd} {td} 1n 1n {0.5*period-1n} {period} {np})
 xck clk_i VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
 .ends trokel_clk_src
