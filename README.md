@@ -72,7 +72,7 @@ model-records` runs the long records on it
 ## Results
 
 Every figure below is from the whole run of `.ci/run` on a clean clone of
-revision 58ed905 (`signoff run signoff/trokel.toml`, configuration `trokel`,
+revision 80c4694 (`signoff run signoff/trokel.toml`, configuration `trokel`,
 kind models): the gain cell and the follower as their **extracted** netlists
 (Magic, capacitance only, from `make layout`), the comparator, integrator,
 bias block and the sequencer's buffers as schematics; signoff prints "met on
@@ -80,21 +80,11 @@ the schematic" for such a mixed run, and its notes name the blocks simulated
 from SPICE. "Worst" is over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C), ff_hot (1.98 V, 85 C) and ss_hot (1.62 V, 85 C), and over 8 mismatch
 seeds at each corner where the row has samples (32 draws), unless the row
-names fewer corners or more draws. That run is not signed off: the model
-fit's common-mode step at ss_hot passed its 10 minutes, so model_attack and
-model_release have no value from it (their figures below are from the run
-of 7d9fe05) and the planted fault on the release's stop switch could catch
-nothing; every other row passed. After it, revision cecd0ec widened
-the acquisition tail's devices from 0.42/20 to 0.5/20 (18 to 21 nA); in its
-whole run, stopped before the end, the late distance from final read 2.12 dB
-at ss_cold (WAKE at 0 ns), so the tail is back at 0.42/20 and the netlist is
-that of 58ed905 again. The fit's step now integrates with Gear, on which it
-no longer stalls (alone at ss_hot on this netlist, `signoff sim signoff/trokel.toml model model_rel --corner ss_hot` gave model_attack 3.24 % and model_release 14.4 us; the other corners were not rerun). The model rows and that fault are listed in
-`signoff/pending` until a whole run judges them.
-The rows on the drawn cells alone come from their own configurations
-(`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`), run after
-the whole run of 7d9fe05 on its clone; those cells have not changed since.
-Every row at every corner is in the datasheet's results table.
+names fewer corners or more draws. In that run every row passed and every
+planted fault was caught: the three configurations are SIGNOFF PASS. The
+rows on the drawn cells alone come from their own configurations
+(`signoff/trokel_gaincell.toml`, `signoff/trokel_follower.toml`) in the same
+run. Every row at every corner is in the datasheet's results table.
 
 | row | limit | result (worst) | where | status |
 |---|---|---|---|---|
@@ -106,7 +96,7 @@ Every row at every corner is in the datasheet's results table.
 | supply at unity gain | at most 190 uA | 62.1 uA | tt | met |
 | power-down | at most 1 uA | 0.34 uA | ff_hot | met |
 | wake-up, knee +10 dB, sequencer co-simulated, 32 draws, each polarity against its own final value | at most 10 us | 8.80 us (7.84-8.80) | ss_hot, sample 2 | met |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 9.19 us (8.90-9.19) | ss_hot | met |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 10 us | 9.19 us (8.90-9.19) | ss_hot, 0 ns | met |
 | wake-up, late distance from final, 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 1.78 dB (1.14-1.78) | ss_cold, 0 ns | met |
 | dynamic range, estimate from .noise (stretch) | at least 35 dB | 50.6 dB | ss_hot | met (printed) |
 | THD at the knee (stretch) | at most -30 dBc | -38.1 dBc (-40.8 to -38.1) | ff_hot | met (printed) |
@@ -116,10 +106,10 @@ Every row at every corner is in the datasheet's results table.
 | comparator CM loop phase margin (loop gain about 2, Tian probe) | at least 45 deg | 61.9 deg | ss_cold | met |
 | follower phase margin in the macro (loop gain, Tian probe) | at least 45 deg | 72.5 deg | ff_hot | met |
 | start-up after 1 and 100 us supply ramps, both CM loops | at most 2 us | 1.66 us | ss_cold, 1 us ramp | met |
-| model attack against the transistors' | at most 15 % | no value in this run (time-out at ss_hot); 2.8 % (0.6-2.8) in the run of 7d9fe05 | ss_hot | not judged on this netlist |
+| model attack against the transistors' | at most 15 % | 3.2 % (0.13-3.2) | ss_hot | met |
 | sequencer bench failures (model in the loop) / reset unknowns | 0 / 0 | 0 / 0 | Verilator, Icarus | met |
 | sequencer flow: setup / hold slack, routing violations | >= 0 / >= 0 / 0 | 197.3 ns / 0.119 ns / 0 | ORFS sky130hd, slow and fast, 5 % derate | met |
-| model release (project row) | at most 40 us | no value in this run (time-out at ss_hot); 16.8 us (14.1-16.8) in the run of 7d9fe05 | ss_cold | not judged on this netlist |
+| model release (project row) | at most 40 us | 16.8 us (14.1-16.8) | ss_cold | met |
 | settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.06 dB (0.0001-0.06) | ss_cold, sample 5 | met |
 | compression with 1 uA of common-mode input DC either way (project row) | at most 2 dB | 0.31 dB | ff_hot | met |
 | attack after a quiet period (project row) | at most 5 us | 4.07 us | ss_cold | met |
@@ -138,10 +128,10 @@ in .ac, `benches/stability.sp`), at the unity-gain floor, S2 = 30 mV and
 cross-check. Noise is an estimate from `.noise`. The crossings outside the
 four corners (`make crossings`) are in `doc/crossings.md`; the mismatch
 budget is in `doc/mismatch.md` and the design failures met on the way in
-`doc/failures.md`. The whole run of 58ed905 took 84 minutes on 8 cores
-with an empty HOME, far over the 30 minutes that CI aims at: the wake-up
-rows' 60 us records (128 of them with the row wakeup_late), and the
-comparator bench, whose DC sweeps fall back to gmin stepping at every point.
+`doc/failures.md`. The whole run of 80c4694 took 56 minutes on 8 cores
+with an empty HOME, over the 30 minutes that CI aims at: most of it the 96
+wake-up runs (60 us records with the sequencer co-simulated), the compress
+runs (68, 130 us records) and the model fits.
 The envelope of the attack step
 at tt (`make agc`):
 
@@ -156,16 +146,12 @@ specification's), and plants the faults. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`. Configurations: `signoff/trokel.toml`
 (the macro, kind models), `signoff/trokel_gaincell.toml` and
-`signoff/trokel_follower.toml` (the drawn cells, kind analog). In the last
-whole run (58ed905) the macro's configuration is SIGNOFF FAIL, on the two
-model rows, which had no value when the model fit passed its time-out at
-ss_hot, and on the planted fault that only model_release can catch
-(Results); the drawn cells' configurations did not run after it, and were
-SIGNOFF PASS in the whole run of 7d9fe05.
+`signoff/trokel_follower.toml` (the drawn cells, kind analog). In the
+whole run of 80c4694 all three are SIGNOFF PASS.
 
-Planted faults (patches in `tests/faults/`, each caught in the whole run of 7d9fe05; in that of 58ed905 `release_fast_stop_inverted` could catch nothing, model_release having no value):
+Planted faults (patches in `tests/faults/`, each caught in the whole run of 80c4694):
 `release_reference_open` (the copy that feeds the release reference diode
-drawn to a dead net, so no release flows: row release_final, -31.6 to -25.3
+drawn to a dead net, so no release flows: row release_final, -31.6 to -25.4
 dB), `release_fast_stop_inverted` (the fast release units' stop switch on
 FLOOR in place of FLOORB, so only the slow rate is left: the fit measures it
 and row model_release fails, 44.2-59.2 us at the four corners),

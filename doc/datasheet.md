@@ -283,18 +283,12 @@ passives high). Rows marked with mismatch draw 8 fixed seeds at each corner
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of revision 58ed905
+From the whole run of `.ci/run` on a clean clone of revision 80c4694
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted,
 the other blocks as schematics; 8 seeds at each corner where the row has
-mismatch, 16 for compression_3sigma, wakeup_3sigma and wakeup_late). That
-run is not signed off: the model fit's common-mode step at ss_hot passed its
-10 minutes, so the two model rows have no value from it (their figures below
-are from the run of 7d9fe05) and the planted fault on the release's stop
-switch could catch nothing; every other row passed. Revision cecd0ec then widened
-the acquisition tail's devices from 0.42/20 to 0.5/20 (21 nA from 18); the
-late distance from final rose to 2.12 dB at ss_cold in its whole run,
-stopped before the end, so the netlist is that of 58ed905 again. The fit's
-step now integrates with Gear, on which it no longer stalls.
+mismatch, 16 for compression_3sigma, wakeup_3sigma and wakeup_late). Every
+row passed and every planted fault was caught: SIGNOFF PASS, as for the
+drawn cells' own configurations in the same run.
 
 | row | limit | result | view |
 |---|---|---|---|
@@ -306,12 +300,12 @@ step now integrates with Gear, on which it no longer stalls.
 | supply at unity gain | at most 190 uA | 62.1 uA (tt) | transistors |
 | power-down | at most 1 uA | 0.34 uA (ff_hot) | transistors |
 | wake-up, knee +10 dB, 32 draws, each polarity against its own final value | at most 10 us | 7.84-8.80 us (worst ss_hot, sample 2) | transistors with the sequencer co-simulated |
-| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot (project row) | at most 10 us | 8.90 us (ss_cold), 9.19 us (ss_hot) | transistors with the sequencer co-simulated |
+| wake-up, mean + 3 sigma of 16 draws at ss_cold and ss_hot, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 10 us | 8.90 and 8.97 us (ss_cold, 0 and 148 ns), 9.19 and 8.99 us (ss_hot) | transistors with the sequencer co-simulated |
 | wake-up, largest distance of either polarity from its final value 10 us after WAKE and later, mean + 3 sigma of 16 draws, WAKE 0 and 148 ns after a tone zero crossing (project row) | at most 2 dB | 1.78 and 1.56 dB (ss_cold, 0 and 148 ns), 1.20 and 1.14 dB (ss_hot) | transistors with the sequencer co-simulated |
 | dynamic range (stretch) | at least 35 dB | 50.6 dB (ss_hot) | .noise estimate |
 | THD at the knee (stretch) | at most -30 dBc | -40.8 to -38.1 dBc | transistors |
-| model's attack against the transistors' | at most 15 % | no value (time-out at ss_hot); 0.6-2.8 % in the run of 7d9fe05 | model |
-| model's release (project row) | at most 40 us | no value (time-out at ss_hot); 14.1-16.8 us in the run of 7d9fe05 | model |
+| model's attack against the transistors' | at most 15 % | 0.13-3.24 % (worst ss_hot) | model |
+| model's release (project row) | at most 40 us | 14.1-16.8 us (worst ss_cold) | model |
 | settled peaks' spread, one polarity (project row), 32 draws | at most 1 dB | 0.0001-0.06 dB | transistors, extracted core |
 | compression with 1 uA of common-mode input DC either way (project row) | within 2 dB | 0.21-0.31 dB | transistors, extracted core |
 | phase margins: gain cell CM, input loop, comparator CM, follower | at least 45 deg | 47.7, 56.6, 61.9, 72.5 deg (worst corners) | transistors, extracted core |
@@ -332,50 +326,48 @@ rows): the slow release's droop is 0.52-0.67 dB a half-cycle near unity and
 0.71-0.83 near unity and 0.21-0.33 at -30 dB (dB of gain per dB of peak),
 inside the 0 to 2 where the half-cycle map settles to equal peaks.
 
-Every row at every corner, as the sign-off runs printed it (the run named
-below the table, before the changes to the DC reference; the table above
-holds the run of 58ed905):
+Every row at every corner, as the sign-off runs printed it:
 
 <!-- results: begin -->
-Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 7d9fe05 (2026-12-25; knee_shift has no value: the comparator bench passed its 15-minute time-out), folders build/signoff/trokel, and of `signoff run` on signoff/trokel_gaincell.toml and signoff/trokel_follower.toml on the same clone after it.
+Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a clean clone of revision 80c4694 (2026-12-26), folders build/signoff/trokel, trokel_gaincell and trokel_follower.
 
 | configuration | row | corner | value | unit | draws or points | view |
 |---|---|---|---|---|---|---|
-| trokel | compression | tt | 0.1017 to 0.6842 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_cold | 0.1022 to 1.347 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ff_hot | 0.2459 to 0.8449 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression | ss_hot | 0.2646 to 0.7016 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | tt | 2.709 to 2.785 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_cold | 2.914 to 3.298 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ff_hot | 2.686 to 2.81 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack | ss_hot | 2.874 to 3.278 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | tt | 13.53 to 16.54 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_cold | 15.92 to 19.4 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ff_hot | 12.49 to 18.4 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release | ss_hot | 13.91 to 15.93 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | tt | 0.1954 to 0.7478 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_cold | 0.2167 to 0.7851 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ff_hot | 0.3554 to 0.9867 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression | ss_hot | 0.1718 to 0.603 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | tt | 2.719 to 2.797 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_cold | 2.891 to 3.483 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ff_hot | 2.676 to 2.794 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack | ss_hot | 2.886 to 3.354 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | tt | 13.57 to 16.54 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_cold | 15.95 to 19.44 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ff_hot | 12.48 to 18.2 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release | ss_hot | 13.93 to 15.96 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | tt | 15.36 to 65.95 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_cold | 18.54 to 75.2 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ff_hot | 12.91 to 60.09 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | bandwidth | ss_hot | 12.99 to 54.18 | MHz | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | supply | tt | 62.05 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | supply | tt | 62.07 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | powerdown | ff_hot | 0.3428 | uA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | tt | 8.36 to 9.169 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_cold | 8.234 to 8.662 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ff_hot | 8.528 to 8.79 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup | ss_hot | 7.844 to 8.763 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | tt | 8.389 to 8.76 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_cold | 8.257 to 8.646 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ff_hot | 8.492 to 8.771 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup | ss_hot | 7.838 to 8.803 | us | 8 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | tt | 50.66 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_cold | 50.74 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ff_hot | 50.6 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | dynamic_range | ss_hot | 50.59 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | tt | -38.9 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_cold | -41.02 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ff_hot | -38.34 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | thd | ss_hot | -40.35 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function_tt | tt | 0.1703 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | tt | 0.1703 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_cold | 0.01908 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ff_hot | 0.09599 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | function | ss_hot | 0.3118 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | tt | -38.66 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_cold | -40.8 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ff_hot | -38.06 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | thd | ss_hot | -40.22 | dBc | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function_tt | tt | 0.07133 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | tt | 0.07133 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_cold | 0.0732 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ff_hot | 0.2659 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | function | ss_hot | 0.218 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | tt | 50.62 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ss_cold | 53.89 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | cell_cm_stability | ff_hot | 47.72 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
@@ -389,52 +381,58 @@ Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a cl
 | trokel | follower_stability | ff_hot | 72.52 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | follower_stability | ss_hot | 75.39 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | tt | 0 to 1.22 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ss_cold | 0 to 1.667 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | startup | ff_hot | 0 to 1.052 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ss_cold | 0 to 1.664 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | startup | ff_hot | 0 to 1.056 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | startup | ss_hot | 0 to 1.319 | us | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | tt | 0.6198 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_cold | 0.6511 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ff_hot | 2.601 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | model_attack | ss_hot | 2.808 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | tt | 0.1309 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_cold | 2.69 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ff_hot | 1.77 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | model_attack | ss_hot | 3.244 | % | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | logic_bench | tt | 0 |  | 1 | configured |
 | trokel | logic_reset | tt | 0 |  | 1 | configured |
 | trokel | logic_setup | tt | 197.3 | ns | 1 | configured |
 | trokel | logic_hold | tt | 0.1192 | ns | 1 | configured |
 | trokel | logic_route | tt | 0 |  | 1 | configured |
-| trokel | attack_from_quiet | tt | 3.516 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_cold | 4.163 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ff_hot | 2.926 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_from_quiet | ss_hot | 4.001 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | tt | -0.2143 to 0.02228 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_cold | -0.2257 to 0.06339 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ff_hot | -0.2146 to -0.01322 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | floor_gain | ss_hot | -0.2293 to -0.02028 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | tt | 0.09539 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_cold | 0.004301 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ff_hot | -0.05645 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | release_final | ss_hot | 0.2637 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | tt | 0.007341 to 0.03617 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_cold | 0.01498 to 0.3822 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ff_hot | 0.003575 to 0.02237 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | peak_spread | ss_hot | 0.007098 to 0.06734 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | tt | -0.2625 to 1.251 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ss_cold | -0.5436 to 1.713 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ff_hot | -0.2893 to 1.291 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_3sigma | ss_hot | -0.05006 to 1.09 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ss_cold | 0.162 to 0.2111 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | compression_cm | ff_hot | 0.1613 to 0.2182 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | tt | 1.147 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_cold | 0.7839 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ff_hot | 1.489 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | output_headroom | ss_hot | 0.9617 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup_3sigma | ss_cold | 7.974 to 8.874 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | wakeup_3sigma | ss_hot | 7.463 to 9.243 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | tt | 3.394 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_cold | 4.073 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ff_hot | 2.844 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_from_quiet | ss_hot | 3.946 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | tt | -0.2144 to 0.02634 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_cold | -0.2251 to 0.06275 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ff_hot | -0.2148 to -0.009824 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | floor_gain | ss_hot | -0.2293 to -0.01995 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | tt | -0.03131 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_cold | -0.0844 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ff_hot | -0.2249 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | release_final | ss_hot | 0.1728 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | tt | 0.0001513 to 0.03532 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_cold | 0.0002195 to 0.05903 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ff_hot | 0.0001215 to 0.007486 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | peak_spread | ss_hot | 0.0006678 to 0.00584 | dB | 8 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | tt | -0.3421 to 1.347 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_cold | -0.6091 to 1.787 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ff_hot | -0.2819 to 1.472 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_3sigma | ss_hot | -0.124 to 1.042 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ss_cold | 0.2066 to 0.2309 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | compression_cm | ff_hot | 0.3088 to 0.3124 | dB | 2 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | tt | 1.146 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_cold | 0.7827 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ff_hot | 1.488 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | output_headroom | ss_hot | 0.9609 | V | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_3sigma | ss_cold | 7.964 to 8.973 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_3sigma | ss_hot | 7.231 to 9.19 | us | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_late | ss_cold | -0.7323 to 1.778 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | wakeup_late | ss_hot | -0.5898 to 1.197 | dB | mean -+ 3 sigma of 16 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | tt | 57.18 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ss_cold | 57.13 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ff_hot | 58.3 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | input_loop_stability | ss_hot | 56.6 | deg | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | attack_after_leakage | ff_hot | 3.084 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
-| trokel | vint_leakage | ff_hot | 1.328 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | tt | 0.0001709 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_cold | 0.0004662 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ff_hot | 0.000813 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | knee_shift | ss_hot | 0.0002498 | dB | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | attack_after_leakage | ff_hot | 2.892 | us | 1 | transistors: gain cell and follower extracted, other blocks schematic |
+| trokel | vint_leakage | ff_hot | 1.271 | nA | 1 | transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | tt | 14.45 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | ss_cold | 16.76 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
 | trokel | model_release | ff_hot | 14.06 | us | 1 | model, fitted from block runs of: transistors: gain cell and follower extracted, other blocks schematic |
@@ -454,7 +452,9 @@ Made by `python3 doc/datasheet_table.py` from the whole run of `.ci/run` on a cl
 Each curve names its view and the run that made it; the generator is
 `doc/plot_datasheet.py` (`python3 doc/plot_datasheet.py --run
 build/signoff/trokel --records build/model_records`, after a whole run and
-`make model-records`), and the layout picture `doc/plot_layout.py`.
+`make model-records`), and the layout picture `doc/plot_layout.py`. The
+transistors' curves and the gain law are from the whole run of 80c4694, the
+model's from `make model-records` on the same revision.
 
 Compression, the settled peak against the input level (model, tt fit; the
 transistors' figures with mismatch are in the results above):
@@ -533,28 +533,21 @@ tt): the gain cell's output offset 36 nA (budget 50 nA; 41 nA measured over
 40 seeds, 50 nA at ss_cold), each polarity's knee threshold about 38 nA with
 the DC reference balancing the half-cycles, timing currents I_slow 2.2 %,
 I_fast 2.1 %, I_att 2.7 %, I_boost 2.0 %, and the attack's rest current
-3.3 nA. Over the 32 draws of the whole run of 58ed905: compression
+3.3 nA. Over the 32 draws of the whole run of 80c4694: compression
 0.17-0.99 dB, peak spread 0.0001-0.06 dB, attack 2.68-3.48 us, release
 12.5-19.4 us, wake-up 7.84-8.80 us, floor gain -0.23 to +0.06 dB; over 16
-draws a corner, compression's mean + 3 sigma 1.04-1.79 dB, wake-up's
-8.90 us (ss_cold) and 9.19 us (ss_hot), and the late distance from final
-1.14-1.78 dB (ss_cold and ss_hot, WAKE at 0 and 148 ns).
+draws a corner, compression's mean + 3 sigma 1.04-1.79 dB, and at
+ss_cold and ss_hot, WAKE at 0 and 148 ns, wake-up's 8.90-9.19 us and the
+late distance from final 1.14-1.78 dB.
 
 ## Not met
 
-Every row of the specification and of the project that the whole run of
-58ed905 judged is met there, on its draws: 8 a corner, and 16 a corner for
-the mean + 3 sigma rows (compression at every corner; wake-up and its late
-distance from final at ss_cold and ss_hot, the latter with WAKE at 0 and
-148 ns after a tone zero crossing). What stays open:
+Every row of the specification and of the project is met in the whole run
+of 80c4694, on its draws: 8 a corner, and 16 a corner for the mean + 3
+sigma rows (compression at every corner; wake-up and its late distance from
+final at ss_cold and ss_hot, with WAKE at 0 and 148 ns after a tone zero
+crossing). What stays open:
 
-- model_attack and model_release have no value from that run: the model
-  fit's common-mode step at ss_hot stalled with the trapezoidal rule and
-  passed its 10 minutes, and the planted fault on the release's stop switch
-  could catch nothing. The step now integrates with Gear (alone at ss_hot on this netlist, `signoff sim signoff/trokel.toml model model_rel --corner ss_hot` gave model_attack 3.24 % and model_release 14.4 us; the other corners were not rerun). The
-  other corners have not been rerun since,
-  and the rows and the fault are pending; their figures above are from the
-  run of 7d9fe05.
 - Wake-up is judged on its draws and on two phases of WAKE against the
   clock; the time of a draw jumps by about 2 us once a late undershoot
   passes 2 dB, which is why the late distance has a row of its own. Before

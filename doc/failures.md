@@ -811,8 +811,8 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   passed, but the comparator bench still passed the 15 minutes it had been
   given at every corner (its DC sweeps fall back to gmin stepping at every
   point, as before the acquisition path); run alone on 7cd06ab it took 25.3
-  minutes for the four corners. Its allowance is now 45 minutes; the whole run has
-  not been repeated since.
+  minutes for the four corners. Its allowance became 45 minutes (the sweeps
+  were later cut: see the whole run over CI's two hours, below).
 
 ## Wake-up: one polarity 2 dB low after the boost window
 - Run: `signoff sim signoff/trokel.toml wakeup --corner ss_cold --samples 16
@@ -863,3 +863,33 @@ figure is from `signoff sim signoff/trokel.toml compress --corner C
   back at 0.42/20: at 0.5/20 (21 nA) the whole run of cecd0ec, stopped
   before its end, read the late distance from final at 2.12 dB (ss_cold,
   WAKE at 0 ns, 16 draws; worst draw 1.76 dB), against 1.78 dB at 18 nA.
+
+## Whole run over CI's two hours
+- Run: CI's `.ci/run` on 7da3bed; the whole run of 58ed905 here (8 cores,
+  84 minutes), timed from each run's folder.
+- Seen: CI stopped at its 7200 s with the spec check alone at 6906 s, so
+  the faults check did not finish and the drawn cells' configurations
+  never ran. The runs of
+  58ed905 summed about 28400 s: 112 wake-up runs of about 130 s (60 us
+  records with the sequencer's clock edges), and the comparator bench 1340 s
+  a corner, the last 1600 s of the spec check.
+- Cause: every point of the comparator bench's DC sweeps falls back to
+  gmin stepping (3000 points); each clock edge of the wake-up bench costs
+  about 14 time steps through the kit buffers, to the record's end; the 16
+  wake-up runs a corner of wakeup_3sigma at the default phase repeated
+  wakeup_late's at 0 ns (same draws, same figures).
+- Attempt: KLU for the linear solves (61ee8b5). One wake-up run alone took
+  111 s against 143 s with the same figures, but in the whole run on it
+  the start-up runs took 67 s against 17 s, THD 106 s against 55 s and
+  wake-up 166 s against 131 s; stopped, and KLU left out.
+- Fix: the comparator's sweeps run first on a coarse grid and then on the
+  former grid across each polarity's band only (tt alone: 22.3 minutes
+  before, 4.7 after, the same thresholds to four digits); the wake-up
+  bench's clock stops after 72 cycles, 8 us after the sequencer holds its
+  run state (ss_cold sample 5 at 0 ns: 74 s against 118 s, t_us 8.576
+  against 8.577 us, late_db 1.323 against 1.318 dB; a 20 ns time step
+  in place of 10 ns read 1.322); wakeup_3sigma on the runs of
+  wakeup_late, 96 wake-up runs in all. The whole run of 80c4694 here took 56 minutes (spec check 2899 s against
+  4683 s), every row and fault passing; its figures equal those of
+  58ed905's run to four digits in the results table, but for late_db
+  1.778 against 1.775 dB and knee_shift 0.00081 against 0.00078 dB.

@@ -179,11 +179,11 @@ is.
 
 ## What the loop shows with 8 seeds at every corner
 
-From the whole run of `.ci/run` on a clean clone of revision 58ed905
+From the whole run of `.ci/run` on a clean clone of revision 80c4694
 (`signoff run signoff/trokel.toml`; the gain cell and follower extracted, the
 other blocks as schematics; 8 seeds at each of the four corners, 16 for
-compression_3sigma, and 16 at ss_cold and ss_hot for wakeup_3sigma and
-wakeup_late):
+compression_3sigma, and 16 at ss_cold and ss_hot, WAKE at 0 and 148 ns,
+for wakeup_3sigma and wakeup_late):
 
 - compression: 0.17 to 0.99 dB over the 32 draws; mean + 3 sigma of 16
   draws 1.04 (ss_hot) to 1.79 dB (ss_cold). The worst draws sit on the knee
@@ -198,8 +198,9 @@ wakeup_late):
 - peak spread of one polarity: 0.0001 to 0.06 dB.
 - attack 2.68-3.48 us, release 12.5-19.4 us, wake-up 7.84-8.80 us (boost
   window 6 us; each polarity against its own final value), wake-up's mean +
-  3 sigma 8.90 us (ss_cold) and 9.19 us (ss_hot), the late distance from
-  final 1.14-1.78 dB (mean + 3 sigma), floor gain -0.23 to +0.06 dB.
+  3 sigma 8.90-8.97 us (ss_cold) and 8.99-9.19 us (ss_hot), the late
+  distance from final 1.14-1.78 dB (mean + 3 sigma), floor gain -0.23 to
+  +0.06 dB.
 - The DC reference's acquisition during the boost window: on seed 12 at
   ss_cold, the slowest of 16 draws before the acquisition path, VD reached
   about 80 mV of its settled 110 mV 3.4 us into the window (a scratch run
